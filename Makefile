@@ -1,0 +1,56 @@
+CORNER ?= tt
+CODE ?= H3
+PYTHON ?= python3
+
+corner_tt := tt
+corner_ss := ss_cold
+corner_ff := ff_hot
+code_L0 := 0
+code_L1 := 1
+code_L2 := 2
+code_L3 := 3
+code_H0 := 4
+code_H1 := 5
+code_H2 := 6
+code_H3 := 7
+
+corner = $(corner_$(CORNER))
+code = $(code_$(CODE))
+
+.PHONY: all sim loop test ctrl signoff check-corner check-code clean
+
+all: ctrl test
+
+check-corner:
+	@test -n "$(corner)" || { echo "CORNER must be tt, ss or ff, not '$(CORNER)'" >&2; exit 2; }
+
+check-code:
+	@test -n "$(code)" || { echo "CODE must be one of L0 L1 L2 L3 H0 H1 H2 H3, not '$(CODE)'" >&2; exit 2; }
+
+# whole transient on transistors: wake-up, the eight codes, a two-tone
+sim: check-corner cells/frivga_ctrl.sp
+	signoff sim signoff/frivga.toml sim --corner $(corner)
+
+# differential and common-mode loop gain in closed loop
+loop: check-corner check-code cells/frivga_ctrl.sp
+	$(PYTHON) -m frivga.loop_run benches/loop_dm.sp --code $(code) --corner $(corner) --dir build/loop/$(CODE)_$(CORNER)/dm --dc 0 0.2
+	$(PYTHON) -m frivga.loop_run benches/loop_cm.sp --code $(code) --corner $(corner) --dir build/loop/$(CODE)_$(CORNER)/cm
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+# control logic, mapped to the kit's cells
+ctrl: cells/frivga_ctrl.sp
+
+build/ctrl/frivga_ctrl.v: rtl/frivga_ctrl.sv flow/synth_ctrl.ys
+	mkdir -p build/ctrl
+	TMPDIR=/tmp TERM=xterm yosys -q -s flow/synth_ctrl.ys
+
+cells/frivga_ctrl.sp: build/ctrl/frivga_ctrl.v scripts/write_ctrl_spice.py
+	$(PYTHON) scripts/write_ctrl_spice.py build/ctrl/frivga_ctrl.v cells/frivga_ctrl.sp
+
+signoff:
+	signoff run signoff/frivga.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,65 @@
+frivga_bias block bench
+
+.param vdd=1.2
+.param trelease=100n tassert=1u
+.csparam trelease=trelease tassert=tassert
+
+* ibias from a pmos mirror on vdd
+Vref vref 0 {vdd}
+Iref rdiode 0 10u
+XPR rdiode rdiode vref vref sg13_lv_pmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+Vsrc vsrc 0 {vdd}
+XPS ibias rdiode vsrc vsrc sg13_lv_pmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+
+* power-down drivers
+* pd starts high, so the operating point is the off state, and is asserted again after the release
+Vlogic vlogic 0 {vdd}
+Vpd pd_in 0 pwl(0 {vdd} {trelease} {vdd} {trelease+0.2n} 0 {tassert} 0 {tassert+0.2n} {vdd})
+Xdrv1 pd_n pd_in vlogic 0 sg13g2_inv_1
+Xdrv2 pd pd_n vlogic 0 sg13g2_inv_1
+
+Vdd vdd 0 {vdd}
+Xbias vdd 0 ibias pd pd_n vbp frivga_bias
+
+* core load, 80 and 10 units with their drains at vdd - 0.35 V
+XW1 vbp 0 cparasitic c=50f
+Vcore vcore 0 {vdd}
+XT1 tail1 vbp vcore vcore sg13_lv_pmos w=400u l=0.5u ng=80 as=77.5p ad=76p ps=441u pd=430.4u
+XT2 tail2 vbp vcore vcore sg13_lv_pmos w=50u l=0.5u ng=10 as=11p ad=9.5p ps=64.4u pd=53.8u
+Vtail1 tail1 0 {vdd-0.35}
+Vtail2 tail2 0 {vdd-0.35}
+
+.control
+save v(vdd) v(vbp) v(pd) v(pd_n) v(ibias) i(vdd) i(vsrc) i(vtail1) i(vtail2)
+tran 20p 2u
+
+let unit = (i(vtail1) + i(vtail2))/90
+let ibias_in = -i(vsrc)
+let supply = -i(vdd) + ibias_in
+let half = v(vdd)[0]/2
+let final_from = tassert - 100n
+let off_from = tassert + 800n
+let off_to = tassert + 1u
+
+* release and final values
+meas tran trel when v(pd_n)=$&half rise=1
+meas tran unit_final avg unit from=$&final_from to=$&tassert
+meas tran supply_final avg supply from=$&final_from to=$&tassert
+meas tran ibias_final avg ibias_in from=$&final_from to=$&tassert
+
+* settling of one core unit
+let error = abs(unit/unit_final - 1)
+meas tran tsettle when error=0.02 cross=last from=$&trel to=$&final_from
+
+* power-down, 800 ns after the second assertion
+meas tran off_final avg supply from=$&off_from to=$&off_to
+
+let unit_ua = unit_final*1e6
+let supply_ua = supply_final*1e6
+let ibias_ua = ibias_final*1e6
+let settle_ns = (tsettle - trel)*1e9
+let pd_ua = off_final*1e6
+print unit_ua supply_ua ibias_ua settle_ns pd_ua
+.endc
+
+.end

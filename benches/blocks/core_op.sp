@@ -1,0 +1,31 @@
+frivga operating points read for the design review: tail headroom, cc switch resistance, summing node
+.param code=0
+.param gain_lin={pwr(10, (3*code - 3*(code >= 4))/20)}
+.param vin_dc={0.2/gain_lin}
+.include ../include/amplifier.inc
+Vpd pd_in 0 0
+Vinp ep 0 {0.3 + vin_dc/2}
+Vinn en 0 {0.3 - vin_dc/2}
+
+.control
+op
+let tail_vds = v(vdd) - v(xdut.xcore.xota1.cs)
+let sum_v = v(xdut.sum_p)
+let out_p = v(outp)
+let out_n = v(outn)
+
+* the switch of the selected range carries no dc current, so 1/gds is its resistance
+let r_switch_high_p = 1/@n.xdut.xcore.xota2.xshp.nsg13_lv_nmos[gds]
+let r_switch_high_n = 1/@n.xdut.xcore.xota2.xshn.nsg13_lv_nmos[gds]
+let r_switch_low_p = 1/@n.xdut.xcore.xota2.xslp.nsg13_lv_nmos[gds]
+let r_switch_low_n = 1/@n.xdut.xcore.xota2.xsln.nsg13_lv_nmos[gds]
+
+* summing node: pair gate with its miller share, tap and lead switches, wire estimate
+let gain1 = @n.xdut.xcore.xota1.xm1.nsg13_lv_pmos[gm]/(@n.xdut.xcore.xota1.xm1.nsg13_lv_pmos[gds] + @n.xdut.xcore.xota1.xm3.nsg13_lv_nmos[gds] + 25e-6)
+let c_pair = @n.xdut.xcore.xota1.xm1.nsg13_lv_pmos[cgs] + @n.xdut.xcore.xota1.xm1.nsg13_lv_pmos[cgb] + @n.xdut.xcore.xota1.xm1.nsg13_lv_pmos[cgd]*(1 + gain1)
+let c_switches = @n.xdut.xladp.xn0.nsg13_lv_nmos[css] + @n.xdut.xladp.xn1.nsg13_lv_nmos[css] + @n.xdut.xladp.xn2.nsg13_lv_nmos[css] + @n.xdut.xladp.xn3.nsg13_lv_nmos[css] + @n.xdut.xladp.xn4.nsg13_lv_nmos[css] + @n.xdut.xladp.xn5.nsg13_lv_nmos[css] + @n.xdut.xladp.xn6.nsg13_lv_nmos[css] + @n.xdut.xladp.xsfh.nsg13_lv_nmos[css] + @n.xdut.xladp.xsfl.nsg13_lv_nmos[css]
+let c_sum_ff = (c_pair + c_switches + 20e-15)*1e15
+let tail_vds_mv = tail_vds*1e3
+print tail_vds_mv sum_v out_p out_n r_switch_high_p r_switch_high_n r_switch_low_p r_switch_low_n gain1 c_sum_ff
+.endc
+.end

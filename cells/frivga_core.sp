@@ -1,0 +1,6 @@
+* frivga_core: the amplifier core that is drawn, two stages and the common-mode loop
+.subckt frivga_core vdd vss sum_p sum_n outp outn vocm vbp pd pd_n cc_high cc_low
+Xota1 vdd vss sum_p sum_n o1p o1n vbp frivga_ota1
+Xota2 vdd vss o1p o1n outp outn vcmfb cc_high cc_low frivga_ota2
+Xcmfb vdd vss outp outn vocm vbp vcmfb pd pd_n frivga_cmfb
+.ends frivga_core

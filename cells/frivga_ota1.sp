@@ -1,0 +1,24 @@
+* frivga_ota1: pmos input pair with resistor-set output common mode
+.subckt frivga_ota1 vdd vss inp inn o1p o1n vbp
+
+* tail, 80 bias units of 5 uA; short of headroom at ss_cold, so vdsat is kept under 0.1 V
+XMT cs vbp vdd vdd sg13_lv_pmos w=400u l=0.5u ng=80 as=77.5p ad=76p ps=441u pd=430u
+
+* input pair in its own n-well on the common source; l=0.2u keeps the summing node near 0.2 pF
+XM1 o1p inp cs cs sg13_lv_pmos w=160u l=0.2u ng=16 as=33.4p ad=30.4p ps=187u pd=166u
+XM2 o1n inn cs cs sg13_lv_pmos w=160u l=0.2u ng=16 as=33.4p ad=30.4p ps=187u pd=166u
+
+* loads, a third of the second-stage driver, gates at the output midpoint; l=0.5u keeps the
+* midpoint pole above the common-mode crossover
+XM3 o1p mid vss vss sg13_lv_nmos w=24u l=0.5u ng=4 as=6.36p ad=4.56p ps=38.1u pd=25.5u
+XM4 o1n mid vss vss sg13_lv_nmos w=24u l=0.5u ng=4 as=6.36p ad=4.56p ps=38.1u pd=25.5u
+
+* common-mode sense, 40 kohm a side, above the devices' own output resistance
+XR1 o1p mid vss rppd w=2u l=309.3u b=0
+XR2 o1n mid vss rppd w=2u l=309.3u b=0
+
+* wiring
+XW1 cs vss cparasitic c=30f
+XW2 o1p vss cparasitic c=10f
+XW3 o1n vss cparasitic c=10f
+.ends frivga_ota1

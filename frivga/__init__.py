@@ -1,0 +1,1 @@
+"""Measurement reads of frivga's simulation results."""

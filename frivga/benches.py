@@ -1,0 +1,94 @@
+"""Figures of the transient benches, read from the raw file each deck writes.
+
+Each bench's own times and levels are kept here beside the deck that sets
+them, and the reading itself is done by the tested measurements.
+"""
+
+import argparse
+import math
+import sys
+from pathlib import Path
+
+from . import gain, settle, spectrum, wave
+from .cli import MeasurementError, figure, run
+
+VOCM = 0.45
+OUTPUT_DC = 0.2
+RELEASE = 100e-9
+RAMP = 1e-6
+SIM_FIRST = 0.3e-6
+SIM_SLOT = 1.2e-6
+SIM_SETTLE = 0.2e-6
+SIM_INPUT = 0.025
+SIM_TWO_TONE = 9.9e-6
+
+
+def nominal_db(code):
+    return 3 * code - 3 * (code >= 4)
+
+
+def wakeup(folder, code):
+    return settle.measure([str(folder / "wakeup.raw"), "--start", repr(RELEASE), "--vocm", repr(VOCM),
+                           "--expect-dm", repr(OUTPUT_DC), "--mode", "wakeup"])
+
+
+def startup(folder, code):
+    return settle.measure([str(folder / "startup.raw"), "--start", repr(RAMP), "--vocm", repr(VOCM),
+                           "--expect-dm", repr(OUTPUT_DC), "--mode", "startup"])
+
+
+def hd3(folder, code):
+    return spectrum.measure([str(folder / "hd3.raw"), "--freq", "10e6", "--from", "300e-9", "--periods", "8",
+                             "--harmonic", "3"])
+
+
+def tran(folder, code):
+    if code is None:
+        raise MeasurementError("the tran bench needs --code")
+    target = nominal_db(code)
+    amplitude = OUTPUT_DC / 10 ** (target / 20)
+    return gain.measure([str(folder / "tran.raw"), "--freq", "1e6", "--input-amplitude", repr(amplitude),
+                         "--window", f"0.6e-6:2.6e-6:{target}", "--name", "gain_error_db"])
+
+
+def sim(folder, code):
+    path = folder / "sim.raw"
+    windows = []
+    for step in range(8):
+        start = SIM_FIRST + step * SIM_SLOT + SIM_SETTLE
+        windows += ["--window", f"{start!r}:{start + SIM_SLOT - SIM_SETTLE!r}:{nominal_db(step)}"]
+    lines = gain.measure([str(path), "--freq", "2e6", "--input-amplitude", repr(SIM_INPUT), *windows,
+                          "--name", "step_error_db"])
+
+    # two-tone at 9 and 11 MHz: third-order products at 7 and 13 MHz, one whole 1 MHz period
+    plot = wave.transient(path)
+    values = wave.signal(plot, "outp-outn")
+    low, high, below, above = wave.tones(plot, values, 1e6, SIM_TWO_TONE, 1, [9, 11, 7, 13])
+    if min(low, high) <= 0:
+        raise MeasurementError(f"{path}: no two-tone found after {SIM_TWO_TONE:g} s")
+    return lines + [figure("im3_dbc", 20 * math.log10(max(below, above) / max(low, high)))]
+
+
+BENCHES = {"wakeup": wakeup, "startup": startup, "hd3": hd3, "tran": tran, "sim": sim}
+
+
+def measure(argv):
+    parser = argparse.ArgumentParser(prog="python -m frivga.benches", description=__doc__.split("\n")[0])
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("folder", help="the run folder that holds the deck's raw file")
+    parser.add_argument("--code", type=float, help="gain code 0 to 7, where the bench has one")
+    arguments = parser.parse_args(argv)
+    code = None
+    if arguments.code is not None:
+        if arguments.code != int(arguments.code) or not 0 <= arguments.code <= 7:
+            raise MeasurementError(f"code {arguments.code:g} is not a whole number from 0 to 7")
+        code = int(arguments.code)
+    return BENCHES[arguments.bench](Path(arguments.folder), code)
+
+
+def main(argv=None):
+    return run("frivga.benches", measure, argv)
+
+
+if __name__ == "__main__":
+    sys.exit(main())
