@@ -17,7 +17,7 @@ code_H3 := 7
 corner = $(corner_$(CORNER))
 code = $(code_$(CODE))
 
-.PHONY: all sim loop test ctrl signoff check-corner check-code clean
+.PHONY: all sim loop test ctrl signoff plots check-corner check-code clean
 
 all: ctrl test
 
@@ -33,7 +33,9 @@ sim: check-corner cells/frivga_ctrl.sp
 
 # differential and common-mode loop gain in closed loop
 loop: check-corner check-code cells/frivga_ctrl.sp
+	@echo "differential loop, $(CODE) at $(corner)"
 	$(PYTHON) -m frivga.loop_run benches/loop_dm.sp --code $(code) --corner $(corner) --dir build/loop/$(CODE)_$(CORNER)/dm --dc 0 0.2
+	@echo "common-mode loop, $(CODE) at $(corner)"
 	$(PYTHON) -m frivga.loop_run benches/loop_cm.sp --code $(code) --corner $(corner) --dir build/loop/$(CODE)_$(CORNER)/cm
 
 test:
@@ -51,6 +53,13 @@ cells/frivga_ctrl.sp: build/ctrl/frivga_ctrl.v scripts/write_ctrl_spice.py
 
 signoff:
 	signoff run signoff/frivga.toml
+
+# datasheet curves at tt, drawn from the runs made here
+plots: cells/frivga_ctrl.sp
+	signoff sim signoff/frivga.toml ac --corner tt --at code=0,1,2,3,4,5,6,7
+	signoff sim signoff/frivga.toml wakeup --corner tt --at code=7
+	signoff sim signoff/frivga.toml loop_dm --corner tt --at code=4
+	$(PYTHON) -m frivga.plots --out doc/img
 
 clean:
 	rm -rf build

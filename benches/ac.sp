@@ -15,5 +15,6 @@ meas ac peak_db max gain_db
 let bw_mhz = bw_hz/1e6
 let peaking_db = peak_db - gain_1mhz
 print bw_mhz peaking_db
+write ac.raw v(outp) v(outn)
 .endc
 .end

@@ -31,7 +31,7 @@ Cloadn outn 0 0.5p
 Xdut vdd 0 inp inn outp outn vocm ibias range step1 step0 pd frivga
 
 .control
-tran 0.5n 10.9u
+tran 0.5n 11.4u
 write sim.raw v(outp) v(outn) v(sig)
 .endc
 .end

@@ -29,7 +29,7 @@ Power-down
 
 With pd high the input switch opens the ibias leg, so the receiver's source stops as well. Two NMOS pulls hold vn and vcn at vss and a PMOS pull holds vbp at vdd, so every branch is off. The switches and pulls are minimum-length devices except the input switch, whose 0.5 um length keeps the leakage of the open leg to a few nA.
 
-On release, the 10 uA charges vn to 90% of its final value in about 6 ns. The 60 uA of the output leg then pulls vbp down against the gate capacitance of the master, the 90 core units and the wire. The core unit current is within 2% of its final value 21 to 27 ns after release over the corners and crossings below. That band corresponds to vbp within about 1% of its final Vsg.
+On release, the 10 uA charges vn to 90% of its final value in about 6 ns. The 60 uA of the output leg then pulls vbp down against the gate capacitance of the master, the 96 core units and the wire. The core unit current is within 2% of its final value 21 to 27 ns after release over the corners and crossings below. That band corresponds to vbp within about 1% of its final Vsg.
 
 Operating points
 ----------------
@@ -54,12 +54,12 @@ core unit / master unit        0.980   0.966    0.995
 Testbench
 ---------
 
-benches/blocks/bias.sp feeds ibias from a PMOS mirror (w=8u l=2u) whose diode takes an ideal 10 uA, and drives pd and pd_n through two sg13g2_inv_1. The load on vbp is the core's 80-unit and 10-unit tails with their drains held at vdd - 0.35 V, and 50 fF of wire. The operating point is taken with pd high, which is the off state of every node. pd is released at 100 ns and asserted again at 1 us, and the run ends at 2 us.
+benches/blocks/bias.sp feeds ibias from a PMOS mirror (w=8u l=2u) whose diode takes an ideal 10 uA, and drives pd and pd_n through two sg13g2_inv_1. The load on vbp is the core's 80-unit tail and the two 8-unit tails of the common-mode amplifier with their drains held at vdd - 0.35 V, and 50 fF of wire. The operating point is taken with pd high, which is the off state of every node. pd is released at 100 ns and asserted again at 1 us, and the run ends at 2 us.
 
 =========  ===========================================================================================
 Figure     Definition
 =========  ===========================================================================================
-unit_ua    current of one core unit, the current of the 90 load units divided by 90, averaged 0.9 to 1 us
+unit_ua    current of one core unit, the current of the 96 load units divided by 96, averaged 0.9 to 1 us
 supply_ua  vdd pin current plus the current of the ibias source, same window
 ibias_ua   current of the ibias source, same window
 settle_ns  from the rising 50% crossing of pd_n to the last time the unit current is outside 2% of unit_ua
@@ -83,7 +83,7 @@ Figure      tt     ss_cold  ff_hot  Target
 unit_ua     4.92   4.74     5.10    5 within about 10%
 supply_ua   70.2   68.6     71.6    150 at most
 ibias_ua    9.96   9.80     10.07
-settle_ns   23.9   25.0     23.0    45 at most
+settle_ns   24.7   25.8     23.8    45 at most
 pd_ua       0.001  0.0003   0.046   well under 1
 ==========  =====  =======  ======  ========================
 
@@ -91,6 +91,8 @@ Scaled to an ibias of exactly 10 uA, the unit current is 1.3% low at tt, 3.3% lo
 
 Crossings and mismatch
 ----------------------
+
+The crossings and the mismatch run below were taken with the earlier load of 90 units. The 96-unit load moves settle_ns by under 1 ns at the three corners, as the results table shows.
 
 The testbench was also run at every combination of 1.08 and 1.32 V with -20 and 85 C for each process corner::
 

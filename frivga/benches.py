@@ -21,6 +21,7 @@ SIM_SLOT = 1.2e-6
 SIM_SETTLE = 0.2e-6
 SIM_INPUT = 0.025
 SIM_TWO_TONE = 9.9e-6
+SIM_TWO_TONE_READ = 10.4e-6
 
 
 def nominal_db(code):
@@ -60,12 +61,12 @@ def sim(folder, code):
     lines = gain.measure([str(path), "--freq", "2e6", "--input-amplitude", repr(SIM_INPUT), *windows,
                           "--name", "step_error_db"])
 
-    # two-tone at 9 and 11 MHz: third-order products at 7 and 13 MHz, one whole 1 MHz period
+    # two-tone at 9 and 11 MHz, read over one whole 1 MHz period once its start has settled
     plot = wave.transient(path)
     values = wave.signal(plot, "outp-outn")
-    low, high, below, above = wave.tones(plot, values, 1e6, SIM_TWO_TONE, 1, [9, 11, 7, 13])
+    low, high, below, above = wave.tones(plot, values, 1e6, SIM_TWO_TONE_READ, 1, [9, 11, 7, 13])
     if min(low, high) <= 0:
-        raise MeasurementError(f"{path}: no two-tone found after {SIM_TWO_TONE:g} s")
+        raise MeasurementError(f"{path}: no two-tone found after {SIM_TWO_TONE_READ:g} s")
     return lines + [figure("im3_dbc", 20 * math.log10(max(below, above) / max(low, high)))]
 
 

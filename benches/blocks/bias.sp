@@ -21,11 +21,11 @@ Xdrv2 pd pd_n vlogic 0 sg13g2_inv_1
 Vdd vdd 0 {vdd}
 Xbias vdd 0 ibias pd pd_n vbp frivga_bias
 
-* core load, 80 and 10 units with their drains at vdd - 0.35 V
+* core load, 80 and 16 units with their drains at vdd - 0.35 V
 XW1 vbp 0 cparasitic c=50f
 Vcore vcore 0 {vdd}
 XT1 tail1 vbp vcore vcore sg13_lv_pmos w=400u l=0.5u ng=80 as=77.5p ad=76p ps=441u pd=430.4u
-XT2 tail2 vbp vcore vcore sg13_lv_pmos w=50u l=0.5u ng=10 as=11p ad=9.5p ps=64.4u pd=53.8u
+XT2 tail2 vbp vcore vcore sg13_lv_pmos w=80u l=0.5u ng=16 as=16.7p ad=15.2p ps=96.7u pd=86.1u
 Vtail1 tail1 0 {vdd-0.35}
 Vtail2 tail2 0 {vdd-0.35}
 
@@ -33,7 +33,7 @@ Vtail2 tail2 0 {vdd-0.35}
 save v(vdd) v(vbp) v(pd) v(pd_n) v(ibias) i(vdd) i(vsrc) i(vtail1) i(vtail2)
 tran 20p 2u
 
-let unit = (i(vtail1) + i(vtail2))/90
+let unit = (i(vtail1) + i(vtail2))/96
 let ibias_in = -i(vsrc)
 let supply = -i(vdd) + ibias_in
 let half = v(vdd)[0]/2

@@ -13,6 +13,9 @@ let tail_vds = v(vdd) - v(xdut.xcore.xota1.cs)
 let sum_v = v(xdut.sum_p)
 let out_p = v(outp)
 let out_n = v(outn)
+let vocm_pin = v(vocm)
+let sense_v = v(xdut.xcore.xcmfb.sense)
+let ref_v = v(xdut.xcore.xcmfb.ref)
 
 * the switch of the selected range carries no dc current, so 1/gds is its resistance
 let r_switch_high_p = 1/@n.xdut.xcore.xota2.xshp.nsg13_lv_nmos[gds]
@@ -26,6 +29,6 @@ let c_pair = @n.xdut.xcore.xota1.xm1.nsg13_lv_pmos[cgs] + @n.xdut.xcore.xota1.xm
 let c_switches = @n.xdut.xladp.xn0.nsg13_lv_nmos[css] + @n.xdut.xladp.xn1.nsg13_lv_nmos[css] + @n.xdut.xladp.xn2.nsg13_lv_nmos[css] + @n.xdut.xladp.xn3.nsg13_lv_nmos[css] + @n.xdut.xladp.xn4.nsg13_lv_nmos[css] + @n.xdut.xladp.xn5.nsg13_lv_nmos[css] + @n.xdut.xladp.xn6.nsg13_lv_nmos[css] + @n.xdut.xladp.xsfh.nsg13_lv_nmos[css] + @n.xdut.xladp.xsfl.nsg13_lv_nmos[css]
 let c_sum_ff = (c_pair + c_switches + 20e-15)*1e15
 let tail_vds_mv = tail_vds*1e3
-print tail_vds_mv sum_v out_p out_n r_switch_high_p r_switch_high_n r_switch_low_p r_switch_low_n gain1 c_sum_ff
+print tail_vds_mv sum_v out_p out_n vocm_pin sense_v ref_v r_switch_high_p r_switch_high_n r_switch_low_p r_switch_low_n gain1 c_sum_ff
 .endc
 .end

@@ -1,0 +1,103 @@
+import math
+
+import numpy as np
+import pytest
+
+import rawfile
+from frivga import benches, loop_run
+from frivga.cli import MeasurementError
+
+SIM_ERRORS = [0.01, -0.02, 0.03, -0.05, 0.04, -0.12, 0.08, 0.02]
+
+
+def sim_record(path, errors=SIM_ERRORS, im3_dbc=-55.0):
+    time = np.arange(0, 11.4e-6 + 0.25e-9, 0.25e-9)
+    differential = np.zeros_like(time)
+    for code, error in enumerate(errors):
+        start = benches.SIM_FIRST + code * benches.SIM_SLOT
+        inside = (time >= start) & (time < start + benches.SIM_SLOT)
+        amplitude = benches.SIM_INPUT * 10 ** ((benches.nominal_db(code) + error) / 20)
+        differential[inside] = amplitude * np.sin(2 * np.pi * 2e6 * time[inside] + 0.3)
+    tone = 0.1
+    product = tone * 10 ** (im3_dbc / 20)
+    late = time >= benches.SIM_TWO_TONE
+    differential[late] = (tone * (np.sin(2 * np.pi * 9e6 * time[late]) + np.sin(2 * np.pi * 11e6 * time[late]))
+                          + product * np.sin(2 * np.pi * 13e6 * time[late]))
+    rawfile.write(path / "sim.raw", [rawfile.transient(time, **{"v(outp)": 0.45 + differential / 2,
+                                                                 "v(outn)": 0.45 - differential / 2})])
+
+
+def figures(lines):
+    return {name.strip(): float(value) for name, value in (line.split("=") for line in lines if "=" in line)}
+
+
+def test_nominal_gain_of_each_code():
+    assert [benches.nominal_db(code) for code in range(8)] == [0, 3, 6, 9, 9, 12, 15, 18]
+
+
+def test_sim_reads_each_code_in_its_own_slot(tmp_path):
+    sim_record(tmp_path)
+    read = figures(benches.measure(["sim", str(tmp_path)]))
+    for code, error in enumerate(SIM_ERRORS):
+        assert read[f"error_{code}_db"] == pytest.approx(error, abs=0.005)
+    assert read["step_error_db"] == pytest.approx(-0.12, abs=0.005)
+    assert read["im3_dbc"] == pytest.approx(-55.0, abs=0.3)
+
+
+def test_sim_worst_keeps_its_sign_in_either_order(tmp_path):
+    sim_record(tmp_path, errors=list(reversed(SIM_ERRORS)))
+    assert figures(benches.measure(["sim", str(tmp_path)]))["step_error_db"] == pytest.approx(-0.12, abs=0.005)
+
+
+def test_tran_uses_the_code_gain(tmp_path):
+    time = np.arange(0, 2.6e-6 + 1e-9, 1e-9)
+    amplitude = 0.2 * 10 ** (0.1 / 20)
+    differential = amplitude * np.sin(2 * np.pi * 1e6 * time)
+    rawfile.write(tmp_path / "tran.raw", [rawfile.transient(time, **{"v(outp)": 0.45 + differential / 2,
+                                                                     "v(outn)": 0.45 - differential / 2})])
+    assert figures(benches.measure(["tran", str(tmp_path), "--code", "7"]))["gain_error_db"] == pytest.approx(0.1, abs=0.005)
+    assert figures(benches.measure(["tran", str(tmp_path), "--code", "0"]))["gain_error_db"] == pytest.approx(0.1, abs=0.005)
+
+
+def test_tran_without_code_or_with_a_fraction_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        benches.measure(["tran", str(tmp_path)])
+    with pytest.raises(MeasurementError):
+        benches.measure(["tran", str(tmp_path), "--code", "2.5"])
+
+
+def test_missing_record_fails(tmp_path):
+    assert benches.main(["wakeup", str(tmp_path)]) == 1
+
+
+def test_wakeup_counts_from_the_release(tmp_path):
+    time = np.arange(0, 500e-9, 0.1e-9)
+    after = np.clip(time - benches.RELEASE, 0, None)
+    settle = 1 - np.exp(-after / 10e-9)
+    outp = 0.45 + 0.1 * settle
+    outn = 0.45 - 0.1 * settle
+    rawfile.write(tmp_path / "wakeup.raw", [rawfile.transient(time, **{"v(outp)": outp, "v(outn)": outn})])
+    read = figures(benches.measure(["wakeup", str(tmp_path)]))
+    assert read["settle_ns"] == pytest.approx(10 * math.log(100), rel=0.01)
+
+
+def test_loop_deck_without_analysis_marker_fails(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\nR1 a 0 1k\n.control\nlet tv = 1\n.endc\n.end\n")
+    with pytest.raises(loop_run.RunError):
+        loop_run.compose(deck, "", "cells.spice", {"code": 7}, lambda vectors: vectors)
+
+
+def test_loop_deck_takes_parameters_after_its_own(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\n.param code=7\nR1 a 0 1k\n.control\n* analysis\nlet tv = 1\n.endc\n.end\n")
+    text = loop_run.compose(deck, "* header", "cells.spice", {"code": 3}, lambda vectors: "ac lin 1 1 1\n" + vectors)
+    assert text.index(".param code=7") < text.index(".param code=3") < text.index("ac lin 1 1 1")
+    assert "let tv = 1" in text
+
+
+def test_code_argument():
+    assert loop_run.code_number("4.0") == 4
+    for wrong in ("8", "-1", "2.5"):
+        with pytest.raises(Exception):
+            loop_run.code_number(wrong)

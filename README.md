@@ -1,0 +1,97 @@
+# frivga
+
+frivga is a closed-loop fully differential variable-gain amplifier for the burst-mode receive path of an optical link, built on IHP SG13G2 with sg13_lv MOS, rppd and cap_cmim at 1.2 V. It covers 0 to 18 dB in 3 dB steps over two ranges (L from 0 to 9 dB, H from 9 to 18 dB), reaches 45 MHz of closed-loop bandwidth at 18 dB at the slowest corner, and wakes from power-down in under 85 ns, so it can be powered down between bursts.
+
+```
+          50R   ladder P (rppd, taps t0 ... t18)
+ inp ----/\/\----[R]--+--[R]--+-- ... --[R]--------------------+---- outn
+                      |       |                                |
+                     TG      TG  (one tap on)   Cf_H/Cf_L      |
+                      +-------+-------- sum_p --||--- outn     |
+                                         |                     |
+                               +---------+---------------------+--+
+                               | ota1   PMOS pair, rppd-set CM    |
+                               | ota2   NMOS drivers, Cc_H/Cc_L   |
+                               | cmfb   sense, EA on ota2 loads   |
+                               +---------+---------------------+--+
+                                         |                     |
+                     TG      TG   ...   sum_n --||--- outp     |
+                      |       |                                |
+ inn ----/\/\----[R]--+--[R]--+-- ... --[R]--------------------+---- outp
+          50R   ladder N                          0.5 pF on each output
+
+ ibias -> frivga_bias -> vbp        range, step[1:0], pd -> frivga_ctrl -> tap, Cc/Cf and power-down lines
+```
+
+The selected tap reaches the OTA input through a transmission gate at the virtual ground, so the gate carries no signal current. Each range switches in its own Miller capacitor at the output plate, through a long-channel NMOS, and its own lead capacitor at the summing node. The common-mode amplifier has a high-impedance output that drives the second-stage loads and can turn them fully off, so the outputs return to vocm from any start state. The datasheet is doc/datasheet.rst and the design review table is doc/design_review.rst.
+
+## Results
+
+Every figure below is from the schematic (every analog block as kit transistors, rppd and cap_cmim, with junction areas and estimated wire loads; the control logic as the kit's cell netlists), made by `signoff run signoff/frivga.toml` on this commit, and is the worst over the corners the row names: tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C, res and cap wcs) and ff_hot (1.32 V, 85 C, res and cap bcs). No figure comes from a model or an extracted layout yet.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| bandwidth_18db | at least 40 MHz | 45.5 MHz | ss_cold, H3 | met on the schematic |
+| bandwidth_18db_stretch | at least 60 MHz | 45.5 MHz | ss_cold, H3 | missed (stretch, gates nothing) |
+| phase_margin_dm | at least 55 deg | 67.1 deg | ff_hot, H0 | met |
+| phase_margin_cm | at least 50 deg | 81.3 deg | ff_hot, L3 | met |
+| wakeup | at most 100 ns | 84.3 ns | tt, L3 | met |
+| startup | at most 1000 ns | 28.4 ns where it settles | ss_cold, L3 | missed at H3 for ss_cold and ff_hot (signoff/pending) |
+| gain_error | within 0.3 dB | -0.098 dB | ff_hot, H3 | met |
+| gain_mismatch | sigma at most 0.0666 dB | 0.026 dB | tt, H3, 30 samples | met |
+| hd3 | at most -50 dBc | -73.4 dBc | ss_cold, H3 | met |
+| power_active | at most 4 mW | 2.27 mW | tt | met |
+| power_down_current | at most 5 uA | 1.44 uA | ff_hot | met |
+| noise_stretch | at most 15 nV/rtHz | 9.35 nV/rtHz | ff_hot, H3 | met (stretch), from .noise |
+| function_typical | within 0.3 dB | 0.008 dB | tt | met |
+| function_corners | within 0.3 dB | -0.101 dB | ff_hot, H3 | met |
+| output_cm_dc (the project's own row) | 0.4455 to 0.4545 V | 0.4466 V | ss_cold, H3 | met (read from the wakeup runs) |
+| model_bandwidth | within 10% | | | not built (signoff/pending) |
+| logic_bench, logic_reset | 0 | | | not built (signoff/pending) |
+| logic_setup_slack, logic_hold_slack, logic_route | | | | not built (signoff/pending) |
+
+The whole `signoff run` took 6 min 14 s on 8 cores.
+
+## Tools
+
+The project needs these, as installed on the chip machine kind:
+
+- `signoff`, the project's sign-off. It runs the benches at every corner and judges each figure against the locked rows in signoff/frivga.limits.toml. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending.
+- ngspice 45 with the kit's OSDI models, Yosys with read_slang, and the IHP SG13G2 kit under `PDK_ROOT`.
+- Python 3.11 with numpy and spicelib (requirements.txt). spicelib decodes the raw files; frivga.raw also checks that the plots it returns account for every byte of the file, because spicelib passes over a plot that ngspice left half written.
+
+## Commands
+
+On a fresh machine, from the repository root:
+
+    make sim      # the whole transient at the typical corner: wake-up, the eight codes, a two-tone
+    make test     # the pytest tests
+
+More targets:
+
+| Command | Does |
+|---|---|
+| `make sim CORNER=ss` | the same transient at ss_cold (`ff` for ff_hot) |
+| `make loop CODE=H3 CORNER=ss` | differential and common-mode loop gain in closed loop by Middlebrook's injection, with crossover, phase margin and gain margin |
+| `python -m frivga.loop out.raw --band 1e5 1e10` | the extractor behind `make loop` |
+| `make ctrl` | the control logic from rtl/frivga_ctrl.sv through Yosys to cells/frivga_ctrl.sp |
+| `make plots` | the datasheet curves in doc/img |
+| `make signoff` | `signoff run signoff/frivga.toml` |
+
+A wrong CODE (L0 to L3, H0 to H3) or CORNER (tt, ss, ff) stops with a message and exit code 2. `make layout`, `make model` and `make mc` are not built yet.
+
+## Files
+
+| Folder | Content |
+|---|---|
+| cells/ | one hand-written subcircuit a file: frivga_bias, frivga_ota1, frivga_ota2, frivga_cmfb, frivga_ladder, frivga_core, the top frivga, and the generated frivga_ctrl |
+| benches/ | plain ngspice decks, one for each bench of the sign-off, and block benches in benches/blocks |
+| rtl/, flow/, scripts/ | the control logic, its Yosys script and the netlist writer |
+| frivga/ | the Python package: loop extractor, settling, spectrum and gain reads, the loop runner, plots |
+| signoff/ | frivga.toml, the copied locked limits, and pending |
+| doc/ | datasheet, design review, bias notes, design failure notes in doc/notes, curves in doc/img |
+| tests/ | pytest, with own inputs in tests/cases |
+
+## Continuous integration
+
+`.ci/run` installs the Python packages in a fresh environment, rebuilds the control netlist and checks it against the committed one, runs `make test`, prints signoff/pending and runs `signoff run signoff/frivga.toml` whole.
