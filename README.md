@@ -1,6 +1,6 @@
 # frivga
 
-frivga is a closed-loop fully differential variable-gain amplifier for the burst-mode receive path of an optical link, built on IHP SG13G2 with sg13_lv MOS, rppd and cap_cmim at 1.2 V. It covers 0 to 18 dB in 3 dB steps over two ranges (L from 0 to 9 dB, H from 9 to 18 dB), reaches 45 MHz of closed-loop bandwidth at 18 dB at the slowest corner, and wakes from power-down in under 85 ns, so it can be powered down between bursts.
+frivga is a closed-loop fully differential variable-gain amplifier for the burst-mode receive path of an optical link, built on IHP SG13G2 with sg13_lv MOS, rppd and cap_cmim at 1.2 V. It covers 0 to 18 dB in 3 dB steps over two ranges (L from 0 to 9 dB, H from 9 to 18 dB), reaches 46 MHz of closed-loop bandwidth at 18 dB at the slowest corner, and wakes from power-down in under 85 ns, so it can be powered down between bursts.
 
 ```
           50R   ladder P (rppd, taps t0 ... t18)
@@ -31,26 +31,28 @@ Every figure below is from the schematic (every analog block as kit transistors,
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| bandwidth_18db | at least 40 MHz | 45.5 MHz | ss_cold, H3 | met on the schematic |
-| bandwidth_18db_stretch | at least 60 MHz | 45.5 MHz | ss_cold, H3 | missed (stretch, gates nothing) |
-| phase_margin_dm | at least 55 deg | 67.1 deg | ff_hot, H0 | met |
-| phase_margin_cm | at least 50 deg | 81.3 deg | ff_hot, L3 | met |
+| bandwidth_18db | at least 40 MHz | 46.2 MHz | ss_cold, H3 | met on the schematic |
+| bandwidth_18db_stretch | at least 60 MHz | 46.2 MHz | ss_cold, H3 | missed (stretch, gates nothing) |
+| phase_margin_dm | at least 55 deg | 62.1 deg | ff_hot, H0 | met |
+| phase_margin_cm | at least 50 deg | 80.4 deg | ff_hot, L3 | met |
 | wakeup | at most 100 ns | 84.3 ns | tt, L3 | met |
-| startup | at most 1000 ns | 28.4 ns where it settles | ss_cold, L3 | missed at H3 for ss_cold and ff_hot (signoff/pending) |
-| gain_error | within 0.3 dB | -0.098 dB | ff_hot, H3 | met |
-| gain_mismatch | sigma at most 0.0666 dB | 0.026 dB | tt, H3, 30 samples | met |
-| hd3 | at most -50 dBc | -73.4 dBc | ss_cold, H3 | met |
-| power_active | at most 4 mW | 2.27 mW | tt | met |
+| startup | at most 1000 ns | 27.2 ns | ss_cold, L3 | met |
+| gain_error | within 0.3 dB | 0.081 dB | ss_cold, H3 | met |
+| gain_mismatch | sigma at most 0.0666 dB | 0.021 dB | tt, H3, 30 samples | met |
+| hd3 | at most -50 dBc | -73.3 dBc | ss_cold, H3 | met |
+| power_active | at most 4 mW | 2.25 mW | tt | met |
 | power_down_current | at most 5 uA | 1.44 uA | ff_hot | met |
-| noise_stretch | at most 15 nV/rtHz | 9.35 nV/rtHz | ff_hot, H3 | met (stretch), from .noise |
-| function_typical | within 0.3 dB | 0.008 dB | tt | met |
-| function_corners | within 0.3 dB | -0.101 dB | ff_hot, H3 | met |
-| output_cm_dc (the project's own row) | 0.4455 to 0.4545 V | 0.4466 V | ss_cold, H3 | met (read from the wakeup runs) |
+| noise_stretch | at most 15 nV/rtHz | 10.4 nV/rtHz | ff_hot, H3 | met (stretch), from .noise |
+| function_typical | within 0.3 dB | 0.017 dB | tt | met |
+| function_corners | within 0.3 dB | 0.080 dB | ss_cold, H3 | met |
+| output_cm_dc (the project's own row) | 0.4455 to 0.4545 V | 0.4467 V | ss_cold, H3 | met (read from the wakeup runs) |
 | model_bandwidth | within 10% | | | not built (signoff/pending) |
 | logic_bench, logic_reset | 0 | | | not built (signoff/pending) |
 | logic_setup_slack, logic_hold_slack, logic_route | | | | not built (signoff/pending) |
 
-The whole `signoff run` took 6 min 14 s on 8 cores.
+The startup row has little margin at H3: the DC output there ends 0.94% above the gain at ss_cold and 0.79% below it at ff_hot, against a 1% band (doc/notes/startup_h3.rst).
+
+The whole `signoff run` took 6 min 27 s on 8 cores.
 
 ## Tools
 
