@@ -1,8 +1,7 @@
-import re
-
 import numpy as np
 import pytest
 
+import outputs
 import rawfile
 from frivga import gain
 
@@ -39,13 +38,7 @@ def write(path, time, differential):
 
 
 def measure(capsys, *arguments):
-    code = gain.main([str(item) for item in arguments])
-    captured = capsys.readouterr()
-    return code, captured.out, captured.err
-
-
-def figures(text):
-    return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", text, re.MULTILINE)}
+    return outputs.measure(capsys, gain.main, *arguments)
 
 
 def windows(order):
@@ -63,7 +56,7 @@ def test_known_amplitudes(tmp_path, capsys, order):
     code, out, err = measure(capsys, path, "--freq", FREQUENCY, "--input-amplitude", INPUT, *windows(order),
                              "--name", "error_db")
     assert code == 0, err
-    result = figures(out)
+    result = outputs.figures(out)
     for position, index in enumerate(order):
         assert result[f"error_{position}_db"] == pytest.approx(ERRORS[index], abs=0.005)
     assert result["error_db"] == pytest.approx(-0.25, abs=0.005)
@@ -78,7 +71,7 @@ def test_worst_keeps_its_sign(tmp_path, capsys, errors):
         code, out, err = measure(capsys, path, "--freq", FREQUENCY, "--input-amplitude", INPUT, *windows(order),
                                  "--name", "step_error_db")
         assert code == 0, err
-        assert figures(out)["step_error_db"] == pytest.approx(errors[1], abs=0.005)
+        assert outputs.figures(out)["step_error_db"] == pytest.approx(errors[1], abs=0.005)
 
 
 def test_window_of_exactly_whole_periods(tmp_path, capsys):
@@ -89,7 +82,7 @@ def test_window_of_exactly_whole_periods(tmp_path, capsys):
     code, out, err = measure(capsys, path, "--freq", FREQUENCY, "--input-amplitude", INPUT,
                              "--window", "1u:5u:0", "--name", "error_db")
     assert code == 0, err
-    assert figures(out)["error_db"] == pytest.approx(0.0, abs=0.005)
+    assert outputs.figures(out)["error_db"] == pytest.approx(0.0, abs=0.005)
 
 
 # inputs that must fail

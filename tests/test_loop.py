@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+import outputs
 import rawfile
 from frivga import loop
 
@@ -88,13 +89,7 @@ def sweep(low=10.0, high=1e10, per_decade=200):
 
 
 def measure(capsys, *arguments):
-    code = loop.main([str(item) for item in arguments])
-    captured = capsys.readouterr()
-    return code, captured.out, captured.err
-
-
-def figures(text):
-    return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", text, re.MULTILINE)}
+    return outputs.measure(capsys, loop.main, *arguments)
 
 
 def write_loop(path, response, capsys, frequency=None, ascii=False, checks=True, band=BAND):
@@ -133,7 +128,7 @@ def test_two_pole_margin(tmp_path, capsys, ascii):
     path = write_loop(tmp_path / "two_pole.raw", response, capsys, ascii=ascii)
     code, out, err = measure(capsys, path, *BAND)
     assert code == 0, err
-    result = figures(out)
+    result = outputs.figures(out)
     assert result["pm_deg"] == pytest.approx(margin, abs=0.05)
     assert result["fc_mhz"] == pytest.approx(crossover / 1e6, rel=1e-3)
     assert "gm_db" not in result
@@ -156,7 +151,7 @@ def test_three_pole_gain_margin(tmp_path, capsys):
     path = write_loop(tmp_path / "three_pole.raw", response, capsys)
     code, out, err = measure(capsys, path, *BAND)
     assert code == 0, err
-    result = figures(out)
+    result = outputs.figures(out)
     assert result["pm_deg"] == pytest.approx(crossing[1], abs=0.05)
     assert result["fc_mhz"] == pytest.approx(crossing[0] / 1e6, rel=1e-3)
     assert result["gm_db"] == pytest.approx(margin, abs=0.05)
@@ -172,7 +167,7 @@ def test_three_pole_phase_past_minus_180(tmp_path, capsys):
     path = write_loop(tmp_path / "wrapped.raw", response, capsys)
     code, out, err = measure(capsys, path, *BAND)
     assert code == 0, err
-    result = figures(out)
+    result = outputs.figures(out)
     assert result["pm_deg"] == pytest.approx(crossing[1], abs=0.05)
     assert result["gm_db"] == pytest.approx(margin, abs=0.05)
     assert result["gm_db"] < 0
@@ -188,7 +183,7 @@ def test_worst_crossing_of_one_loop(tmp_path, capsys):
     path = write_loop(tmp_path / "peaking.raw", response, capsys, frequency=sweep(per_decade=400))
     code, out, err = measure(capsys, path, *BAND)
     assert code == 0, err
-    result = figures(out)
+    result = outputs.figures(out)
     assert result["pm_deg"] == pytest.approx(worst[1], abs=0.05)
     assert result["fc_mhz"] == pytest.approx(worst[0] / 1e6, rel=1e-3)
     assert result["gm_db"] == pytest.approx(min(margins), abs=0.05)
@@ -201,7 +196,7 @@ def test_crossings_outside_the_band_are_not_read(tmp_path, capsys):
 
     code, out, err = measure(capsys, path, "--band", "1e3", "2e7")
     assert code == 0, err
-    result = figures(out)
+    result = outputs.figures(out)
     assert result["pm_deg"] == pytest.approx(crossings[0][1], abs=0.05)
     assert result["fc_mhz"] == pytest.approx(crossings[0][0] / 1e6, rel=1e-3)
 
@@ -218,7 +213,7 @@ def test_phase_crossing_outside_the_band_is_not_read(tmp_path, capsys):
 
     code, out, err = measure(capsys, path, *band)
     assert code == 0, err
-    result = figures(out)
+    result = outputs.figures(out)
     assert result["pm_deg"] == pytest.approx(crossing[1], abs=0.05)
     assert "gm_db" not in result
     assert "phase stays above -180 deg in the band" in out
@@ -236,7 +231,7 @@ def test_worst_of_two_codes_in_either_order(tmp_path, capsys, order):
     paths = [write_loop(tmp_path / f"code{index}.raw", responses[index], capsys) for index in range(2)]
     code, out, err = measure(capsys, *[paths[index] for index in order], *BAND)
     assert code == 0, err
-    result = figures(out)
+    result = outputs.figures(out)
     assert result["pm_deg"] == pytest.approx(phase[0][1], abs=0.05)
     assert result["fc_mhz"] == pytest.approx(phase[0][0] / 1e6, rel=1e-3)
     assert result["gm_db"] == pytest.approx(gain[1], abs=0.05)
@@ -325,7 +320,7 @@ def test_check_point_reading(tmp_path, capsys, reading, passes):
     code, out, err = measure(capsys, path, *BAND)
     if passes:
         assert code == 0, err
-        assert "pm_deg" in figures(out)
+        assert "pm_deg" in outputs.figures(out)
     else:
         assert code != 0 and out == ""
         assert f"reads {reading:+.4f} dB" in err
@@ -441,7 +436,7 @@ def test_ngspice_raw_file(tmp_path, ascii):
     low, high = 1e5, 1e9
     crossover = bisect(lambda frequency: abs(rc_loop(frequency)) - 1, low, high)
     margin = 180 + math.degrees(np.angle(rc_loop(crossover)))
-    measured = figures(result.stdout)
+    measured = outputs.figures(result.stdout)
     assert measured["pm_deg"] == pytest.approx(margin, abs=0.05)
     assert measured["fc_mhz"] == pytest.approx(crossover / 1e6, rel=1e-3)
     assert "gm_db" not in measured

@@ -1,5 +1,4 @@
 import math
-import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -7,6 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+import outputs
 import rawfile
 from frivga import settle
 
@@ -35,13 +35,7 @@ def rise(time, final, tau, initial=0.0):
 
 
 def measure(capsys, *arguments):
-    code = settle.main([str(item) for item in arguments])
-    captured = capsys.readouterr()
-    return code, captured.out, captured.err
-
-
-def figures(text):
-    return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", text, re.MULTILINE)}
+    return outputs.measure(capsys, settle.main, *arguments)
 
 
 def arguments(path, mode="wakeup"):
@@ -55,7 +49,7 @@ def test_exponential(tmp_path, capsys, mode, cm_tau, dm_tau):
     path = write(tmp_path / "rise.raw", time, rise(time, VOCM, cm_tau), rise(time, DM, dm_tau))
     code, out, err = measure(capsys, *arguments(path, mode))
     assert code == 0, err
-    result = figures(out)
+    result = outputs.figures(out)
     assert result["settle_ns"] == pytest.approx(max(cm_tau, dm_tau) * math.log(100) * 1e9, rel=5e-4)
     assert result["final_cm"] == pytest.approx(VOCM, rel=1e-6)
     assert result["final_dm"] == pytest.approx(DM, rel=1e-6)
@@ -73,7 +67,7 @@ def test_late_ring_counts(tmp_path, capsys, late):
     path = write(tmp_path / "ring.raw", time, cm, dm)
     code, out, err = measure(capsys, *arguments(path))
     assert code == 0, err
-    result = figures(out)
+    result = outputs.figures(out)
     assert result["settle_ns"] == pytest.approx((exit_time - START) * 1e9, rel=5e-4)
     assert result["settle_ns"] > 2 * 4 * math.log(100)
 
@@ -85,7 +79,7 @@ def test_final_value_is_the_mean_of_the_last_five_percent(tmp_path, capsys):
     path = write(tmp_path / "drift.raw", time, rise(time, VOCM, 4e-9) * drift, rise(time, DM, 4e-9) * drift)
     code, out, err = measure(capsys, *arguments(path))
     assert code == 0, err
-    result = figures(out)
+    result = outputs.figures(out)
     assert result["final_cm"] == pytest.approx(VOCM * (1 + 0.01 * 0.975), rel=1e-5)
     assert result["final_dm"] == pytest.approx(DM * (1 + 0.01 * 0.975), rel=1e-5)
 
@@ -95,7 +89,7 @@ def test_never_leaving_the_band_settles_at_once(tmp_path, capsys):
     path = write(tmp_path / "flat.raw", time, np.full_like(time, VOCM), np.full_like(time, DM))
     code, out, err = measure(capsys, *arguments(path))
     assert code == 0, err
-    assert figures(out)["settle_ns"] == 0
+    assert outputs.figures(out)["settle_ns"] == 0
 
 
 @pytest.mark.parametrize("latched", ["CM", "DM"])
@@ -106,7 +100,7 @@ def test_latched_output_reads_nan(tmp_path, capsys, latched):
     path = write(tmp_path / "latched.raw", time, cm, dm)
     code, out, err = measure(capsys, *arguments(path))
     assert code == 0, err
-    assert math.isnan(figures(out)["settle_ns"])
+    assert math.isnan(outputs.figures(out)["settle_ns"])
     offset = (1.2 / VOCM - 1) * 100 if latched == "CM" else (1.1 / DM - 1) * 100
     assert f"final {latched}" in out and f"+{offset:.3g}%" in out
     assert f"final {'DM' if latched == 'CM' else 'CM'}" not in out
@@ -119,11 +113,11 @@ def test_final_value_between_the_modes(tmp_path, capsys):
 
     code, out, err = measure(capsys, *arguments(path, "wakeup"))
     assert code == 0, err
-    assert figures(out)["settle_ns"] == pytest.approx(4 * math.log(100), rel=5e-4)
+    assert outputs.figures(out)["settle_ns"] == pytest.approx(4 * math.log(100), rel=5e-4)
 
     code, out, err = measure(capsys, *arguments(path, "startup"))
     assert code == 0, err
-    assert math.isnan(figures(out)["settle_ns"])
+    assert math.isnan(outputs.figures(out)["settle_ns"])
     assert "DM is still outside" in out
 
 
@@ -132,7 +126,7 @@ def test_final_value_off_by_more_than_two_percent(tmp_path, capsys):
     path = write(tmp_path / "off.raw", time, rise(time, 0.98 * VOCM * 0.999, 4e-9), rise(time, DM, 4e-9))
     code, out, err = measure(capsys, *arguments(path))
     assert code == 0, err
-    assert math.isnan(figures(out)["settle_ns"])
+    assert math.isnan(outputs.figures(out)["settle_ns"])
     assert "final CM" in out
 
 
@@ -142,7 +136,7 @@ def test_ringing_to_the_end_reads_nan(tmp_path, capsys):
     path = write(tmp_path / "oscillating.raw", time, rise(time, VOCM, 4e-9), dm)
     code, out, err = measure(capsys, *arguments(path))
     assert code == 0, err
-    assert math.isnan(figures(out)["settle_ns"])
+    assert math.isnan(outputs.figures(out)["settle_ns"])
     assert "DM is still outside" in out
 
 
@@ -151,7 +145,7 @@ def test_plain_vector_names(tmp_path, capsys):
     path = write(tmp_path / "plain.raw", time, rise(time, VOCM, 4e-9), rise(time, DM, 10e-9), names=("outp", "outn"))
     code, out, err = measure(capsys, *arguments(path))
     assert code == 0, err
-    assert figures(out)["settle_ns"] == pytest.approx(10 * math.log(100), rel=5e-4)
+    assert outputs.figures(out)["settle_ns"] == pytest.approx(10 * math.log(100), rel=5e-4)
 
 
 # inputs that must fail
@@ -200,7 +194,7 @@ def test_ngspice_raw_file(tmp_path, capsys):
     code, out, err = measure(capsys, tmp_path / "rc_settle.raw", "--start", "20n", "--vocm", "0.45",
                              "--expect-dm", "0.2")
     assert code == 0, err
-    result = figures(out)
+    result = outputs.figures(out)
     assert result["settle_ns"] == pytest.approx(10 * math.log(100), rel=1e-3)
     assert result["final_cm"] == pytest.approx(0.45, rel=1e-4)
     assert result["final_dm"] == pytest.approx(0.2, rel=1e-4)

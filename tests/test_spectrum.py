@@ -1,8 +1,7 @@
-import re
-
 import numpy as np
 import pytest
 
+import outputs
 import rawfile
 from frivga import spectrum
 
@@ -30,13 +29,7 @@ def write(path, time, differential, common=0.45):
 
 
 def measure(capsys, *arguments):
-    code = spectrum.main([str(item) for item in arguments])
-    captured = capsys.readouterr()
-    return code, captured.out, captured.err
-
-
-def figures(text):
-    return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", text, re.MULTILINE)}
+    return outputs.measure(capsys, spectrum.main, *arguments)
 
 
 def read(path, capsys, harmonic=3, start=1e-6, periods=10, *extra):
@@ -50,7 +43,7 @@ def test_known_harmonic(tmp_path, capsys, harmonic, expected):
     path = write(tmp_path / "tone.raw", time, tone(time))
     code, out, err = read(path, capsys, harmonic)
     assert code == 0, err
-    result = figures(out)
+    result = outputs.figures(out)
     assert result[f"hd{harmonic}_dbc"] == pytest.approx(expected, abs=0.05)
     assert result["fundamental_v"] == pytest.approx(AMPLITUDE, rel=1e-3)
 
@@ -60,7 +53,7 @@ def test_single_vector(tmp_path, capsys):
     path = write(tmp_path / "tone.raw", time, tone(time))
     code, out, err = read(path, capsys, 3, 1e-6, 10, "--signal", "outp")
     assert code == 0, err
-    result = figures(out)
+    result = outputs.figures(out)
     assert result["hd3_dbc"] == pytest.approx(-60.0, abs=0.05)
     assert result["fundamental_v"] == pytest.approx(AMPLITUDE / 2, rel=1e-3)
 
@@ -77,7 +70,7 @@ def test_steps_that_follow_the_signal(tmp_path, capsys):
     path = write(tmp_path / "tone.raw", time, tone(time))
     code, out, err = read(path, capsys)
     assert code == 0, err
-    result = figures(out)
+    result = outputs.figures(out)
     assert result["hd3_dbc"] == pytest.approx(-60.0, abs=0.05)
     assert result["fundamental_v"] == pytest.approx(AMPLITUDE, rel=1e-3)
 
@@ -90,11 +83,11 @@ def test_window_follows_from(tmp_path, capsys):
 
     code, out, err = read(path, capsys, 3, 0.05e-6, 9)
     assert code == 0, err
-    assert figures(out)["hd3_dbc"] < -100
+    assert outputs.figures(out)["hd3_dbc"] < -100
 
     code, out, err = read(path, capsys, 3, 1.05e-6, 9)
     assert code == 0, err
-    assert figures(out)["hd3_dbc"] == pytest.approx(-60.0, abs=0.05)
+    assert outputs.figures(out)["hd3_dbc"] == pytest.approx(-60.0, abs=0.05)
 
 
 # inputs that must fail
