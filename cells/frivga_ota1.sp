@@ -1,10 +1,10 @@
 * frivga_ota1: pmos input pair with resistor-set output common mode
 .subckt frivga_ota1 vdd vss inp inn o1p o1n vbp
 
-* tail, 80 bias units of 5 uA; short of headroom at ss_cold, so vdsat is kept under 0.1 V
+* tail, 80 bias units of 5 uA; at ss_cold and L0 it keeps its current with 0.19 V across it
 XMT cs vbp vdd vdd sg13_lv_pmos w=400u l=0.5u ng=80 as=77.5p ad=76p ps=441u pd=430u
 
-* input pair in its own n-well on the common source; l=0.2u keeps the summing node near 0.2 pF
+* input pair in its own n-well on the common source; l=0.2u keeps the summing node near 0.14 pF
 XM1 o1p inp cs cs sg13_lv_pmos w=160u l=0.2u ng=16 as=33.4p ad=30.4p ps=187u pd=166u
 XM2 o1n inn cs cs sg13_lv_pmos w=160u l=0.2u ng=16 as=33.4p ad=30.4p ps=187u pd=166u
 
