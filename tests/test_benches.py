@@ -1,8 +1,10 @@
+import argparse
 import math
 
 import numpy as np
 import pytest
 
+import outputs
 import rawfile
 from frivga import benches, loop_run
 from frivga.cli import MeasurementError
@@ -28,7 +30,7 @@ def sim_record(path, errors=SIM_ERRORS, im3_dbc=-55.0):
 
 
 def figures(lines):
-    return {name.strip(): float(value) for name, value in (line.split("=") for line in lines if "=" in line)}
+    return outputs.figures("\n".join(lines))
 
 
 def test_nominal_gain_of_each_code():
@@ -99,5 +101,5 @@ def test_loop_deck_takes_parameters_after_its_own(tmp_path):
 def test_code_argument():
     assert loop_run.code_number("4.0") == 4
     for wrong in ("8", "-1", "2.5"):
-        with pytest.raises(Exception):
+        with pytest.raises(argparse.ArgumentTypeError):
             loop_run.code_number(wrong)
