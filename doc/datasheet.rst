@@ -17,7 +17,7 @@ Pin        Direction  Description
 vdd, vss   supply     1.08 to 1.32 V
 inp, inn   input      from a 50 ohm per side driver at 0.3 V common mode
 outp, outn output     0.45 V common mode, 0.5 pF per side
-vocm       input      output common-mode reference, 0.45 V, draws 4.5 uA
+vocm       input      output common-mode reference, 0.45 V, draws 4.1 to 4.9 uA over the corners (core_op bench)
 ibias      input      10 uA sunk from the receiver's bias generator, stopped in power-down
 range      input      0 selects L, 1 selects H, static
 step1/0    input      gain step within the range, static

@@ -16,7 +16,7 @@ The plan of frivga was reviewed before design work by reviewers who had only the
      - tt, H0 and L0: pair capacitance with the ladder's Thevenin resistance puts a pole at 80 to 150 MHz, phase margin 39 to 52 deg
      - serious
      - Pair of w=160u l=0.2u. Tap gates with the PMOS half at minimum and a 6 um NMOS half, since a 2 um one left 1.3 kohm at ss_cold and cut the H3 bandwidth to 29 MHz. Lead capacitors Cf_H of 54 fF and Cf_L of 144 fF, switched at the summing node. Cf_H is kept below Cf R_above = C_sum (Rs + R_below) because its pole with R_above sets the H3 bandwidth.
-     - phase_margin_dm: worst 62.1 deg (ff_hot, H0). bandwidth_18db: worst 46.2 MHz (ss_cold). Summing node 132 fF at ss_cold and 135 fF at tt (``signoff sim signoff/frivga.toml core_op``)
+     - phase_margin_dm: worst 62.1 deg (ff_hot, H0). bandwidth_18db: worst 46.2 MHz (ss_cold). Summing node at L0 132 fF at ss_cold and 135 fF at tt, 138 fF at tt and H0 (``signoff sim signoff/frivga.toml core_op``)
    * - Transmission-gate Cc switches with a dead band
      - ss_cold, H3, 400 mVppd at 10 MHz: 0.15 to 6 kohm over the swing, HD3 of -44 to -49 dBc
      - serious
@@ -51,7 +51,7 @@ The plan of frivga was reviewed before design work by reviewers who had only the
      - a 10% change of the second-stage current needs 17 mV of common-mode error, 3.7% of vocm
      - serious
      - The error amplifier has a high-impedance output: a degenerated PMOS pair with two tails, three mirrors onto vcmfb, and Miller capacitors of 0.43 pF from vcmfb to each output. It can still pull vcmfb to vdd. Its PMOS mirror runs at the loads' current density, so the mirrors add no systematic offset.
-     - Final common mode 0.4467 to 0.4481 V over 24 wakeup runs, within 3.3 mV of 0.45 V (budget 4.5 mV). The vocm pin sits 4.5 mV low, because the reference network draws 4.5 uA through the bench's 1 kohm, and the amplifier's offset puts the outputs 1.9 to 2.8 mV above the pin (``core_op`` at H3). phase_margin_cm: worst 80.4 deg. The project's own row output_cm_dc holds the final common mode within 1% of vocm at every code and corner.
+     - Final common mode 0.4467 to 0.4481 V over 24 wakeup runs, within 3.3 mV of 0.45 V (budget 4.5 mV). The vocm pin sits 4.1 to 4.9 mV low, because the reference network draws that current through the bench's 1 kohm, and the amplifier's offset puts the outputs 0.8 to 2.9 mV above the pin (``signoff sim signoff/frivga.toml core_op --at code=7``, run at tt, ss_cold and ff_hot). phase_margin_cm: worst 80.4 deg. The project's own row output_cm_dc holds the final common mode within 1% of vocm at every code and corner.
 
 Changes to the plan
 -------------------

@@ -18,4 +18,4 @@ No.    Change                                                      ss_cold      
 5      15 kohm ladder, taps unchanged in ratio                     +2.72%          +0.93%          spread 1.79%, H0 margin 59 deg at ff_hot
 =====  ==========================================================  ==============  ==============  ============================================================
 
-The fix is the fifth change. A 15 kohm ladder takes the rppd share down to 0.31% and loads the second stage less. The taps were then set on the DC outputs midway between ss_cold and ff_hot, and Cf_H was raised to 54 fF, which brought the H0 margin at ff_hot back to 62 deg. H3 now ends 0.94% above the gain at ss_cold and 0.79% below it at ff_hot, inside the band but with little margin. More open-loop gain is what would widen it.
+The fix is the fifth change. A 15 kohm ladder takes the rppd share down to 0.31% and loads the second stage less. The taps were then set on the DC outputs midway between ss_cold and ff_hot, and Cf_H was raised to 54 fF, which brought the H0 margin at ff_hot back to 62 deg (``signoff run signoff/frivga.toml``, phase_margin_dm). H3 now ends 0.94% above the gain at ss_cold and 0.79% below it at ff_hot (final_dm of the startup bench in ``signoff run signoff/frivga.toml``), inside the band but with little margin. More open-loop gain is what would widen it.
