@@ -1,6 +1,10 @@
 CORNER ?= tt
 CODE ?= H3
-PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+
+# every target that runs python, the sign-off's post scripts included, finds the project's own environment first
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 corner_tt := tt
 corner_ss := ss_cold
@@ -19,6 +23,13 @@ code = $(code_$(CODE))
 
 .PHONY: all sim loop test ctrl signoff plots check-corner check-code clean
 
+# made once from requirements.txt, so a fresh clone needs nothing run first
+$(VENV)/ready: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --upgrade pip
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+	touch $@
+
 all: ctrl test
 
 check-corner:
@@ -28,17 +39,17 @@ check-code:
 	@test -n "$(code)" || { echo "CODE must be one of L0 L1 L2 L3 H0 H1 H2 H3, not '$(CODE)'" >&2; exit 2; }
 
 # whole transient on transistors: wake-up, the eight codes, a two-tone
-sim: check-corner cells/frivga_ctrl.sp
+sim: check-corner $(VENV)/ready cells/frivga_ctrl.sp
 	signoff sim signoff/frivga.toml sim --corner $(corner)
 
 # differential and common-mode loop gain in closed loop
-loop: check-corner check-code cells/frivga_ctrl.sp
+loop: check-corner check-code $(VENV)/ready cells/frivga_ctrl.sp
 	@echo "differential loop, $(CODE) at $(corner)"
 	$(PYTHON) -m frivga.loop_run benches/loop_dm.sp --code $(code) --corner $(corner) --dir build/loop/$(CODE)_$(CORNER)/dm --dc 0 0.2
 	@echo "common-mode loop, $(CODE) at $(corner)"
 	$(PYTHON) -m frivga.loop_run benches/loop_cm.sp --code $(code) --corner $(corner) --dir build/loop/$(CODE)_$(CORNER)/cm
 
-test:
+test: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
 
 # control logic, mapped to the kit's cells
@@ -48,14 +59,14 @@ build/ctrl/frivga_ctrl.v: rtl/frivga_ctrl.sv flow/synth_ctrl.ys
 	mkdir -p build/ctrl
 	TMPDIR=/tmp TERM=xterm yosys -q -s flow/synth_ctrl.ys
 
-cells/frivga_ctrl.sp: build/ctrl/frivga_ctrl.v scripts/write_ctrl_spice.py
+cells/frivga_ctrl.sp: build/ctrl/frivga_ctrl.v scripts/write_ctrl_spice.py | $(VENV)/ready
 	$(PYTHON) scripts/write_ctrl_spice.py build/ctrl/frivga_ctrl.v cells/frivga_ctrl.sp
 
-signoff:
+signoff: $(VENV)/ready
 	signoff run signoff/frivga.toml
 
 # datasheet curves at tt, drawn from the runs made here
-plots: cells/frivga_ctrl.sp
+plots: $(VENV)/ready cells/frivga_ctrl.sp
 	signoff sim signoff/frivga.toml ac --corner tt --at code=0,1,2,3,4,5,6,7
 	signoff sim signoff/frivga.toml wakeup --corner tt --at code=7
 	signoff sim signoff/frivga.toml loop_dm --corner tt --at code=4
