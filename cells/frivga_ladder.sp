@@ -5,8 +5,8 @@
 * rppd corner moves the h3 gain by 0.31% against the fixed 50 ohm source, against 0.46% at 10 kohm
 * each tap sits slightly below (r_t - g rs)/(1 + g), so the ratio makes up the dc loop-gain error
 * midway between ss_cold and ff_hot
-XR1 in t18 vss rppd w=2u l=11.844u b=0
-XR2 t18 t15 vss rppd w=2u l=4.315u b=0
+XR1 in t18 vss rppd w=2u l=11.861u b=0
+XR2 t18 t15 vss rppd w=2u l=4.298u b=0
 XR3 t15 t12 vss rppd w=2u l=5.556u b=0
 XR4 t12 t9 vss rppd w=2u l=6.883u b=0
 XR5 t9 t6 vss rppd w=2u l=8.150u b=0

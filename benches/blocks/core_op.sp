@@ -15,7 +15,7 @@ let out_p = v(outp)
 let out_n = v(outn)
 let vocm_pin = v(vocm)
 let sense_v = v(xdut.xcore.xcmfb.sense)
-let ref_v = v(xdut.xcore.xcmfb.ref)
+let tail_cm_vds_mv = (v(vdd) - v(xdut.xcore.xcmfb.cs))*1e3
 
 * the switch of the selected range carries no dc current, so 1/gds is its resistance
 let r_switch_high_p = 1/@n.xdut.xcore.xota2.xshp.nsg13_lv_nmos[gds]
@@ -28,7 +28,8 @@ let gain1 = @n.xdut.xcore.xota1.xm1.nsg13_lv_pmos[gm]/(@n.xdut.xcore.xota1.xm1.n
 let c_pair = @n.xdut.xcore.xota1.xm1.nsg13_lv_pmos[cgs] + @n.xdut.xcore.xota1.xm1.nsg13_lv_pmos[cgb] + @n.xdut.xcore.xota1.xm1.nsg13_lv_pmos[cgd]*(1 + gain1)
 let c_switches = @n.xdut.xladp.xn0.nsg13_lv_nmos[css] + @n.xdut.xladp.xn1.nsg13_lv_nmos[css] + @n.xdut.xladp.xn2.nsg13_lv_nmos[css] + @n.xdut.xladp.xn3.nsg13_lv_nmos[css] + @n.xdut.xladp.xn4.nsg13_lv_nmos[css] + @n.xdut.xladp.xn5.nsg13_lv_nmos[css] + @n.xdut.xladp.xn6.nsg13_lv_nmos[css] + @n.xdut.xladp.xsfh.nsg13_lv_nmos[css] + @n.xdut.xladp.xsfl.nsg13_lv_nmos[css]
 let c_sum_ff = (c_pair + c_switches + 20e-15)*1e15
+let vcmfb_v = v(xdut.vcmfb)
 let tail_vds_mv = tail_vds*1e3
-print tail_vds_mv sum_v out_p out_n vocm_pin sense_v ref_v r_switch_high_p r_switch_high_n r_switch_low_p r_switch_low_n gain1 c_sum_ff
+print vcmfb_v tail_vds_mv sum_v out_p out_n vocm_pin sense_v tail_cm_vds_mv r_switch_high_p r_switch_high_n r_switch_low_p r_switch_low_n gain1 c_sum_ff
 .endc
 .end
