@@ -42,12 +42,9 @@ check-code:
 sim: check-corner $(VENV)/ready cells/frivga_ctrl.sp
 	signoff sim signoff/frivga.toml sim --corner $(corner)
 
-# differential and common-mode loop gain in closed loop
+# differential and common-mode loop gain in closed loop, through the sign-off's own corner header
 loop: check-corner check-code $(VENV)/ready cells/frivga_ctrl.sp
-	@echo "differential loop, $(CODE) at $(corner)"
-	$(PYTHON) -m frivga.loop_run benches/loop_dm.sp --code $(code) --corner $(corner) --dir build/loop/$(CODE)_$(CORNER)/dm --dc 0 0.2
-	@echo "common-mode loop, $(CODE) at $(corner)"
-	$(PYTHON) -m frivga.loop_run benches/loop_cm.sp --code $(code) --corner $(corner) --dir build/loop/$(CODE)_$(CORNER)/cm
+	signoff sim signoff/frivga.toml loop_dm loop_cm --corner $(corner) --at code=$(code) --out build/loop/$(CODE)_$(CORNER)
 
 test: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests

@@ -9,12 +9,12 @@ XRS2 outn sense vss rppd w=2u l=309.3u b=0
 XCS1 outp sense cap_cmim w=12u l=12u
 XCS2 outn sense cap_cmim w=12u l=12u
 
-* error amplifier, two tails of 8 bias units with 1 kohm between the sources. vocm goes straight
+* error amplifier, two tails of 8 bias units with 0.45 kohm between the sources. vocm goes straight
 * to a gate, so the pin carries no dc current and the source's own resistance adds no offset.
 * l=1u lowers the pair's threshold, which keeps the tails out of the triode at ss_cold
 XMTS cs vbp vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8 as=9.1p ad=7.6p ps=53.6u pd=43u
 XMTR cr vbp vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8 as=9.1p ad=7.6p ps=53.6u pd=43u
-XRD cs cr vss rppd w=2u l=7.5u b=0
+XRD cs cr vss rppd w=2u l=3.2u b=0
 XM1 ds sense cs cs sg13_lv_pmos w=32u l=1u ng=4 as=8.48p ad=6.08p ps=50.1u pd=33.5u
 XM2 dr vocm cr cr sg13_lv_pmos w=32u l=1u ng=4 as=8.48p ad=6.08p ps=50.1u pd=33.5u
 

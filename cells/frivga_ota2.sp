@@ -10,10 +10,10 @@ XM7 outp vcmfb vdd vdd sg13_lv_pmos w=153.6u l=0.3u ng=16 as=32.0p ad=29.2p ps=1
 XM8 outn vcmfb vdd vdd sg13_lv_pmos w=153.6u l=0.3u ng=16 as=32.0p ad=29.2p ps=180u pd=160u
 
 * range h: 0.85 pF; 0.9 kohm of rppd and switch puts the zero near p2
-XRZHP o1p zhp vss rppd w=2u l=9u b=0
+XRZHP o1p zhp vss rppd w=2u l=10.5u b=0
 XCHP zhp chp cap_cmim w=20.6u l=20.6u
 XSHP chp cc_high outp vss sg13_lv_nmos w=80u l=1u ng=8 as=18.2p ad=15.2p ps=104u pd=83u
-XRZHN o1n zhn vss rppd w=2u l=9u b=0
+XRZHN o1n zhn vss rppd w=2u l=10.5u b=0
 XCHN zhn chn cap_cmim w=20.6u l=20.6u
 XSHN chn cc_high outn vss sg13_lv_nmos w=80u l=1u ng=8 as=18.2p ad=15.2p ps=104u pd=83u
 

@@ -13,11 +13,8 @@ import subprocess
 import sys
 from pathlib import Path
 
-from . import corners
-
 ROOT = Path(__file__).resolve().parent.parent
 STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-LEAF_CELLS = ["frivga_bias", "frivga_ota1", "frivga_ota2", "frivga_cmfb", "frivga_ladder"]
 SWEEP = "ac dec 200 {low:g} {high:g}"
 
 
@@ -93,25 +90,17 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m frivga.loop_run", description=__doc__.split("\n")[0])
     parser.add_argument("deck")
     parser.add_argument("--code", type=code_number, required=True)
-    parser.add_argument("--corner", help="tt, ss_cold or ff_hot; without it the sign-off's header and netlist are used")
     parser.add_argument("--dir", required=True)
     parser.add_argument("--band", nargs=2, type=float, default=[1e5, 1e10])
     parser.add_argument("--dc", nargs="*", type=float, default=[], help="values of vout_dc, one loop each")
     args = parser.parse_args(argv)
     folder = Path(args.dir).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    if args.corner:
-        if args.corner not in corners.CORNERS:
-            parser.error(f"unknown corner {args.corner}; choose from {', '.join(corners.CORNERS)}")
-        header = corners.header(args.corner)
-        netlist = folder / "cells.spice"
-        netlist.write_text("".join(f".include {ROOT / 'cells' / name}.sp\n" for name in LEAF_CELLS))
-        (folder / ".spiceinit").write_text(corners.spiceinit())
-        os.environ["SPICE_USERINIT_DIR"] = str(folder)
-        os.environ.setdefault("PDK", "ihp-sg13g2")
-    else:
+    try:
         header = f".include {os.environ['SIGNOFF_HEADER']}\n"
         netlist = os.environ["SIGNOFF_NETLIST"]
+    except KeyError as missing:
+        sys.exit(f"loop run failed: {missing} is not set; run the loop benches through signoff sim")
     conditions = [{"vout_dc": value} for value in args.dc] or [{}]
     try:
         sys.stdout.write(measure(args.deck, header, netlist, folder, {"code": args.code}, conditions, args.band))
