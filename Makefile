@@ -1,5 +1,7 @@
 CORNER ?= tt
 CODE ?= H3
+GDS ?= build/layout/frivga_core.gds
+CELL ?= frivga_core
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 
@@ -21,7 +23,7 @@ code_H3 := 7
 corner = $(corner_$(CORNER))
 code = $(code_$(CODE))
 
-.PHONY: all sim loop test ctrl signoff plots check-corner check-code clean
+.PHONY: all sim loop test rules ctrl signoff plots check-corner check-code clean
 
 # made once from requirements.txt, so a fresh clone needs nothing run first
 $(VENV)/ready: requirements.txt
@@ -51,6 +53,10 @@ loop: check-corner check-code $(VENV)/ready cells/frivga_ctrl.sp
 
 test: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
+
+# latch-up tie reach and wide-line spacing of the drawn core
+rules: $(VENV)/ready
+	$(PYTHON) layout/rules.py $(GDS) $(CELL)
 
 # control logic, mapped to the kit's cells
 ctrl: cells/frivga_ctrl.sp

@@ -60,7 +60,7 @@ The project needs these, as installed on the chip machine kind:
 
 - `signoff`, the project's sign-off. It runs the benches at every corner and judges each figure against the locked rows in signoff/frivga.limits.toml. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending.
 - ngspice 45 with the kit's OSDI models, Yosys with read_slang, and the IHP SG13G2 kit under `PDK_ROOT`.
-- Python 3.11 with numpy and spicelib (requirements.txt). spicelib decodes the raw files; frivga.raw also checks that the plots it returns account for every byte of the file, because spicelib passes over a plot that ngspice left half written.
+- Python 3.11 with numpy, spicelib and klayout (requirements.txt). spicelib decodes the raw files; frivga.raw also checks that the plots it returns account for every byte of the file, because spicelib passes over a plot that ngspice left half written.
 
 ## Commands
 
@@ -78,9 +78,25 @@ More targets:
 | `python -m frivga.loop out.raw --band 1e5 1e10` | the extractor behind `make loop` |
 | `make ctrl` | the control logic from rtl/frivga_ctrl.sv through Yosys to cells/frivga_ctrl.sp |
 | `make plots` | the datasheet curves in doc/img |
+| `make rules` | the layout rules below on build/layout/frivga_core.gds, cell frivga_core (`GDS=` and `CELL=` name another layout) |
 | `make signoff` | `signoff run signoff/frivga.toml` |
 
 A wrong CODE (L0 to L3, H0 to H3) or CORNER (tt, ss, ff) stops with a message and exit code 2. `make layout`, `make model` and `make mc` are not built yet.
+
+## Layout rules
+
+`layout/rules.py GDS CELL` measures two of the kit's rules on a drawn cell, flattened, with KLayout's Python module. It prints one `rules.NAME = VALUE` line for each figure and exits with 1 when a rule is violated. When the layout is missing, cannot be read, lacks the cell or the cell is empty, it prints no figures and exits with 2, so a check that cannot run never reads as a pass.
+
+| Rule | Layer | Minimum space | Beside a line wider than | Over a run above | Figures |
+|---|---|---|---|---|---|
+| M1.e | Metal1 | 0.22 um | 0.3 um | 1 um | m1_e_violations, m1_e_worst_um |
+| M2.e to M5.e | Metal2 to Metal5 | 0.24 um | 0.39 um | 1 um | m2_e_violations ... m5_e_worst_um |
+| M1.f to M5.f | Metal1 to Metal5 | 0.6 um | 10 um | 10 um | m1_f_violations ... m5_f_worst_um |
+| TM2.bR | TopMetal2 | 5 um | 5 um | 50 um | tm2_br_violations, tm2_br_worst_um |
+
+LU.b requires every part of an N+ area outside NWell to lie within 20 um of a substrate tie, which is p+ Activ outside NWell. N+ inside NWell is a well tap and is not counted. The figures are lu_b_nplus_areas, lu_b_ties, lu_b_violations (the N+ pieces out of reach) and lu_b_worst_um, the largest distance from any N+ point to its nearest tie, found to 1 nm (inf when the cell has no tie).
+
+A spacing violation is one gap, counted once, and its worst figure is printed only when there is a violation. wide_space_violations is the sum over the spacing rules. Two points differ from the kit's DRC deck. The deck's LU.b flags only N+ areas that no tie reaches at all, whereas here an area that is reached only in part is a violation too, and the reach is a true circle rather than the deck's stepped octagon. Wide TopMetal2 under the IND marker is left out, as in the deck.
 
 ## Files
 
@@ -89,6 +105,7 @@ A wrong CODE (L0 to L3, H0 to H3) or CORNER (tt, ss, ff) stops with a message an
 | cells/ | one hand-written subcircuit a file: frivga_bias, frivga_ota1, frivga_ota2, frivga_cmfb, frivga_ladder, frivga_core, the top frivga, and the generated frivga_ctrl |
 | benches/ | plain ngspice decks, one for each bench of the sign-off, and block benches in benches/blocks |
 | rtl/, flow/, scripts/ | the control logic, its Yosys script and the netlist writer |
+| layout/ | rules.py, the project's own measurement of layout rules |
 | frivga/ | the Python package: loop extractor, settling, spectrum and gain reads, the loop runner, plots |
 | signoff/ | frivga.toml, the copied locked limits, and pending |
 | doc/ | datasheet, design review, bias notes, design failure notes in doc/notes, curves in doc/img |
