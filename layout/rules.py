@@ -155,12 +155,14 @@ def wide_spacing(layout, cell, rule):
         candidates = metal - shapes(layout, cell, IND)
     wide = candidates.sized(-half).sized(half) & candidates
 
-    # a run must exceed the limit, so the shortest counted run is one dbu longer
+    # A run must exceed the limit, so the shortest counted run is one dbu longer.
+    # The projection metric would let a line's own edge shield the notch it forms
+    # with its wide part, so the euclidean metric is used, as in the kit's deck.
     pairs = metal.separation_check(
         wide,
         dbu_of(layout, rule.space_um),
         False,
-        db.Metrics.Projection,
+        db.Metrics.Euclidian,
         None,
         dbu_of(layout, rule.run_um) + 1,
         None,

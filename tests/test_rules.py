@@ -130,6 +130,19 @@ def test_wide_spacing_worst_in_either_order(capsys, tmp_path, left, right):
     assert read["m3_e_worst_um"] == pytest.approx(0.22, abs=1e-6)
 
 
+@pytest.mark.parametrize("overlap, violations", [(0.99, 0), (1.01, 1)])
+def test_run_is_the_overlap_of_the_lines(capsys, tmp_path, overlap, violations):
+    code, read, _ = run(capsys, tmp_path, shapes.staggered_pair("m2", 0.5, 0.23, overlap))
+    assert read["m2_e_violations"] == violations
+
+
+@pytest.mark.parametrize("space, violations", [(0.21, 1), (0.22, 0)])
+def test_notch_of_one_polygon(capsys, tmp_path, space, violations):
+    code, read, _ = run(capsys, tmp_path, shapes.hairpin("m1", 0.5, space, 2.0))
+    assert read["m1_e_violations"] == violations
+    assert read["wide_space_violations"] == violations
+
+
 def test_inductor_turns_are_left_to_their_own_rules(capsys, tmp_path):
     code, read, _ = run(capsys, tmp_path, shapes.inductor_pair(4.0))
     assert code == 0

@@ -144,6 +144,24 @@ def wide_between(layer, width, left_space, right_space, run):
     return drawing
 
 
+def staggered_pair(layer, width, space, overlap):
+    """A narrow line 3 um long whose end overlaps a 10 um wide line by `overlap`."""
+    drawing = Drawing()
+    wide_line(drawing, layer, width, 10.0)
+    drawing.box(layer, space, 10.0 - overlap, space + NARROW[layer], 13.0 - overlap)
+    return drawing
+
+
+def hairpin(layer, width, space, run):
+    """A wide line that turns back on itself as a narrow line, all one polygon."""
+    drawing = Drawing()
+    narrow = NARROW[layer]
+    wide_line(drawing, layer, width, run + 2)
+    drawing.box(layer, 0, run + 2 - narrow, space + narrow, run + 2)
+    drawing.box(layer, space, 1, space + narrow, run + 2)
+    return drawing
+
+
 def inductor_pair(space):
     """Wide TopMetal2 beside a line, all under the inductor marker."""
     drawing = wide_pair("tm2", 10.0, space, 60.0)
