@@ -3,12 +3,12 @@
 
 The rules are from the SG13G2 layout rules: LU.b in section 7.2 Latch-up
 Guidelines, M1.e and M1.f in section 5.16 Metal1, Mn.e and Mn.f in section 5.17
-Metal(n=2-5) and TM2.bR in section 5.25 TopMetal2. Layer numbers follow section
-2 Layer Table and agree with the kit's EDI stream layer mapping table. The N+
-area and the substrate tie are derived as in the kit's KLayout DRC deck
-(general derivations, and table 7.2 Latch-up): N+ is Activ outside pSD and
-nSD:block, a tie is Activ inside pSD, and both count only outside NWell and
-PWell:block.
+Metal(n=2-5) and TM2.bR in section 5.25 TopMetal2. Layer numbers are those of
+the kit's KLayout DRC deck (layer definitions), and the metals agree with the
+kit's EDI stream layer mapping table. The N+ area and the substrate tie are
+derived as in the deck (general derivations, and table 7.2 Latch-up). N+ is
+Activ outside pSD and nSD:block, a tie is Activ inside pSD, and both count only
+outside NWell and PWell:block.
 """
 
 import argparse
@@ -113,10 +113,10 @@ def uncovered(nplus, ties, radius):
 def tie_reach(layout, cell):
     activ = shapes(layout, cell, ACTIV)
     psd = shapes(layout, cell, PSD)
-    outside_well = shapes(layout, cell, NWELL) + shapes(layout, cell, PWELL_BLOCK)
+    wells = shapes(layout, cell, NWELL) + shapes(layout, cell, PWELL_BLOCK)
 
-    nplus = ((activ - psd - shapes(layout, cell, NSD_BLOCK)) - outside_well).merged()
-    ties = ((activ & psd) - outside_well).merged()
+    nplus = ((activ - psd - shapes(layout, cell, NSD_BLOCK)) - wells).merged()
+    ties = ((activ & psd) - wells).merged()
     lines = [("lu_b_nplus_areas", nplus.count()), ("lu_b_ties", ties.count())]
     if nplus.is_empty():
         return lines + [("lu_b_violations", 0)], 0

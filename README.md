@@ -94,9 +94,9 @@ A wrong CODE (L0 to L3, H0 to H3) or CORNER (tt, ss, ff) stops with a message an
 | M1.f to M5.f | Metal1 to Metal5 | 0.6 um | 10 um | 10 um | m1_f_violations ... m5_f_worst_um |
 | TM2.bR | TopMetal2 | 5 um | 5 um | 50 um | tm2_br_violations, tm2_br_worst_um |
 
-LU.b requires every part of an N+ area outside NWell to lie within 20 um of a substrate tie, which is p+ Activ outside NWell. N+ inside NWell is a well tap and is not counted. The figures are lu_b_nplus_areas, lu_b_ties, lu_b_violations (the N+ pieces out of reach) and lu_b_worst_um, the largest distance from any N+ point to its nearest tie, found to 1 nm (inf when the cell has no tie).
+LU.b requires every part of an N+ area outside NWell and PWell:block to lie within 20 um of a substrate tie, which is p+ Activ outside both. N+ inside NWell is a well tap and is not counted. The figures are lu_b_nplus_areas, lu_b_ties, lu_b_violations (the N+ pieces out of reach) and lu_b_worst_um, the largest distance from any N+ point to its nearest tie, found to 1 nm (inf when the cell has no tie).
 
-A spacing violation is one gap, counted once, and its worst figure is printed only when there is a violation. wide_space_violations is the sum over the spacing rules. Two points differ from the kit's DRC deck. The deck's LU.b flags only N+ areas that no tie reaches at all, whereas here an area that is reached only in part is a violation too, and the reach is a true circle rather than the deck's stepped octagon. Wide TopMetal2 under the IND marker is left out, as in the deck.
+A spacing violation is one gap, counted once, and its worst figure is printed only when there is a violation. wide_space_violations is the sum over the spacing rules. Wide TopMetal2 under the IND marker is left out of TM2.bR, as in the kit's DRC deck. LU.b is stricter than the deck, which flags only N+ areas that no tie reaches at all. Here an area that is reached only in part is a violation too, and the reach is a true circle rather than the deck's stepped octagon.
 
 ## Files
 
