@@ -101,7 +101,28 @@ def measure(argv):
             entries.append(entry)
 
     settle = math.nan if lines else (max(entries) - start) * 1e9
-    return [figure("settle_ns", settle), figure("final_cm", finals["CM"]), figure("final_dm", finals["DM"])] + lines
+    own, own_lines = own_settling(time, signals, finals, targets, start)
+    return [figure("settle_ns", settle), figure("settle_own_ns", own), figure("final_cm", finals["CM"]),
+            figure("final_dm", finals["DM"])] + lines + own_lines
+
+
+def own_settling(time, signals, finals, targets, start):
+    """Settling into a band around each output's own final value, wherever that value lies.
+
+    The half width is 1% of the expected level, not of the final one, so a
+    latched or offset output is held to the same band as a good one.
+    """
+    after = time > start
+    window = np.concatenate(([start], time[after]))
+    entries, lines = [], []
+    for name, values in signals.items():
+        cut = np.concatenate(([np.interp(start, time, values)], values[after]))
+        half_width = BAND * abs(targets[name])
+        entry = last_entry(window, cut, finals[name], half_width)
+        if entry is None or entry > final_start(time):
+            lines.append(f"{name} never stays within {half_width:.4g} V of its own final {finals[name]:.6g} V")
+        entries.append(entry)
+    return (math.nan if lines else (max(entries) - start) * 1e9), lines
 
 
 def main(argv=None):

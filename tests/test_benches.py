@@ -81,6 +81,8 @@ def test_wakeup_counts_from_the_release(tmp_path):
     rawfile.write(tmp_path / "wakeup.raw", [rawfile.transient(time, **{"v(outp)": outp, "v(outn)": outn})])
     read = figures(benches.measure(["wakeup", str(tmp_path)]))
     assert read["settle_ns"] == pytest.approx(10 * math.log(100), rel=0.01)
+    assert read["settle_own_ns"] == pytest.approx(read["settle_ns"], rel=1e-6)
+    assert read["final_dm"] == pytest.approx(0.2, rel=1e-4)
 
 
 def test_loop_deck_without_analysis_marker_fails(tmp_path):

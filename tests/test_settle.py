@@ -51,6 +51,7 @@ def test_exponential(tmp_path, capsys, mode, cm_tau, dm_tau):
     assert code == 0, err
     result = outputs.figures(out)
     assert result["settle_ns"] == pytest.approx(max(cm_tau, dm_tau) * math.log(100) * 1e9, rel=5e-4)
+    assert result["settle_own_ns"] == pytest.approx(result["settle_ns"], rel=1e-6)
     assert result["final_cm"] == pytest.approx(VOCM, rel=1e-6)
     assert result["final_dm"] == pytest.approx(DM, rel=1e-6)
 
@@ -128,6 +129,51 @@ def test_final_value_off_by_more_than_two_percent(tmp_path, capsys):
     assert code == 0, err
     assert math.isnan(outputs.figures(out)["settle_ns"])
     assert "final CM" in out
+
+
+# settling to the output's own final value
+
+@pytest.mark.parametrize("mode", ["wakeup", "startup"])
+def test_wrong_final_value_still_settles_to_its_own(tmp_path, capsys, mode):
+    # 5% high misses both final-value bands, and enters its own 2 mV band after 10 ns ln(210 / 2)
+    time = grid()
+    path = write(tmp_path / "high.raw", time, rise(time, VOCM, 4e-9), rise(time, 1.05 * DM, 10e-9))
+    code, out, err = measure(capsys, *arguments(path, mode))
+    assert code == 0, err
+    result = outputs.figures(out)
+    assert math.isnan(result["settle_ns"])
+    assert result["settle_own_ns"] == pytest.approx(10 * math.log(1.05 * DM / (0.01 * DM)), rel=5e-4)
+    assert result["final_dm"] == pytest.approx(1.05 * DM, rel=1e-6)
+    assert result["final_cm"] == pytest.approx(VOCM, rel=1e-6)
+    assert "never stays" not in out
+
+
+def test_latched_output_settles_to_its_own_value(tmp_path, capsys):
+    # the common mode ends at 1.2 V, inside its own 4.5 mV band after 4 ns ln(1.2 / 4.5 mV)
+    time = grid()
+    path = write(tmp_path / "latched.raw", time, rise(time, 1.2, 4e-9), rise(time, DM, 4e-9))
+    code, out, err = measure(capsys, *arguments(path))
+    assert code == 0, err
+    result = outputs.figures(out)
+    assert math.isnan(result["settle_ns"])
+    assert result["settle_own_ns"] == pytest.approx(4 * math.log(1.2 / (0.01 * VOCM)), rel=5e-4)
+    assert result["final_cm"] == pytest.approx(1.2, rel=1e-6)
+
+
+@pytest.mark.parametrize("ringing", ["CM", "DM"])
+def test_never_settling_output_reads_nan_own(tmp_path, capsys, ringing):
+    time = grid()
+    tone = 1 + 0.05 * np.sin(2 * np.pi * 50e6 * time)
+    cm = rise(time, VOCM, 4e-9) * (tone if ringing == "CM" else 1)
+    dm = rise(time, DM, 4e-9) * (tone if ringing == "DM" else 1)
+    path = write(tmp_path / "ringing.raw", time, cm, dm)
+    code, out, err = measure(capsys, *arguments(path))
+    assert code == 0, err
+    result = outputs.figures(out)
+    assert math.isnan(result["settle_ns"])
+    assert math.isnan(result["settle_own_ns"])
+    assert f"{ringing} never stays within" in out
+    assert f"{'DM' if ringing == 'CM' else 'CM'} never stays" not in out
 
 
 def test_ringing_to_the_end_reads_nan(tmp_path, capsys):
