@@ -1,5 +1,13 @@
 CORNER ?= tt
 CODE ?= H3
+# mismatch sweeps: empty MC_SAMPLES and MC_CORNER keep each sweep's own count and corner
+MC_SAMPLES ?=
+MC_CORNER ?=
+MC_SEED ?= 1
+MC_CORES ?= 8
+# corner crossings: empty CROSSINGS runs every one in crossings/crossings.toml; JOBS runs of one core side by side
+CROSSINGS ?=
+JOBS ?= 8
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 
@@ -21,7 +29,7 @@ code_H3 := 7
 corner = $(corner_$(CORNER))
 code = $(code_$(CODE))
 
-.PHONY: all sim loop test ctrl signoff plots check-corner check-code clean
+.PHONY: all sim loop test ctrl signoff plots crossings mc check-corner check-code clean
 
 # made once from requirements.txt, so a fresh clone needs nothing run first
 $(VENV)/ready: requirements.txt
@@ -71,6 +79,16 @@ plots: $(VENV)/ready cells/frivga_ctrl.sp
 	signoff sim signoff/frivga.toml wakeup --corner tt --at code=7
 	signoff sim signoff/frivga.toml loop_dm --corner tt --at code=4
 	$(PYTHON) -m frivga.plots --out doc/img
+
+# short benches at the corner crossings, written to doc/crossings.rst; not run by CI
+crossings: $(VENV)/ready cells/frivga_ctrl.sp
+	$(PYTHON) -m frivga.crossings run --jobs $(JOBS) $(CROSSINGS)
+	$(PYTHON) -m frivga.crossings report
+
+# mismatch sweeps with fixed seeds, written to doc/mc.rst; not run by CI
+mc: $(VENV)/ready cells/frivga_ctrl.sp
+	$(PYTHON) -m frivga.mc run --seed $(MC_SEED) --cores $(MC_CORES) $(if $(MC_SAMPLES),--samples $(MC_SAMPLES)) $(if $(MC_CORNER),--corner $(MC_CORNER))
+	$(PYTHON) -m frivga.mc report
 
 clean:
 	rm -rf build

@@ -79,8 +79,10 @@ More targets:
 | `make ctrl` | the control logic from rtl/frivga_ctrl.sv through Yosys to cells/frivga_ctrl.sp |
 | `make plots` | the datasheet curves in doc/img |
 | `make signoff` | `signoff run signoff/frivga.toml` |
+| `make crossings JOBS=8` | the short benches of every block at the supply, temperature and process crossings of crossings/crossings.toml, through `signoff sim` in at most 8 single-core jobs, written to doc/crossings.rst (`CROSSINGS="NAME ..."` picks some) |
+| `make mc` | fixed-seed mismatch sweeps of gain, start-up, wake-up, the differential loop and HD3 through `signoff sim`, written to doc/mc.rst with histograms in doc/img (`MC_SAMPLES=4 MC_CORNER=tt` for a short run) |
 
-A wrong CODE (L0 to L3, H0 to H3) or CORNER (tt, ss, ff) stops with a message and exit code 2. `make layout`, `make model` and `make mc` are not built yet.
+A wrong CODE (L0 to L3, H0 to H3) or CORNER (tt, ss, ff) stops with a message and exit code 2. `make layout` and `make model` are not built yet. Neither `make crossings` nor `make mc` is run by CI.
 
 ## Files
 
@@ -91,7 +93,8 @@ A wrong CODE (L0 to L3, H0 to H3) or CORNER (tt, ss, ff) stops with a message an
 | rtl/, flow/, scripts/ | the control logic, its Yosys script and the netlist writer |
 | frivga/ | the Python package: loop extractor, settling, spectrum and gain reads, the loop runner, plots |
 | signoff/ | frivga.toml, the copied locked limits, and pending |
-| doc/ | datasheet, design review, bias notes, design failure notes in doc/notes, curves in doc/img |
+| crossings/ | crossings.toml, the corner crossings beyond the sign-off's three corners |
+| doc/ | datasheet, design review, bias notes, design failure notes in doc/notes, curves in doc/img, the generated records crossings.rst and mc.rst with their lead paragraphs in doc/src |
 | tests/ | pytest, with own inputs in tests/cases |
 
 ## Continuous integration
