@@ -277,7 +277,7 @@ def write(result, doc, images, lead):
 
     lines = []
     for sweep, code, name, nominal, count, (mean, sigma, least, greatest, empty), worst in result["figures"]:
-        worst_text = "" if worst is None else f"{number(worst[0])} (seed {worst[1]}, {worst[2].name})"
+        worst_text = "no row" if worst is None else f"{number(worst[0])} (seed {worst[1]}, {worst[2].name})"
         lines.append([sweep.name, code_name(code), name, number(nominal), f"{count - empty} of {count}",
                       number(mean), number(sigma, 3), number(least), number(greatest), worst_text])
     parts.append(section("Figures", "Mean, sigma, least and greatest are over the samples that gave a value. "
@@ -295,7 +295,7 @@ def write(result, doc, images, lead):
 
     if result["failing"]:
         lines = [[sweep.name, code_name(sample.code), sample_name(sample), name, number(value, 5),
-                  row.name + " (locked)" * row.locked, row.limit, cause]
+                  row.name + " (locked)" * row.locked, row.limit, cause or "outside the limit"]
                  for sweep, sample, name, value, row, cause in result["failing"]]
         body = table(["Sweep", "Code", "Sample", "Figure", "Value", "Row", "Limit", "Cause"], lines)
     else:
@@ -347,8 +347,8 @@ def report(arguments):
     result = collect(arguments.out)
     write(result, arguments.doc, arguments.images, arguments.lead)
     failing = len(result["failing"]) + sum(not row.holds(sigma) for _, _, row, sigma, _ in result["sigma"])
-    print(f"mc: {arguments.doc} written, {failing} failing samples or sigmas, "
-          f"{len(result['off_band'])} final values off band, {len(result['unsettled'])} never settle")
+    print(f"mc: {arguments.doc} written; failing samples and sigmas: {failing}, final values off band: "
+          f"{len(result['off_band'])}, never settling: {len(result['unsettled'])}")
     return 0
 
 

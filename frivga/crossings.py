@@ -1,0 +1,217 @@
+"""The short benches at the supply, temperature and process crossings, and their record in doc/crossings.rst."""
+
+import argparse
+import json
+import shlex
+import subprocess
+import sys
+import time
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from .records import RecordError, read_runs, spec_rows
+from .rst import number, section, table
+
+CONFIG = "crossings/crossings.toml"
+OUT = Path("build/crossings")
+LEAD = Path("doc/src/crossings_lead.rst")
+MOST_JOBS = 8
+
+# bench and the codes it runs at; an empty tuple leaves the codes to the bench's rows or deck
+BENCHES = [
+    ("bias", ()),
+    ("core_op", ()),
+    ("loop_dm", (4, 0)),
+    ("loop_cm", (4, 0)),
+    ("wakeup", (7, 0)),
+    ("startup", (7, 0)),
+    ("gain", tuple(range(8))),
+    ("ac", (7,)),
+    ("hd3", (7,)),
+    ("power", ()),
+]
+CODES = dict(BENCHES)
+
+
+def corners(config=CONFIG):
+    """The [[corner]] entries of the crossings file itself, not of the files that it includes."""
+    try:
+        settings = tomllib.loads(Path(config).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise RecordError(f"{config}: {error}") from None
+    found = settings.get("corner", [])
+    if not found:
+        raise RecordError(f"{config}: no [[corner]] entry")
+    return found
+
+
+def command(crossing, bench, out=OUT):
+    # -j 1 and a folder of its own for every run: runs of one bench at two corners would otherwise share
+    # build/signoff/crossings.sim.BENCH, which signoff empties at the start and locks
+    argv = ["signoff", "sim", CONFIG, bench, "--corner", crossing, "--samples", "0", "-j", "1",
+            "--out", str(out / crossing / bench)]
+    if CODES[bench]:
+        argv += ["--at", "code=" + ",".join(map(str, CODES[bench]))]
+    return argv
+
+
+def code_name(code):
+    return "" if code is None else ("L" if code < 4 else "H") + str(code % 4)
+
+
+# running
+
+def run_one(out, crossing, bench):
+    argv = command(crossing, bench, out)
+    start = time.monotonic()
+    (out / crossing).mkdir(parents=True, exist_ok=True)
+    with open(out / crossing / f"{bench}.log", "w") as log:
+        done = subprocess.run(argv, stdout=log, stderr=subprocess.STDOUT)
+    record = {"command": shlex.join(argv), "seconds": round(time.monotonic() - start, 1), "exit": done.returncode}
+    (out / crossing / f"{bench}.record.json").write_text(json.dumps(record, indent=1))
+    print(f"{crossing} {bench}: exit code {done.returncode} after {record['seconds']:.0f} s", flush=True)
+    return done.returncode
+
+
+def run(arguments):
+    out = Path(arguments.out)
+    known = [corner["name"] for corner in corners()]
+    chosen = arguments.crossings or known
+    if unknown := [name for name in chosen if name not in known]:
+        print(f"crossings: no crossing {', '.join(unknown)} in {CONFIG}; there are {', '.join(known)}", file=sys.stderr)
+        return 2
+    out.mkdir(parents=True, exist_ok=True)
+    for stale in [out / "plan.json", *out.glob("*/*.record.json")]:
+        stale.unlink(missing_ok=True)
+    (out / "plan.json").write_text(json.dumps({"crossings": chosen, "jobs": arguments.jobs}, indent=1))
+    start = time.monotonic()
+    with ThreadPoolExecutor(arguments.jobs) as pool:
+        codes = list(pool.map(lambda pair: run_one(out, *pair),
+                              [(crossing, bench) for crossing in chosen for bench, _ in BENCHES]))
+    plan = json.loads((out / "plan.json").read_text())
+    (out / "plan.json").write_text(json.dumps(plan | {"seconds": round(time.monotonic() - start, 1)}, indent=1))
+    # exit code 1 is a missed row, which the record shows; anything else means that signoff sim could not run
+    broken = sum(code not in (0, 1) for code in codes)
+    if broken:
+        print(f"crossings: {broken} runs of signoff sim stopped with an error; see their logs in {out}",
+              file=sys.stderr)
+        return 1
+    return 0
+
+
+# reading
+
+def load_json(path):
+    try:
+        return json.loads(Path(path).read_text())
+    except FileNotFoundError:
+        raise RecordError(f"{path}: no such file") from None
+    except json.JSONDecodeError as error:
+        raise RecordError(f"{path}: {error}") from None
+
+
+def collect(out):
+    out = Path(out)
+    plan = load_json(out / "plan.json")
+    chosen = plan.get("crossings")
+    if not chosen or "seconds" not in plan:
+        raise RecordError(f"{out / 'plan.json'}: no crossings or no wall time, so the run did not end")
+    result = {"crossings": chosen, "jobs": plan.get("jobs"), "seconds": plan["seconds"], "benches": []}
+    for bench, codes in BENCHES:
+        values, records = {}, {}
+        for crossing in chosen:
+            records[crossing] = load_json(out / crossing / f"{bench}.record.json")
+            runs = [run for run in read_runs(out / crossing / bench, bench) if run.corner == crossing and run.seed is None]
+            found = {run.code: run for run in runs}
+            wanted = codes or list(found)
+            if not wanted or any(code not in found for code in wanted):
+                raise RecordError(f"{out / crossing / bench}: no run of {bench} at {crossing} "
+                                  f"for every code of {', '.join(map(str, codes)) or 'its rows'}")
+            for code in wanted:
+                if not found[code].figures:
+                    raise RecordError(f"{found[code].folder}: no figure printed")
+                for name, value in found[code].figures.items():
+                    values.setdefault((code, name), {})[crossing] = value
+        result["benches"].append((bench, values, records))
+    return result
+
+
+# writing
+
+def write(result, doc, lead):
+    if not Path(lead).is_file():
+        raise RecordError(f"{lead}: no such file")
+    rows = spec_rows(CONFIG)
+    chosen = result["crossings"]
+    settings = {corner["name"]: corner for corner in corners()}
+    parts = [f".. Generated by make crossings (python -m frivga.crossings report) from the runs in {OUT}; "
+             f"the text above the tables is {LEAD}.\n",
+             "Corner crossings\n================\n", Path(lead).read_text().strip() + "\n"]
+
+    lines = [[name, settings[name]["process"], f"{settings[name]['vdd']:g}", f"{settings[name]['temp']:g}",
+              *(settings[name].get(part, "typ") for part in ("res", "cap", "hbt"))] for name in chosen]
+    parts.append(section("Crossings", table(["Crossing", "MOS", "vdd (V)", "temp (C)", "res", "cap", "hbt"], lines)
+                         + f"\nThe runs took {result['seconds']:.0f} s in all with {result['jobs']} jobs of one core.\n"))
+
+    missed = []
+    for bench, values, records in result["benches"]:
+        template = shlex.join(command("CROSSING", bench)).replace("CROSSING", "*CROSSING*")
+        lines, coded = [], any(code is not None for code, _ in values)
+        for (code, name), found in values.items():
+            line = [code_name(code)] * coded + [name]
+            for crossing in chosen:
+                value = found.get(crossing, float("nan"))
+                judged = [row for row in rows if row.bench == bench and row.quantity == name
+                          and row.statistic == "worst" and row.applies(code, crossing)]
+                failed = [row for row in judged if not row.holds(value)]
+                missed += [(crossing, bench, code, name, value, row) for row in failed]
+                line.append(number(value) + " (missed)" * bool(failed))
+            lines.append(line)
+        exits = sorted({record["exit"] for record in records.values()})
+        body = (f"Every figure is from ``{template}``, with *CROSSING* the column's crossing "
+                f"(exit codes {', '.join(map(str, exits))}).\n\n" + table(["Code"] * coded + ["Figure", *chosen], lines))
+        parts.append(section(f"Bench {bench}", body))
+
+    if missed:
+        lines = [[crossing, bench, code_name(code), name, number(value), row.name, row.limit]
+                 for crossing, bench, code, name, value, row in missed]
+        body = table(["Crossing", "Bench", "Code", "Figure", "Value", "Row", "Limit"], lines)
+    else:
+        body = "Every figure meets the rows that judge it.\n"
+    parts.append(section("Missed rows", body))
+    Path(doc).write_text("\n".join(parts))
+    return missed
+
+
+def report(arguments):
+    missed = write(collect(arguments.out), arguments.doc, arguments.lead)
+    print(f"crossings: {arguments.doc} written; figures that miss a row: {len(missed)}")
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m frivga.crossings", description=__doc__)
+    commands = parser.add_subparsers(dest="action", required=True)
+    runner = commands.add_parser("run", help="run every bench at every crossing through signoff sim")
+    runner.add_argument("crossings", nargs="*", help="these crossings only (default: all of them)")
+    runner.add_argument("--jobs", type=int, default=MOST_JOBS, help=f"runs side by side, 1 to {MOST_JOBS}")
+    runner.add_argument("--out", default=str(OUT))
+    writer = commands.add_parser("report", help="write doc/crossings.rst from the runs")
+    writer.add_argument("--out", default=str(OUT))
+    writer.add_argument("--doc", default="doc/crossings.rst")
+    writer.add_argument("--lead", default=str(LEAD))
+    arguments = parser.parse_args(argv)
+    try:
+        if arguments.action == "run":
+            if not 1 <= arguments.jobs <= MOST_JOBS:
+                parser.error(f"--jobs takes 1 to {MOST_JOBS}")
+            return run(arguments)
+        return report(arguments)
+    except RecordError as error:
+        print(f"crossings: error: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
