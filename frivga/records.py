@@ -64,7 +64,7 @@ class Row:
 
 
 def figures(text):
-    """{name: first value} of the lines 'name = number'; nan where the value is no number."""
+    """{name: first value} of the lines 'name = number', with nan where the value is no number."""
     found = {}
     for line in text.splitlines():
         match = LINE.match(line)
