@@ -6,17 +6,17 @@ XRS1 outp sense vss rppd w=2u l=309.3u b=0
 XRS2 outn sense vss rppd w=2u l=309.3u b=0
 
 * bypass, so the pair's gate does not slow the sense pole
-XCS1 outp sense cap_cmim w=12u l=12u
-XCS2 outn sense cap_cmim w=12u l=12u
+XCS1 outp sense cap_cmim w=16u l=16u
+XCS2 outn sense cap_cmim w=16u l=16u
 
 * error amplifier, two tails of 8 bias units with 0.45 kohm between the sources. vocm goes straight
 * to a gate, so the pin carries no dc current and the source's own resistance adds no offset.
-* l=1u lowers the pair's threshold, which keeps the tails out of the triode at ss_cold
+* the pair is long and wide, for 64 um2 a side and 0.12 V left across the tails at ss_cold
 XMTS cs vbp vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8 as=9.1p ad=7.6p ps=53.6u pd=43u
 XMTR cr vbp vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8 as=9.1p ad=7.6p ps=53.6u pd=43u
 XRD cs cr vss rppd w=2u l=3.2u b=0
-XM1 ds sense cs cs sg13_lv_pmos w=32u l=1u ng=4 as=8.48p ad=6.08p ps=50.1u pd=33.5u
-XM2 dr vocm cr cr sg13_lv_pmos w=32u l=1u ng=4 as=8.48p ad=6.08p ps=50.1u pd=33.5u
+XM1 ds sense cs cs sg13_lv_pmos w=64u l=1u ng=8 as=15.2p ad=12.2p ps=85.8u pd=67u
+XM2 dr vocm cr cr sg13_lv_pmos w=64u l=1u ng=8 as=15.2p ad=12.2p ps=85.8u pd=67u
 
 * sense side: nmos mirror sinks from vcmfb; 64 um2 each for a small current offset
 XM3 ds ds vss vss sg13_lv_nmos w=32u l=2u ng=4 as=8.48p ad=6.08p ps=50.1u pd=33.5u
@@ -30,8 +30,8 @@ XM7 pg pg vdd vdd sg13_lv_pmos w=16u l=0.6u ng=2 as=4.24p ad=3.04p ps=25.1u pd=1
 XM8 vcmfb pg vdd vdd sg13_lv_pmos w=16u l=0.6u ng=2 as=4.24p ad=3.04p ps=25.1u pd=16.8u
 
 * miller compensation across the loads; differential currents cancel at vcmfb
-XCM1 vcmfb outp cap_cmim w=22u l=22u
-XCM2 vcmfb outn cap_cmim w=22u l=22u
+XCM1 vcmfb outp cap_cmim w=24u l=24u
+XCM2 vcmfb outn cap_cmim w=24u l=24u
 
 * power-down: loads and mirrors off
 XMP1 vcmfb pd_n vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
