@@ -122,7 +122,8 @@ def collect(out):
         values, records = {}, {}
         for crossing in chosen:
             records[crossing] = load_json(out / crossing / f"{bench}.record.json")
-            runs = [run for run in read_runs(out / crossing / bench, bench) if run.corner == crossing and run.seed is None]
+            runs = [run for run in read_runs(out / crossing / bench, bench)
+                    if run.corner == crossing and run.seed is None and not run.moved]
             found = {run.code: run for run in runs}
             wanted = codes or list(found)
             if not wanted or any(code not in found for code in wanted):

@@ -122,7 +122,8 @@ def read_sweep(out, sweep, seed):
     """The nominal run and the samples of every code, each sample named by its seed."""
     folder = Path(out) / sweep.name
     values = read_values(folder / "spec" / "values.csv")
-    found = {(run.code, run.seed): run for run in read_runs(folder, sweep.bench) if run.corner == sweep.corner}
+    found = {(run.code, run.seed): run for run in read_runs(folder, sweep.bench) 
+             if run.corner == sweep.corner and not run.moved}
     nominal, samples = {}, {}
     for code in sweep.codes:
         if (code, None) not in found:

@@ -4,7 +4,7 @@ import pytest
 
 from conftest import ROOT
 from frivga import crossings
-from frivga.records import RecordError
+from frivga.records import RecordError, read_runs
 
 SPECIFIED = {
     ("ss", 1.08, 85, "wcs"), ("ff", 1.08, 85, "bcs"), ("ff", 1.32, -20, "bcs"),
@@ -60,3 +60,14 @@ def test_run_without_figures_fails(tmp_path):
     (folder / "bias.record.json").write_text(json.dumps({"command": "signoff sim", "seconds": 1.0, "exit": 0}))
     with pytest.raises(RecordError, match="no figure printed"):
         crossings.collect(tmp_path)
+
+
+def test_run_moved_off_its_corner_is_read_apart(tmp_path):
+    bench = tmp_path / "spec" / "ac"
+    for name, value in (("ss_cold_code_7.0", 46.0), ("ss_cold_code_7.0_temp_85_vdd_1.08", 39.0)):
+        (bench / name).mkdir(parents=True)
+        (bench / name / "run.log").write_text(f"bw_mhz = {value}\n")
+    runs = {run.moved: run for run in read_runs(tmp_path, "ac")}
+    assert set(runs) == {"", "_temp_85_vdd_1.08"}
+    assert runs[""].figures["bw_mhz"] == 46.0 and runs[""].code == 7
+    assert runs["_temp_85_vdd_1.08"].figures["bw_mhz"] == 39.0 and runs["_temp_85_vdd_1.08"].corner == "ss_cold"

@@ -19,3 +19,19 @@ No.    Change                                                      ss_cold      
 =====  ==========================================================  ==============  ==============  ============================================================
 
 The fix is the fifth change. A 15 kohm ladder takes the rppd share down to 0.31% and loads the second stage less. The taps were then set on the DC outputs midway between ss_cold and ff_hot, and Cf_H was raised to 54 fF, which brought the H0 margin at ff_hot back to 62 deg (``signoff run signoff/frivga.toml``, phase_margin_dm). H3 now ends 0.94% above the gain at ss_cold and 0.79% below it at ff_hot (final_dm of the startup bench in ``signoff run signoff/frivga.toml``), inside the band but with little margin. More open-loop gain is what would widen it.
+
+Open-loop gain
+--------------
+
+A run of the two ladders with an ideal amplifier (an operating point in a scratch deck, not kept in the project) puts the passive share of the spread at 0.60%: the H3 gain of the ladders alone is 8.338 at ss_cold and 8.289 at ff_hot. The other 1.1% is the loop-gain error, so about 10 dB more open-loop gain would bring the spread near 1% and let the corners use half of the band. Three changes were tried on the circuit with the 20% wider second stage, each with ``signoff sim signoff/frivga.toml startup --corner ss_cold,ff_hot --at code=7`` and ``loop_dm --corner ff_hot --at code=4`` on the cells of the change, before any tap was set again.
+
+=====  ======================================================================  ========  ========  ======  ==================================================
+No.    Change                                                                  ss_cold   ff_hot    Spread  Other effect
+=====  ======================================================================  ========  ========  ======  ==================================================
+6      cascoded second-stage loads (w=76.8u l=0.13u) on a new bias line        +1.79%    +0.15%    1.65%   about 2 dB more gain; final common mode 5.7 mV low
+                                                                                                           at ss_cold, outside the 1% band
+7      as 6, drivers and first-stage loads at l=0.7u                           +2.17%    +0.71%    1.46%   H0 margin 55.1 deg at ff_hot
+8      as 6, input pair at l=0.28u                                             +1.98%    +0.39%    1.59%   H0 margin 57.4 deg at ff_hot
+=====  ======================================================================  ========  ========  ======  ==================================================
+
+None of them came near 10 dB. The cascodes help least at ss_cold, where they leave the loads the least headroom, and the longer devices cost the margin that the bandwidth at the hot slow crossing needs (bandwidth_hot_corner.rst). All three were dropped. The H3 tap was then set again on the built circuit: H3 ends 0.86% above the gain at ss_cold, 0.19% above at tt and 0.85% below at ff_hot (``signoff sim signoff/frivga.toml startup --corner tt,ss_cold,ff_hot --at code=7``), inside the band but using 86% of it, not half. That figure stands in signoff/pending with these attempts.
