@@ -17,8 +17,4 @@ XM4 o1n mid vss vss sg13_lv_nmos w=24u l=0.5u ng=4 as=6.36p ad=4.56p ps=38.1u pd
 XR1 o1p mid vss rppd w=2u l=309.3u b=0
 XR2 o1n mid vss rppd w=2u l=309.3u b=0
 
-* wiring
-XW1 cs vss cparasitic c=30f
-XW2 o1p vss cparasitic c=10f
-XW3 o1n vss cparasitic c=10f
 .ends frivga_ota1
