@@ -2,6 +2,8 @@ CORNER ?= tt
 CODE ?= H3
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+CORE_GDS := build/layout/frivga_core.gds
 
 # every target that runs python, the sign-off's post scripts included, finds the project's own environment first
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
@@ -21,7 +23,7 @@ code_H3 := 7
 corner = $(corner_$(CORNER))
 code = $(code_$(CODE))
 
-.PHONY: all sim loop test ctrl signoff plots check-corner check-code clean
+.PHONY: all sim loop test ctrl layout layout-image signoff signoff-core plots check-corner check-code clean
 
 # made once from requirements.txt, so a fresh clone needs nothing run first
 $(VENV)/ready: requirements.txt
@@ -39,7 +41,7 @@ check-code:
 	@test -n "$(code)" || { echo "CODE must be one of L0 L1 L2 L3 H0 H1 H2 H3, not '$(CODE)'" >&2; exit 2; }
 
 # whole transient on transistors: wake-up, the eight codes, a two-tone
-sim: check-corner $(VENV)/ready cells/frivga_ctrl.sp
+sim: check-corner $(VENV)/ready cells/frivga_ctrl.sp $(CORE_GDS)
 	signoff sim signoff/frivga.toml sim --corner $(corner)
 
 # differential and common-mode loop gain in closed loop
@@ -62,11 +64,25 @@ build/ctrl/frivga_ctrl.v: rtl/frivga_ctrl.sv flow/synth_ctrl.ys
 cells/frivga_ctrl.sp: build/ctrl/frivga_ctrl.v scripts/write_ctrl_spice.py | $(VENV)/ready
 	$(PYTHON) scripts/write_ctrl_spice.py build/ctrl/frivga_ctrl.v cells/frivga_ctrl.sp
 
-signoff: $(VENV)/ready
+# drawn core from the kit's PCells
+layout: $(CORE_GDS)
+
+$(CORE_GDS): layout/frivga_core.py
+	$(KLAYOUT) -r layout/frivga_core.py
+
+layout-image: doc/img/frivga_core_layout.png
+
+doc/img/frivga_core_layout.png: $(CORE_GDS) layout/snapshot.py
+	$(KLAYOUT) -rd gds=$(CORE_GDS) -rd png=$@ -r layout/snapshot.py
+
+signoff: $(VENV)/ready $(CORE_GDS)
 	signoff run signoff/frivga.toml
 
+signoff-core: $(CORE_GDS)
+	signoff run signoff/core.toml
+
 # datasheet curves at tt, drawn from the runs made here
-plots: $(VENV)/ready cells/frivga_ctrl.sp
+plots: $(VENV)/ready cells/frivga_ctrl.sp $(CORE_GDS)
 	signoff sim signoff/frivga.toml ac --corner tt --at code=0,1,2,3,4,5,6,7
 	signoff sim signoff/frivga.toml wakeup --corner tt --at code=7
 	signoff sim signoff/frivga.toml loop_dm --corner tt --at code=4

@@ -16,5 +16,4 @@ XM4 o1n mid vss vss sg13_lv_nmos w=24u l=0.5u ng=4 as=6.36p ad=4.56p ps=38.1u pd
 * common-mode sense, 40 kohm a side, above the devices' own output resistance
 XR1 o1p mid vss rppd w=2u l=309.3u b=0
 XR2 o1n mid vss rppd w=2u l=309.3u b=0
-
 .ends frivga_ota1

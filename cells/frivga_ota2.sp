@@ -24,5 +24,4 @@ XSLP clp cc_low outp vss sg13_lv_nmos w=80u l=1u ng=8 as=18.2p ad=15.2p ps=104u 
 XRZLN o1n zln vss rppd w=2u l=6u b=0
 XCLN zln cln cap_cmim w=32.7u l=32.7u
 XSLN cln cc_low outn vss sg13_lv_nmos w=80u l=1u ng=8 as=18.2p ad=15.2p ps=104u pd=83u
-
 .ends frivga_ota2

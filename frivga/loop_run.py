@@ -17,7 +17,7 @@ from . import corners
 
 ROOT = Path(__file__).resolve().parent.parent
 STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-LEAF_CELLS = ["frivga_bias", "frivga_ota1", "frivga_ota2", "frivga_cmfb", "frivga_ladder"]
+LEAF_CELLS = ["frivga_bias", "frivga_core", "frivga_ota1", "frivga_ota2", "frivga_cmfb", "frivga_ladder"]
 SWEEP = "ac dec 200 {low:g} {high:g}"
 
 

@@ -1,6 +1,8 @@
 * amplifier under test with its fixture: 100 ohm differential source, 0.5 pF a side
 .include ../../cells/frivga.sp
 .include ../../cells/frivga_core.sp
+.include ../../cells/frivga_bias.sp
+.include ../../cells/frivga_ladder.sp
 .include ../../cells/frivga_ctrl.sp
 .include fixture.inc
 

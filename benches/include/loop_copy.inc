@@ -14,9 +14,7 @@ Cloadn outn vss 0.5p
 Xctrl range step1 step0 pd tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap0_n tap1_n tap2_n tap3_n tap4_n tap5_n tap6_n
 + cc_high cc_high_n cc_low cc_low_n power_down power_down_n vdd vss frivga_ctrl
 Xbias vdd vss ibias power_down power_down_n vbp frivga_bias
-Xota1 vdd vss fp fn o1p o1n vbp frivga_ota1
-Xota2 vdd vss o1p o1n outp outn vcmfb cc_high cc_low frivga_ota2
-Xcmfb vdd vss outp outn vocm vbp vcmfb power_down power_down_n frivga_cmfb
+Xcore vdd vss fp fn outp outn vocm vbp power_down power_down_n cc_high cc_low vcmfb vcmfb frivga_core
 Xladp vdd vss inp outn rp tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap0_n tap1_n tap2_n tap3_n tap4_n tap5_n tap6_n
 + cc_high cc_low frivga_ladder
 Xladn vdd vss inn outp rn tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap0_n tap1_n tap2_n tap3_n tap4_n tap5_n tap6_n
@@ -36,9 +34,7 @@ Cloadn outn vss 0.5p
 Xctrl range step1 step0 pd tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap0_n tap1_n tap2_n tap3_n tap4_n tap5_n tap6_n
 + cc_high cc_high_n cc_low cc_low_n power_down power_down_n vdd vss frivga_ctrl
 Xbias vdd vss ibias power_down power_down_n vbp frivga_bias
-Xota1 vdd vss sum_p sum_n o1p o1n vbp frivga_ota1
-Xota2 vdd vss o1p o1n outp outn forward cc_high cc_low frivga_ota2
-Xcmfb vdd vss outp outn vocm vbp return power_down power_down_n frivga_cmfb
+Xcore vdd vss sum_p sum_n outp outn vocm vbp power_down power_down_n cc_high cc_low return forward frivga_core
 Xladp vdd vss inp outn sum_p tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap0_n tap1_n tap2_n tap3_n tap4_n tap5_n tap6_n
 + cc_high cc_low frivga_ladder
 Xladn vdd vss inn outp sum_n tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap0_n tap1_n tap2_n tap3_n tap4_n tap5_n tap6_n
