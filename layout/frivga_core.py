@@ -1,30 +1,30 @@
 import os
 import klayout.db as db
 
-# device sizes: total w and l in um, fingers, and the fingers of one drawn unit
+# device sizes as in the schematic (w and l in um); each is drawn as `units` equal parts in parallel
 SIZES = {
-    "ota1.tail": dict(kind="pmos", w=400, l=0.5, ng=80, unit=8),
-    "ota1.pair": dict(kind="pmos", w=160, l=0.2, ng=16, unit=4),
-    "ota1.load": dict(kind="nmos", w=24, l=0.5, ng=4, unit=2),
+    "ota1.tail": dict(kind="pmos", w=400, l=0.5, ng=80, units=10),
+    "ota1.pair": dict(kind="pmos", w=160, l=0.2, ng=16, units=4),
+    "ota1.load": dict(kind="nmos", w=24, l=0.5, ng=4, units=2),
     "ota1.sense": dict(kind="rppd", w=2, l=309.3, bars=12),
-    "ota2.driver": dict(kind="nmos", w=72, l=0.5, ng=12, unit=2),
-    "ota2.load": dict(kind="pmos", w=128, l=0.3, ng=16, unit=4),
+    "ota2.driver": dict(kind="nmos", w=72, l=0.5, ng=12, units=6),
+    "ota2.load": dict(kind="pmos", w=128, l=0.3, ng=16, units=4),
     "ota2.zero": dict(kind="rppd", w=2, l=6, bars=1),
-    "ota2.switch": dict(kind="nmos", w=80, l=1, ng=8, unit=8),
+    "ota2.switch": dict(kind="nmos", w=80, l=1, ng=8, units=1),
     "ota2.cc_high": dict(kind="cmim", w=23.8, l=23.8),
     "ota2.cc_low": dict(kind="cmim", w=32.7, l=32.7),
     "cmfb.divider": dict(kind="rppd", w=2, l=154.5, bars=2),
     "cmfb.bypass": dict(kind="cmim", w=8, l=8),
     "cmfb.bypass_bottom": dict(kind="cmim", w=3, l=3),
-    "cmfb.tail": dict(kind="pmos", w=40, l=0.5, ng=8, unit=4),
+    "cmfb.tail": dict(kind="pmos", w=40, l=0.5, ng=8, units=2),
     "cmfb.degeneration": dict(kind="rppd", w=2, l=19.1, bars=1),
-    "cmfb.pair": dict(kind="pmos", w=32, l=0.5, ng=4, unit=2),
-    "cmfb.nmirror": dict(kind="nmos", w=16, l=1, ng=2, unit=1),
-    "cmfb.pmirror": dict(kind="pmos", w=8.5, l=0.3, ng=1, unit=1),
+    "cmfb.pair": dict(kind="pmos", w=32, l=0.5, ng=4, units=2),
+    "cmfb.nmirror": dict(kind="nmos", w=16, l=1, ng=2, units=2),
+    "cmfb.pmirror": dict(kind="pmos", w=8.5, l=0.3, ng=1, units=2),
     "cmfb.miller": dict(kind="cmim", w=17, l=17),
-    "cmfb.pd_load": dict(kind="pmos", w=4, l=0.13, ng=1, unit=1),
-    "cmfb.pd_mirror": dict(kind="pmos", w=1, l=0.13, ng=1, unit=1),
-    "cmfb.pd_sink": dict(kind="nmos", w=1, l=0.13, ng=1, unit=1),
+    "cmfb.pd_load": dict(kind="pmos", w=4, l=0.13, ng=1, units=1),
+    "cmfb.pd_mirror": dict(kind="pmos", w=1, l=0.13, ng=1, units=1),
+    "cmfb.pd_sink": dict(kind="nmos", w=1, l=0.13, ng=1, units=1),
 }
 
 GDS = "build/layout/frivga_core.gds"
@@ -102,7 +102,7 @@ def boxes(cell, name):
 
 
 class Channel:
-    # horizontal metal2 tracks, one a net, top to bottom in the order given
+    # horizontal metal2 tracks, one a net, top to bottom in the order given; None keeps a track empty
     def __init__(self, name, nets):
         self.name = name
         self.nets = list(nets)
@@ -138,7 +138,7 @@ def stub(net, x, y, channel):
 def landing(net, x, track, start, channel):
     # a second via of the same net within reach of one already on the track would break
     # the via spacing, so the stub joins the first one on metal3 instead
-    near = [(xv, yv) for xv, yv in channel.vias.get(net, []) if abs(xv - x) < 0.75]
+    near = [(xv, yv) for xv, yv in channel.vias.get(net, []) if abs(xv - x) < 0.6]
     if near:
         xv, yv = near[0]
         rect("metal3", min(x, xv) - PAD / 2, track - PAD / 2, max(x, xv) + PAD / 2, track + PAD / 2, net)
@@ -163,12 +163,12 @@ def trunk(net, x, channels):
 # devices
 
 class Mos:
-    def __init__(self, size, nets, up=("g", "s", "d"), dummy=False):
+    def __init__(self, size, nets, up=("g", "s", "d")):
         spec = SIZES[size]
         self.kind = spec["kind"]
         self.l = spec["l"]
-        self.ng = spec["unit"]
-        self.w = spec["w"] * spec["unit"] / spec["ng"]
+        self.ng = max(1, spec["ng"] // spec["units"])
+        self.w = spec["w"] / spec["units"]
         self.nets = nets
         self.up = up
         self.cell = pcell(self.kind, w=self.w, l=self.l, ng=self.ng)
@@ -324,11 +324,26 @@ class Capacitor:
         return [(self.bottom_net, xb, plate_top + 0.5, True), (self.top_net, xt, plate_top + 1.8, True)]
 
 
+class Spacer:
+    def __init__(self, width):
+        self.slot = width
+
+    def top_extent(self):
+        return 0.0
+
+    def bottom_extent(self):
+        return 0.0
+
+    def draw(self, left, y):
+        return []
+
+
 class Row:
-    def __init__(self, name, items, well=None, gap=0.0, centre=0.0):
+    # items side by side, centred on the axis; wells lists (first, last) item indices under one n-well
+    def __init__(self, name, items, wells=(), gap=0.0, centre=0.0):
         self.name = name
         self.items = items
-        self.well = well
+        self.wells = [(0, len(items) - 1)] if wells is True else wells
         self.gap = gap
         self.centre = centre
         self.width = sum(item.slot for item in items) + gap * (len(items) - 1)
@@ -342,13 +357,15 @@ class Row:
 
     def draw(self, above, below):
         left = self.centre - self.width / 2
-        self.left, self.right = left, left + self.width
+        edges = []
         for item in self.items:
             for net, x, y, up in item.draw(left, self.y):
                 stub(net, x, y, above if up else below)
+            edges.append((left, left + item.slot))
             left += item.slot + self.gap
-        if self.well:
-            rect("nwell", self.left - 0.2, self.y - 0.4, self.right + 0.2, self.y + self.top_extent - 0.29)
+        for first, last in self.wells:
+            top = max(self.items[i].top_extent() for i in range(first, last + 1))
+            rect("nwell", edges[first][0] - 0.2, self.y - 0.4, edges[last][1] + 0.2, self.y + top - 0.29)
 
 
 def label(net, channel, x=None):
@@ -437,18 +454,18 @@ def zero(node, o1):
 c_top = Channel("c_top", ["vdd", "vbp"])
 r_tail = Row("tail", [Tap("ntap1", "vdd")] + [tail() for _ in range(3)] + [Tap("ntap1", "vdd")]
              + [tail() for _ in range(2)] + [Tap("ntap1", "vdd")] + [tail() for _ in range(2)]
-             + [Tap("ntap1", "vdd")] + [tail() for _ in range(3)] + [Tap("ntap1", "vdd")], well=True)
-c0 = Channel("c0", ["cs1", "sum_p", "sum_n"])
-r_pair = Row("pair", [Tap("ntap1", "cs1")] + [pair[k]() for k in "DABBAABBAD"] + [Tap("ntap1", "cs1")], well=True, gap=GAPS["pair"])
+             + [Tap("ntap1", "vdd")] + [tail() for _ in range(3)] + [Tap("ntap1", "vdd")], wells=True)
+c0 = Channel("c0", ["sum_p", "cs1", "sum_n"])
+r_pair = Row("pair", [Tap("ntap1", "cs1")] + [pair[k]() for k in "DABBAABBAD"] + [Tap("ntap1", "cs1")], wells=True, gap=GAPS["pair"])
 c1 = Channel("c1", ["o1p", "o1n", "mid"])
 
 # ota2 drivers interdigitated around the ota1 loads
 r_second = Row("second", [Tap("ptap1", "vss", up=False)] + [second[k]() for k in "ABBAABCDDCBAABBA"]
                + [Tap("ptap1", "vss", up=False)])
-c2 = Channel("c2", ["vss", "outp", "outn", "vload"])
+c2 = Channel("c2", ["vss", "outp", "outn", None, "vload"])
 r_loads = Row("loads", [Tap("ntap1", "vdd", up=False)] + [loads[k]() for k in "ABBAABBA"]
-              + [Tap("ntap1", "vdd", up=False)], well=True)
-c3 = Channel("c3", ["vdd", "outp", "outn", "cc_high", "cc_low", "o1p", "o1n"])
+              + [Tap("ntap1", "vdd", up=False)], wells=True)
+c3 = Channel("c3", ["vdd", None, "outp", "outn", "cc_high", "cc_low", "o1p", "o1n"])
 r_switch = Row("switch", [Tap("ptap1", "vss", up=False), zero("zlp", "o1p"), switch("cc_low", "clp", "outp"),
                           zero("zhp", "o1p"), switch("cc_high", "chp", "outp"), Tap("ptap1", "vss", up=False),
                           switch("cc_high", "chn", "outn"), zero("zhn", "o1n"),
@@ -463,25 +480,26 @@ cmfb_tail = {
     "S": lambda: Mos("cmfb.tail", dict(g="vbp", d="ccs", s="vdd"), up=("g", "s")),
     "R": lambda: Mos("cmfb.tail", dict(g="vbp", d="ccr", s="vdd"), up=("g", "s")),
 }
+pmirror = {
+    "7": lambda: Mos("cmfb.pmirror", dict(g="pg", d="pg", s="vdd")),
+    "8": lambda: Mos("cmfb.pmirror", dict(g="pg", d="vcmfb", s="vdd"), up=("g", "s")),
+}
 r_cmfb_top = Row("cmfb_top", [Tap("ntap1", "vdd"),
-                              Mos("cmfb.pd_mirror", dict(g="pd_n", d="pg", s="vdd"), up=("g", "s", "d")),
-                              Mos("cmfb.pmirror", dict(g="pg", d="pg", s="vdd"), up=("g", "s", "d"))]
-                 + [cmfb_tail[k]() for k in "SRRS"]
-                 + [Mos("cmfb.pmirror", dict(g="pg", d="vcmfb", s="vdd"), up=("g", "s")),
-                    Mos("cmfb.pd_load", dict(g="pd_n", d="vcmfb", s="vdd"), up=("g", "s")),
-                    Tap("ntap1", "vdd")], well=True)
+                              Mos("cmfb.pd_mirror", dict(g="pd_n", d="pg", s="vdd"))]
+                 + [cmfb_tail[k]() for k in "SR"] + [pmirror[k]() for k in "7887"] + [cmfb_tail[k]() for k in "RS"]
+                 + [Mos("cmfb.pd_load", dict(g="pd_n", d="vcmfb", s="vdd"), up=("g", "s")),
+                    Tap("ntap1", "vdd")], wells=True)
 c6 = Channel("c6", ["vcmfb", "ccs", "ccr", "sense", "ref"])
-r_cmfb_pair = Row("cmfb_pair", [Tap("ntap1", "ccs"),
-                                Mos("cmfb.pair", dict(g="sense", d="ds", s="ccs")),
-                                Mos("cmfb.pair", dict(g="sense", d="ds", s="ccs")),
-                                Resistor("cmfb.degeneration", ("ccs", "ccr"), flat=True),
-                                Mos("cmfb.pair", dict(g="ref", d="dr", s="ccr")),
-                                Mos("cmfb.pair", dict(g="ref", d="dr", s="ccr")),
-                                Tap("ntap1", "ccr")], gap=GAPS["cmfb_pair"])
-for item in r_cmfb_pair.items:
-    if isinstance(item, Mos):
-        item.up = ("g", "s")
-c7 = Channel("c7", ["ds", "dr", "vcmfb", "pg", "pd"])
+cmfb_pair = {
+    "A": lambda: Mos("cmfb.pair", dict(g="sense", d="ds", s="ccs"), up=("g", "s")),
+    "B": lambda: Mos("cmfb.pair", dict(g="ref", d="dr", s="ccr"), up=("g", "s")),
+}
+r_cmfb_pair = Row("cmfb_pair", [Tap("ntap1", "ccs"), cmfb_pair["A"](), Spacer(1.6),
+                                cmfb_pair["B"](), Tap("ntap1", "ccr"), cmfb_pair["B"](), Spacer(1.6),
+                                cmfb_pair["A"](), Tap("ntap1", "ccs"), Spacer(1.0),
+                                Resistor("cmfb.degeneration", ("ccs", "ccr"), flat=True)],
+                  wells=[(0, 1), (3, 5), (7, 8)], gap=GAPS["cmfb_pair"])
+c7 = Channel("c7", ["dr", "ds", "vcmfb", "pg", "pd"])
 mirror = {
     "3": lambda: Mos("cmfb.nmirror", dict(g="ds", d="ds", s="vss"), up=("g", "d")),
     "4": lambda: Mos("cmfb.nmirror", dict(g="ds", d="vcmfb", s="vss"), up=("g", "d")),
@@ -493,19 +511,19 @@ r_cmfb_mirror = Row("cmfb_mirror", [Tap("ptap1", "vss", up=False),
                     + [mirror[k]() for k in "34435665"]
                     + [Mos("cmfb.pd_sink", dict(g="pd", d="dr", s="vss"), up=("g", "d")),
                        Tap("ptap1", "vss", up=False)])
-c8 = Channel("c8", ["vss", "sense", "ref", "vocm", "outp", "outn", "vcmfb"])
+c8 = Channel("c8", ["vss", "sense", "ref", "vocm", None, "outp", "outn", None, "vcmfb"])
 r_cmfb_caps = Row("cmfb_caps", [Capacitor("cmfb.miller", "vcmfb", "outp"),
                                 Capacitor("cmfb.bypass", "outp", "sense"),
-                                Capacitor("cmfb.bypass_bottom", "sense", "vss"),
-                                Capacitor("cmfb.bypass", "outn", "sense"),
                                 Capacitor("cmfb.bypass", "vocm", "ref"),
+                                Capacitor("cmfb.bypass_bottom", "sense", "vss"),
                                 Capacitor("cmfb.bypass_bottom", "ref", "vss"),
                                 Capacitor("cmfb.bypass", "vocm", "ref"),
+                                Capacitor("cmfb.bypass", "outn", "sense"),
                                 Capacitor("cmfb.miller", "vcmfb", "outn")], gap=0.6)
-c9 = Channel("c9", ["vss", "sense", "ref", "vocm", "outp", "outn"])
-r_divider = Row("divider", [Chain("cmfb.divider", "outp", "sense", 4), Chain("cmfb.divider", "outn", "sense", 4),
-                            Chain("cmfb.divider", "sense", "vss", 3), Chain("cmfb.divider", "vss", "ref", 3),
-                            Chain("cmfb.divider", "ref", "vocm", 4), Chain("cmfb.divider", "ref", "vocm", 4)])
+c9 = Channel("c9", ["vss", "sense", "ref", "vocm", None, "outp", "outn"])
+r_divider = Row("divider", [Chain("cmfb.divider", "outp", "sense", 4), Chain("cmfb.divider", "sense", "vss", 3),
+                            Chain("cmfb.divider", "vss", "ref", 3), Chain("cmfb.divider", "ref", "vocm", 4),
+                            Chain("cmfb.divider", "vocm", "ref", 4), Chain("cmfb.divider", "sense", "outn", 4)])
 
 stack_order = [c_top, r_tail, c0, r_pair, c1, r_second, c2, r_loads, c3, r_switch, c4, r_miller,
                c5, r_cmfb_top, c6, r_cmfb_pair, c7, r_cmfb_mirror, c8, r_cmfb_caps, c9, r_divider]
@@ -513,18 +531,6 @@ bottom = stretch(stack_order, 0.0)
 for index, part in enumerate(stack_order):
     if isinstance(part, Row):
         part.draw(stack_order[index - 1], stack_order[index + 1] if index + 1 < len(stack_order) else None)
-
-# separate wells for the two halves of the cmfb pair
-items = r_cmfb_pair.items
-x = r_cmfb_pair.left
-edges = []
-for item in items:
-    edges.append((x, x + item.slot))
-    x += item.slot + r_cmfb_pair.gap
-y = r_cmfb_pair.y
-height = items[1].height + 0.31
-rect("nwell", edges[0][0] - 0.2, y - 0.4, edges[2][1] + 0.2, y + height)
-rect("nwell", edges[4][0] - 0.2, y - 0.4, edges[6][1] + 0.2, y + height)
 
 # ota1 common-mode sense resistors beside the second stage, top ends up to c1
 half = r_second.width / 2
@@ -539,11 +545,11 @@ for chain, left in ((sense_p, -half - 1.6 - sense_p.slot), (sense_n, half + 1.6)
 edge = 66.0
 trunk("o1p", -half - 0.8, [c1, c3])
 trunk("o1n", half + 0.8, [c1, c3])
-trunk("vdd", -edge - 2.4, [c_top, c3, c5])
-trunk("vbp", -edge - 1.2, [c_top, c5])
+trunk("vdd", -edge - 1.2, [c_top, c3, c5])
+trunk("vbp", -edge - 2.4, [c_top, c5])
 trunk("outp", -edge, [c2, c3, c8, c9])
 trunk("outn", edge, [c2, c3, c8, c9])
-trunk("vss", edge + 2.4, [c2, c4, c8, c9])
+trunk("vss", edge + 1.2, [c2, c4, c8, c9])
 trunk("vcmfb", -edge + 9, [c6, c7, c8])
 trunk("pg", edge - 9, [c5, c7])
 trunk("sense", -edge + 12, [c6, c8, c9])
@@ -580,3 +586,11 @@ bbox = top.dbbox()
 print("area_um2 = %.0f (%.1f x %.1f)" % (bbox.width() * bbox.height(), bbox.width(), bbox.height()))
 os.makedirs(os.path.dirname(GDS), exist_ok=True)
 layout.write(GDS)
+if os.environ.get("PROBE"):
+    px, py = [float(v) for v in os.environ["PROBE"].split(",")]
+    probe = db.DBox(px - 1.5, py - 1.5, px + 1.5, py + 1.5).to_itype(layout.dbu)
+    for name, nets in net_shapes.items():
+        for net, region in nets.items():
+            for poly in region.merged().each():
+                if poly.bbox().overlaps(probe):
+                    print(name, net, poly.bbox().to_dtype(layout.dbu))
