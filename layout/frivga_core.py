@@ -1,4 +1,5 @@
 import os
+import sys
 import klayout.db as db
 
 # device sizes as in the schematic (w and l in um); each is drawn as `units` equal parts in parallel
@@ -415,7 +416,7 @@ class Chain:
         return terminals
 
 
-def stretch(rows_and_channels, top_y):
+def place_downwards(rows_and_channels, top_y):
     # stack rows and channels downwards from top_y
     y = top_y
     for part in rows_and_channels:
@@ -425,7 +426,10 @@ def stretch(rows_and_channels, top_y):
 
 # ota1 tail and input pair
 
-tail = lambda: Mos("ota1.tail", dict(g="vbp", d="cs1", s="vdd"), up=("g", "s"))
+def tail():
+    return Mos("ota1.tail", dict(g="vbp", d="cs1", s="vdd"), up=("g", "s"))
+
+
 pair = {
     "A": lambda: Mos("ota1.pair", dict(g="sum_p", d="o1p", s="cs1"), up=("g", "s")),
     "B": lambda: Mos("ota1.pair", dict(g="sum_n", d="o1n", s="cs1"), up=("g", "s")),
@@ -527,7 +531,7 @@ r_divider = Row("divider", [Chain("cmfb.divider", "outp", "sense", 4), Chain("cm
 
 stack_order = [c_top, r_tail, c0, r_pair, c1, r_second, c2, r_loads, c3, r_switch, c4, r_miller,
                c5, r_cmfb_top, c6, r_cmfb_pair, c7, r_cmfb_mirror, c8, r_cmfb_caps, c9, r_divider]
-bottom = stretch(stack_order, 0.0)
+place_downwards(stack_order, 0.0)
 for index, part in enumerate(stack_order):
     if isinstance(part, Row):
         part.draw(stack_order[index - 1], stack_order[index + 1] if index + 1 < len(stack_order) else None)
@@ -581,16 +585,14 @@ for name, nets in net_shapes.items():
                 if problems <= 40:
                     print("clash %s %s/%s at %s" % (name, a, b, clash.bbox().to_dtype(layout.dbu)))
 print("clashes = %d" % problems)
+if problems:
+    if os.path.exists(GDS):
+        os.remove(GDS)
+    # klayout exits 0 on a SystemExit that carries a message, so give it a number
+    print("frivga_core: %d clashes between nets, no GDS written" % problems, file=sys.stderr)
+    sys.exit(1)
 
 bbox = top.dbbox()
 print("area_um2 = %.0f (%.1f x %.1f)" % (bbox.width() * bbox.height(), bbox.width(), bbox.height()))
 os.makedirs(os.path.dirname(GDS), exist_ok=True)
 layout.write(GDS)
-if os.environ.get("PROBE"):
-    px, py = [float(v) for v in os.environ["PROBE"].split(",")]
-    probe = db.DBox(px - 1.5, py - 1.5, px + 1.5, py + 1.5).to_itype(layout.dbu)
-    for name, nets in net_shapes.items():
-        for net, region in nets.items():
-            for poly in region.merged().each():
-                if poly.bbox().overlaps(probe):
-                    print(name, net, poly.bbox().to_dtype(layout.dbu))
