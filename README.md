@@ -79,8 +79,11 @@ More targets:
 | `make ctrl` | the control logic from rtl/frivga_ctrl.sv through Yosys to cells/frivga_ctrl.sp |
 | `make plots` | the datasheet curves in doc/img |
 | `make signoff` | `signoff run signoff/frivga.toml` |
+| `make layout` | the drawn core, build/layout/frivga_core.gds, from layout/frivga_core.py |
+| `make layout-image` | doc/img/frivga_core_layout.png from the drawn core |
+| `make signoff-core` | `signoff run signoff/core.toml`: DRC, LVS and extraction of the drawn core, and its bandwidth row |
 
-A wrong CODE (L0 to L3, H0 to H3) or CORNER (tt, ss, ff) stops with a message and exit code 2. `make layout`, `make model` and `make mc` are not built yet.
+A wrong CODE (L0 to L3, H0 to H3) or CORNER (tt, ss, ff) stops with a message and exit code 2. `make model` and `make mc` are not built yet.
 
 ## Files
 
@@ -89,11 +92,12 @@ A wrong CODE (L0 to L3, H0 to H3) or CORNER (tt, ss, ff) stops with a message an
 | cells/ | one hand-written subcircuit a file: frivga_bias, frivga_ota1, frivga_ota2, frivga_cmfb, frivga_ladder, frivga_core, the top frivga, and the generated frivga_ctrl |
 | benches/ | plain ngspice decks, one for each bench of the sign-off, and block benches in benches/blocks |
 | rtl/, flow/, scripts/ | the control logic, its Yosys script and the netlist writer |
+| layout/ | the klayout.db script that draws frivga_core (doc/notes/layout.rst), and the picture script |
 | frivga/ | the Python package: loop extractor, settling, spectrum and gain reads, the loop runner, plots |
-| signoff/ | frivga.toml, the copied locked limits, and pending |
+| signoff/ | frivga.toml, core.toml for the drawn core, the copied locked limits, and pending |
 | doc/ | datasheet, design review, bias notes, design failure notes in doc/notes, curves in doc/img |
 | tests/ | pytest, with own inputs in tests/cases |
 
 ## Continuous integration
 
-`.ci/run` installs the Python packages in a fresh environment, rebuilds the control netlist and checks it against the committed one, runs `make test`, prints signoff/pending and runs `signoff run signoff/frivga.toml` whole.
+`.ci/run` installs the Python packages in a fresh environment, rebuilds the control netlist and checks it against the committed one, runs `make test`, prints signoff/pending, draws the core (`make layout`) and runs `signoff run signoff/core.toml` and `signoff run signoff/frivga.toml` whole.
