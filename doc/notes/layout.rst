@@ -74,7 +74,7 @@ Matching
    * - sense and reference dividers
      - 20 kohm units of two bars each, all of one length and orientation, in one block
 
-Every NMOS row has substrate ties (ptap1) at both ends and, in the switch row, in the middle. Every n-well has 1 um ntap1 ties, the tail row five of them, so that no p+ area is more than 20 um from a tie (LU.a, LU.b).
+Every NMOS row has substrate ties (ptap1) at both ends and, in the switch row, in the middle. Every n-well has 1 um ntap1 ties, the tail row five of them, so that every active area lies within 20 um of a tie of its own well or of the substrate (LU.a, LU.b).
 
 The parts of a device are parallel copies, and the bars of a resistor are in series, so LVS merges them back into the schematic's devices. The cell files keep the schematic's devices unchanged, and only the cparasitic wire estimates were removed from frivga_ota1, frivga_ota2 and frivga_cmfb.
 
