@@ -37,7 +37,7 @@ LAYERS = {
     "activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "metal1": (8, 0), "nwell": (31, 0),
     "via1": (19, 0), "metal2": (10, 0), "via2": (29, 0), "metal3": (30, 0), "via3": (49, 0),
     "metal4": (50, 0), "via4": (66, 0), "metal5": (67, 0), "topvia1": (125, 0), "topmetal1": (126, 0),
-    "metal2.pin": (10, 2), "psd": (14, 0), "metal3.pin": (30, 2),
+    "metal2.pin": (10, 2), "psd": (14, 0),
 }
 WIRE = 0.3
 VIA = 0.19
@@ -234,7 +234,6 @@ class Mos:
 class Tap:
     def __init__(self, kind, net, up=True):
         self.cell = pcell(kind, w=1.0, l=1.0)
-        self.kind = kind
         self.net = net
         self.up = up
         self.slot = 2.4
@@ -369,16 +368,12 @@ class Row:
             rect("nwell", edges[first][0] - 0.2, self.y - 0.4, edges[last][1] + 0.2, self.y + top - 0.29)
 
 
-def label(net, channel, x=None):
+def label(net, channel):
     xs = channel.reach[net]
-    x = (min(xs) + max(xs)) / 2 if x is None else x
+    x = (min(xs) + max(xs)) / 2
     y = channel.y(net)
     rect("metal2.pin", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
     top.shapes(layer["metal2.pin"]).insert(db.DText(net, db.DTrans(db.DVector(snap(x), snap(y)))))
-
-
-def interleave(pattern, parts):
-    return [parts[key] for key in pattern]
 
 
 class Chain:
