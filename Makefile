@@ -12,6 +12,8 @@ CROSSINGS ?=
 JOBS ?= 8
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+CORE_GDS := build/layout/frivga_core.gds
 
 # every target that runs python, the sign-off's post scripts included, finds the project's own environment first
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
@@ -31,7 +33,7 @@ code_H3 := 7
 corner = $(corner_$(CORNER))
 code = $(code_$(CODE))
 
-.PHONY: all sim loop test rules ctrl signoff plots crossings mc check-corner check-code clean
+.PHONY: all sim loop test rules ctrl layout layout-image signoff signoff-core plots crossings mc check-corner check-code clean
 
 # made once from requirements.txt, so a fresh clone needs nothing run first
 $(VENV)/ready: requirements.txt
@@ -49,18 +51,18 @@ check-code:
 	@test -n "$(code)" || { echo "CODE must be one of L0 L1 L2 L3 H0 H1 H2 H3, not '$(CODE)'" >&2; exit 2; }
 
 # whole transient on transistors: wake-up, the eight codes, a two-tone
-sim: check-corner $(VENV)/ready cells/frivga_ctrl.sp
+sim: check-corner $(VENV)/ready cells/frivga_ctrl.sp $(CORE_GDS)
 	signoff sim signoff/frivga.toml sim --corner $(corner)
 
 # differential and common-mode loop gain in closed loop, through the sign-off's own corner header
-loop: check-corner check-code $(VENV)/ready cells/frivga_ctrl.sp
+loop: check-corner check-code $(VENV)/ready cells/frivga_ctrl.sp $(CORE_GDS)
 	signoff sim signoff/frivga.toml loop_dm loop_cm --corner $(corner) --at code=$(code) --out build/loop/$(CODE)_$(CORNER)
 
 test: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
 
 # latch-up tie reach and wide-line spacing of the drawn core
-rules: $(VENV)/ready
+rules: $(VENV)/ready $(if $(filter $(CORE_GDS),$(GDS)),$(CORE_GDS))
 	$(PYTHON) layout/rules.py $(GDS) $(CELL)
 
 # control logic, mapped to the kit's cells
@@ -73,23 +75,37 @@ build/ctrl/frivga_ctrl.v: rtl/frivga_ctrl.sv flow/synth_ctrl.ys
 cells/frivga_ctrl.sp: build/ctrl/frivga_ctrl.v scripts/write_ctrl_spice.py | $(VENV)/ready
 	$(PYTHON) scripts/write_ctrl_spice.py build/ctrl/frivga_ctrl.v cells/frivga_ctrl.sp
 
-signoff: $(VENV)/ready
+# drawn core from the kit's PCells
+layout: $(CORE_GDS)
+
+$(CORE_GDS): layout/frivga_core.py
+	$(KLAYOUT) -r layout/frivga_core.py
+
+layout-image: doc/img/frivga_core_layout.png
+
+doc/img/frivga_core_layout.png: $(CORE_GDS) layout/snapshot.py
+	$(KLAYOUT) -rd gds=$(CORE_GDS) -rd png=$@ -r layout/snapshot.py
+
+signoff: $(VENV)/ready $(CORE_GDS)
 	signoff run signoff/frivga.toml
 
+signoff-core: $(VENV)/ready $(CORE_GDS)
+	signoff run signoff/core.toml
+
 # datasheet curves at tt, drawn from the runs made here
-plots: $(VENV)/ready cells/frivga_ctrl.sp
+plots: $(VENV)/ready cells/frivga_ctrl.sp $(CORE_GDS)
 	signoff sim signoff/frivga.toml ac --corner tt --at code=0,1,2,3,4,5,6,7
 	signoff sim signoff/frivga.toml wakeup --corner tt --at code=7
 	signoff sim signoff/frivga.toml loop_dm --corner tt --at code=4
 	$(PYTHON) -m frivga.plots --out doc/img
 
 # short benches at the corner crossings, written to doc/crossings.rst; not run by CI
-crossings: $(VENV)/ready cells/frivga_ctrl.sp
+crossings: $(VENV)/ready cells/frivga_ctrl.sp $(CORE_GDS)
 	$(PYTHON) -m frivga.crossings run --jobs $(JOBS) $(CROSSINGS)
 	$(PYTHON) -m frivga.crossings report
 
 # mismatch sweeps with fixed seeds, written to doc/mc.rst; not run by CI
-mc: $(VENV)/ready cells/frivga_ctrl.sp
+mc: $(VENV)/ready cells/frivga_ctrl.sp $(CORE_GDS)
 	$(PYTHON) -m frivga.mc run --seed $(MC_SEED) --cores $(MC_CORES) $(if $(MC_SAMPLES),--samples $(MC_SAMPLES)) $(if $(MC_CORNER),--corner $(MC_CORNER))
 	$(PYTHON) -m frivga.mc report
 

@@ -80,10 +80,13 @@ More targets:
 | `make plots` | the datasheet curves in doc/img |
 | `make rules` | the layout rules below on build/layout/frivga_core.gds, cell frivga_core (`GDS=` and `CELL=` name another layout) |
 | `make signoff` | `signoff run signoff/frivga.toml` |
+| `make layout` | the drawn core, build/layout/frivga_core.gds, from layout/frivga_core.py |
+| `make layout-image` | doc/img/frivga_core_layout.png from the drawn core |
+| `make signoff-core` | `signoff run signoff/core.toml`: DRC, LVS and extraction of the drawn core, and its bandwidth row |
 | `make crossings JOBS=8` | the short benches of every block at the supply, temperature and process crossings of crossings/crossings.toml, through `signoff sim` in at most 8 single-core jobs, written to doc/crossings.rst (`CROSSINGS="NAME ..."` picks some) |
 | `make mc` | fixed-seed mismatch sweeps of gain, start-up, wake-up, the differential loop and HD3 through `signoff sim`, written to doc/mc.rst with histograms in doc/img (`MC_SAMPLES=4 MC_CORNER=tt` for a short run) |
 
-A wrong CODE (L0 to L3, H0 to H3) or CORNER (tt, ss, ff) stops with a message and exit code 2. `make layout` and `make model` are not built yet. Neither `make crossings` nor `make mc` is run by CI.
+A wrong CODE (L0 to L3, H0 to H3) or CORNER (tt, ss, ff) stops with a message and exit code 2. `make model` is not built yet. Neither `make crossings` nor `make mc` is run by CI.
 
 ## Layout rules
 
@@ -107,13 +110,13 @@ A spacing violation is one gap, counted once, and its worst figure is printed on
 | cells/ | one hand-written subcircuit a file: frivga_bias, frivga_ota1, frivga_ota2, frivga_cmfb, frivga_ladder, frivga_core, the top frivga, and the generated frivga_ctrl |
 | benches/ | plain ngspice decks, one for each bench of the sign-off, and block benches in benches/blocks |
 | rtl/, flow/, scripts/ | the control logic, its Yosys script and the netlist writer |
-| layout/ | rules.py, the project's own measurement of layout rules |
-| frivga/ | the Python package: loop extractor, settling, spectrum and gain reads, the loop runner, plots |
-| signoff/ | frivga.toml, the copied locked limits, and pending |
+| layout/ | frivga_core.py, the klayout.db script that draws frivga_core (doc/notes/layout.rst), snapshot.py, its picture, and rules.py, the project's own measurement of layout rules |
+| frivga/ | the Python package: loop extractor, settling, spectrum and gain reads, the loop runner, plots, the crossings and mismatch sweeps |
+| signoff/ | frivga.toml, core.toml for the drawn core, the copied locked limits, and pending |
 | crossings/ | crossings.toml, the corner crossings beyond the sign-off's three corners |
 | doc/ | datasheet, design review, bias notes, design failure notes in doc/notes, curves in doc/img, the generated records crossings.rst and mc.rst with their lead paragraphs in doc/src |
 | tests/ | pytest, with own inputs in tests/cases |
 
 ## Continuous integration
 
-`.ci/run` installs the Python packages in a fresh environment, rebuilds the control netlist and checks it against the committed one, runs `make test`, prints signoff/pending and runs `signoff run signoff/frivga.toml` whole.
+`.ci/run` installs the Python packages in a fresh environment, rebuilds the control netlist and checks it against the committed one, runs `make test`, prints signoff/pending, draws the core (`make layout`) and runs `signoff run signoff/core.toml` and `signoff run signoff/frivga.toml` whole.
