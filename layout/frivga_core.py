@@ -8,21 +8,21 @@ SIZES = {
     "ota1.pair": dict(kind="pmos", w=160, l=0.2, ng=16, units=4),
     "ota1.load": dict(kind="nmos", w=24, l=0.5, ng=4, units=2),
     "ota1.sense": dict(kind="rppd", w=2, l=309.3, bars=12),
-    "ota2.driver": dict(kind="nmos", w=72, l=0.5, ng=12, units=6),
-    "ota2.load": dict(kind="pmos", w=128, l=0.3, ng=16, units=4),
-    "ota2.zero": dict(kind="rppd", w=2, l=6, bars=1),
+    "ota2.driver": dict(kind="nmos", w=86.4, l=0.5, ng=12, units=6),
+    "ota2.load": dict(kind="pmos", w=153.6, l=0.3, ng=16, units=4),
+    "ota2.zero_high": dict(kind="rppd", w=2, l=12.5, bars=1),
+    "ota2.zero_low": dict(kind="rppd", w=2, l=6, bars=1),
     "ota2.switch": dict(kind="nmos", w=80, l=1, ng=8, units=1),
-    "ota2.cc_high": dict(kind="cmim", w=23.8, l=23.8),
+    "ota2.cc_high": dict(kind="cmim", w=20.6, l=20.6),
     "ota2.cc_low": dict(kind="cmim", w=32.7, l=32.7),
-    "cmfb.divider": dict(kind="rppd", w=2, l=154.5, bars=2),
-    "cmfb.bypass": dict(kind="cmim", w=8, l=8),
-    "cmfb.bypass_bottom": dict(kind="cmim", w=3, l=3),
+    "cmfb.sense": dict(kind="rppd", w=2, l=309.3, bars=12),
+    "cmfb.bypass": dict(kind="cmim", w=16, l=16),
     "cmfb.tail": dict(kind="pmos", w=40, l=0.5, ng=8, units=2),
-    "cmfb.degeneration": dict(kind="rppd", w=2, l=19.1, bars=1),
-    "cmfb.pair": dict(kind="pmos", w=32, l=0.5, ng=4, units=2),
-    "cmfb.nmirror": dict(kind="nmos", w=16, l=1, ng=2, units=2),
-    "cmfb.pmirror": dict(kind="pmos", w=8.5, l=0.3, ng=1, units=2),
-    "cmfb.miller": dict(kind="cmim", w=17, l=17),
+    "cmfb.degeneration": dict(kind="rppd", w=2, l=3.2, bars=1),
+    "cmfb.pair": dict(kind="pmos", w=64, l=1, ng=8, units=2),
+    "cmfb.nmirror": dict(kind="nmos", w=32, l=2, ng=4, units=2),
+    "cmfb.pmirror": dict(kind="pmos", w=16, l=0.6, ng=2, units=2),
+    "cmfb.miller": dict(kind="cmim", w=24, l=24),
     "cmfb.pd_load": dict(kind="pmos", w=4, l=0.13, ng=1, units=1),
     "cmfb.pd_mirror": dict(kind="pmos", w=1, l=0.13, ng=1, units=1),
     "cmfb.pd_sink": dict(kind="nmos", w=1, l=0.13, ng=1, units=1),
@@ -446,8 +446,8 @@ def switch(gate, drain, source):
     return Mos("ota2.switch", dict(g=gate, d=drain, s=source), up=("g", "s"))
 
 
-def zero(node, o1):
-    return Resistor("ota2.zero", (node, o1), up=(False, True))
+def zero(size, node, o1):
+    return Resistor(size, (node, o1), up=(False, True))
 
 
 c_top = Channel("c_top", ["vdd", "vbp"])
@@ -459,16 +459,17 @@ r_pair = Row("pair", [Tap("ntap1", "cs1")] + [pair[k]() for k in "DABBAABBAD"] +
 c1 = Channel("c1", ["o1p", "o1n", "mid"])
 
 # ota2 drivers interdigitated around the ota1 loads
-r_second = Row("second", [Tap("ptap1", "vss", up=False)] + [second[k]() for k in "ABBAABCDDCBAABBA"]
+r_second = Row("second", [Tap("ptap1", "vss", up=False)] + [second[k]() for k in "ABBAAB"] + [Tap("ptap1", "vss", up=False)]
+               + [second[k]() for k in "CDDC"] + [Tap("ptap1", "vss", up=False)] + [second[k]() for k in "BAABBA"]
                + [Tap("ptap1", "vss", up=False)])
 c2 = Channel("c2", ["vss", "outp", "outn", None, "vload"])
 r_loads = Row("loads", [Tap("ntap1", "vdd", up=False)] + [loads[k]() for k in "ABBAABBA"]
               + [Tap("ntap1", "vdd", up=False)], wells=True)
 c3 = Channel("c3", ["vdd", None, "outp", "outn", "cc_high", "cc_low", "o1p", "o1n"])
-r_switch = Row("switch", [Tap("ptap1", "vss", up=False), zero("zlp", "o1p"), switch("cc_low", "clp", "outp"),
-                          zero("zhp", "o1p"), switch("cc_high", "chp", "outp"), Tap("ptap1", "vss", up=False),
-                          switch("cc_high", "chn", "outn"), zero("zhn", "o1n"),
-                          switch("cc_low", "cln", "outn"), zero("zln", "o1n"), Tap("ptap1", "vss", up=False)], gap=GAPS["switch"])
+r_switch = Row("switch", [Tap("ptap1", "vss", up=False), zero("ota2.zero_low", "zlp", "o1p"), switch("cc_low", "clp", "outp"),
+                          zero("ota2.zero_high", "zhp", "o1p"), switch("cc_high", "chp", "outp"), Tap("ptap1", "vss", up=False),
+                          switch("cc_high", "chn", "outn"), zero("ota2.zero_high", "zhn", "o1n"),
+                          switch("cc_low", "cln", "outn"), zero("ota2.zero_low", "zln", "o1n"), Tap("ptap1", "vss", up=False)], gap=GAPS["switch"])
 c4 = Channel("c4", ["vss", "clp", "chp", "chn", "cln", "zlp", "zhp", "zhn", "zln"])
 r_miller = Row("miller", [Capacitor("ota2.cc_low", "zlp", "clp"), Capacitor("ota2.cc_high", "zhp", "chp"),
                           Capacitor("ota2.cc_high", "zhn", "chn"), Capacitor("ota2.cc_low", "zln", "cln")], gap=0.6)
@@ -488,10 +489,10 @@ r_cmfb_top = Row("cmfb_top", [Tap("ntap1", "vdd"),
                  + [cmfb_tail[k]() for k in "SR"] + [pmirror[k]() for k in "7887"] + [cmfb_tail[k]() for k in "RS"]
                  + [Mos("cmfb.pd_load", dict(g="pd_n", d="vcmfb", s="vdd"), up=("g", "s")),
                     Tap("ntap1", "vdd")], wells=True)
-c6 = Channel("c6", ["vcmfb", "ccs", "ccr", "sense", "ref"])
+c6 = Channel("c6", ["vcmfb", "ccs", "ccr", "sense", "vocm"])
 cmfb_pair = {
     "A": lambda: Mos("cmfb.pair", dict(g="sense", d="ds", s="ccs"), up=("g", "s")),
-    "B": lambda: Mos("cmfb.pair", dict(g="ref", d="dr", s="ccr"), up=("g", "s")),
+    "B": lambda: Mos("cmfb.pair", dict(g="vocm", d="dr", s="ccr"), up=("g", "s")),
 }
 r_cmfb_pair = Row("cmfb_pair", [Tap("ntap1", "ccs"), cmfb_pair["A"](), Spacer(1.6),
                                 cmfb_pair["B"](), Tap("ntap1", "ccr"), cmfb_pair["B"](), Spacer(1.6),
@@ -507,25 +508,20 @@ mirror = {
 }
 r_cmfb_mirror = Row("cmfb_mirror", [Tap("ptap1", "vss", up=False),
                                     Mos("cmfb.pd_sink", dict(g="pd", d="ds", s="vss"), up=("g", "d"))]
-                    + [mirror[k]() for k in "34435665"]
+                    + [mirror[k]() for k in "3443"] + [Tap("ptap1", "vss", up=False)] + [mirror[k]() for k in "5665"]
                     + [Mos("cmfb.pd_sink", dict(g="pd", d="dr", s="vss"), up=("g", "d")),
                        Tap("ptap1", "vss", up=False)])
-c8 = Channel("c8", ["vss", "sense", "ref", "vocm", None, "outp", "outn", None, "vcmfb"])
+c8 = Channel("c8", ["vss", "sense", None, "outp", "outn", None, "vcmfb"])
 r_cmfb_caps = Row("cmfb_caps", [Capacitor("cmfb.miller", "vcmfb", "outp"),
                                 Capacitor("cmfb.bypass", "outp", "sense"),
-                                Capacitor("cmfb.bypass", "vocm", "ref"),
-                                Capacitor("cmfb.bypass_bottom", "sense", "vss"),
-                                Capacitor("cmfb.bypass_bottom", "ref", "vss"),
-                                Capacitor("cmfb.bypass", "vocm", "ref"),
                                 Capacitor("cmfb.bypass", "outn", "sense"),
                                 Capacitor("cmfb.miller", "vcmfb", "outn")], gap=0.6)
-c9 = Channel("c9", ["vss", "sense", "ref", "vocm", None, "outp", "outn"])
-r_divider = Row("divider", [Chain("cmfb.divider", "outp", "sense", 4), Chain("cmfb.divider", "sense", "vss", 3),
-                            Chain("cmfb.divider", "vss", "ref", 3), Chain("cmfb.divider", "ref", "vocm", 4),
-                            Chain("cmfb.divider", "vocm", "ref", 4), Chain("cmfb.divider", "sense", "outn", 4)])
+c9 = Channel("c9", ["sense", None, "outp", "outn"])
+# output sense resistors, 12 bars of 25.775 um a side, outp on the left and outn on the right
+r_sense = Row("sense", [Chain("cmfb.sense", "outp", "sense"), Spacer(2.0), Chain("cmfb.sense", "sense", "outn")])
 
 stack_order = [c_top, r_tail, c0, r_pair, c1, r_second, c2, r_loads, c3, r_switch, c4, r_miller,
-               c5, r_cmfb_top, c6, r_cmfb_pair, c7, r_cmfb_mirror, c8, r_cmfb_caps, c9, r_divider]
+               c5, r_cmfb_top, c6, r_cmfb_pair, c7, r_cmfb_mirror, c8, r_cmfb_caps, c9, r_sense]
 place_downwards(stack_order, 0.0)
 for index, part in enumerate(stack_order):
     if isinstance(part, Row):
@@ -548,12 +544,10 @@ trunk("vdd", -edge - 1.2, [c_top, c3, c5])
 trunk("vbp", -edge - 2.4, [c_top, c5])
 trunk("outp", -edge, [c2, c3, c8, c9])
 trunk("outn", edge, [c2, c3, c8, c9])
-trunk("vss", edge + 1.2, [c2, c4, c8, c9])
+trunk("vss", edge + 1.2, [c2, c4, c8])
 trunk("vcmfb", -edge + 9, [c6, c7, c8])
 trunk("pg", edge - 9, [c5, c7])
 trunk("sense", -edge + 12, [c6, c8, c9])
-trunk("ref", edge - 12, [c6, c8, c9])
-trunk("vocm", -edge + 13.2, [c8, c9])
 
 for part in stack_order:
     if isinstance(part, Channel):
@@ -562,7 +556,7 @@ for part in stack_order:
 # ports
 for net, channel in (("vdd", c_top), ("vbp", c_top), ("sum_p", c0), ("sum_n", c0), ("vss", c2), ("outp", c2),
                      ("outn", c2), ("vload", c2), ("cc_high", c3), ("cc_low", c3), ("pd_n", c5),
-                     ("vcmfb", c6), ("pd", c7), ("vocm", c8)):
+                     ("vcmfb", c6), ("vocm", c6), ("pd", c7)):
     label(net, channel)
 
 
