@@ -10,6 +10,9 @@ MC_CORES ?= 8
 # corner crossings: empty CROSSINGS runs every one in crossings/crossings.toml; JOBS runs of one core side by side
 CROSSINGS ?=
 JOBS ?= 8
+# the kit; the machine's own PDK_ROOT wins
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz

@@ -1,7 +1,7 @@
 frivga datasheet
 ================
 
-frivga is a closed-loop fully differential variable-gain amplifier for the burst-mode receive path of an optical link, on IHP SG13G2 at 1.2 V. Its gain runs from 0 to 18 dB in 3 dB steps over two ranges, and it powers down between bursts and wakes up in under 100 ns. Every figure here comes from the schematic (junction areas and estimated wire loads on every net that matters) simulated in ngspice. No figure comes from a model or an extracted layout yet.
+frivga is a closed-loop fully differential variable-gain amplifier for the burst-mode receive path of an optical link, on IHP SG13G2 at 1.2 V. Its gain runs from 0 to 18 dB in 3 dB steps over two ranges, and it powers down between bursts and wakes up in under 100 ns. Unless a figure names another source, it comes from ngspice with the OTA and common-mode core (frivga_core) extracted from its drawn layout and the bias block, the ladders and the control logic as schematics with junction areas and estimated wire loads. No figure comes from a model yet.
 
 Operation
 ---------
@@ -17,7 +17,7 @@ Pin        Direction  Description
 vdd, vss   supply     1.08 to 1.32 V
 inp, inn   input      from a 50 ohm per side driver at 0.3 V common mode
 outp, outn output     0.45 V common mode, 0.5 pF per side
-vocm       input      output common-mode reference, 0.45 V, draws 4.1 to 4.9 uA over the corners (core_op bench)
+vocm       input      output common-mode reference, 0.45 V, to a MOS gate only: no DC current
 ibias      input      10 uA sunk from the receiver's bias generator, stopped in power-down
 range      input      0 selects L, 1 selects H, static
 step1/0    input      gain step within the range, static
@@ -52,6 +52,27 @@ Curves
 .. image:: img/loop_gain_h0.png
 
 The three curves are drawn by ``make plots`` from ``signoff sim`` runs at tt.
+
+Offset
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Typical
+     - Source and run
+   * - input-referred differential offset, one sigma
+     - 1.1 mV
+     - the final differential output at H3 under mismatch (sigma 9.9 mV over 24 samples at ss_cold, ``signoff sim signoff/frivga.toml wakeup startup --corner ss_cold --at code=7 --samples 24 --seed 11`` on the schematic) divided by the noise gain of 8.9; the 200-sample record is doc/mc.rst
+   * - output differential offset at H3, one sigma
+     - 9.9 mV (4.9% of a 200 mV output)
+     - the same run
+   * - output common-mode offset from vocm, one sigma
+     - 1.55 mV
+     - the same run
+
+The differential offset is the OTA's input offset, from the input pair and the first-stage loads, times the noise gain. A receiver that needs its output within 2% of the code's gain at 3 sigma must trim it or couple the output through an AC path; the circuit has no trim (signoff/pending, final_dm_band_under_mismatch).
 
 Performance
 -----------

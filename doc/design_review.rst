@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of frivga was reviewed before design work by reviewers who had only the specification and the plan, and a second reading of the plan added one case. This table holds every fault they showed, how the circuit answers it and the row or run that covers it. Figures are from the schematic with junction areas and estimated wire loads. Unless a line names another command, they come from ``signoff run signoff/frivga.toml``.
+The plan of frivga was reviewed before design work by reviewers who had only the specification and the plan, and a second reading of the plan added one case. The first circuit as built was reviewed again, which added the findings from the bandwidth at the hot slow crossing on. This table holds every fault they showed, how the circuit answers it and the row or run that covers it. Unless a line names another command, figures come from ``signoff run signoff/frivga.toml`` with frivga_core extracted from its layout and the bias block, the ladders and the logic as schematics (doc/notes/extraction.rst).
 
 .. list-table::
    :header-rows: 1
@@ -16,17 +16,17 @@ The plan of frivga was reviewed before design work by reviewers who had only the
      - tt, H0 and L0: pair capacitance with the ladder's Thevenin resistance puts a pole at 80 to 150 MHz, phase margin 39 to 52 deg
      - serious
      - Pair of w=160u l=0.2u. Tap gates with the PMOS half at minimum and a 6 um NMOS half, since a 2 um one left 1.3 kohm at ss_cold and cut the H3 bandwidth to 29 MHz. Lead capacitors Cf_H of 54 fF and Cf_L of 144 fF, switched at the summing node. Cf_H is kept below Cf R_above = C_sum (Rs + R_below) because its pole with R_above sets the H3 bandwidth.
-     - phase_margin_dm: worst 62.1 deg (ff_hot, H0). bandwidth_18db: worst 46.2 MHz (ss_cold). Summing node at L0 132 fF at ss_cold and 135 fF at tt, 138 fF at tt and H0 (``signoff sim signoff/frivga.toml core_op``)
+     - phase_margin_dm: worst 60.6 deg (ff_hot, H0). bandwidth_18db: worst 54.3 MHz (ss_cold). Summing node at L0 132 fF at ss_cold and 135 fF at tt, 138 fF at tt and H0 on the first circuit (``signoff sim signoff/frivga.toml core_op``), with 15.3 fF of drawn wiring on sum_p against the 20 fF estimated
    * - Transmission-gate Cc switches with a dead band
      - ss_cold, H3, 400 mVppd at 10 MHz: 0.15 to 6 kohm over the swing, HD3 of -44 to -49 dBc
      - serious
      - Each Cc is switched at the output plate by an NMOS of w=80u l=1u in series with an rppd of 0.81 kohm.
-     - hd3: worst -73.3 dBc (ss_cold). Switch 160 ohm at 0.55 V and 63 ohm at 0.35 V at ss_cold, 91 and 56 ohm at tt (``core_op``, code H3 with 200 mV differential output). loop_dm at 200 mV differential output.
+     - hd3: worst -76.0 dBc (ss_cold). Switch 163 ohm at 0.55 V and 64 ohm at 0.35 V at ss_cold (``core_op --schematic``, code H3 with 200 mV differential output), 91 and 56 ohm at tt on the first circuit. loop_dm at 200 mV differential output.
    * - Second-pole budget without C1
      - tt, H0: p2 at 530 to 640 MHz, 5 to 7 deg less margin
      - moderate
-     - Second stage at 600 uA a side (gm2 6.5 mS at tt), Rz of 0.81 kohm rppd plus the switch. Cc_H is 0.85 pF and Cc_L 1.6 pF.
-     - phase_margin_dm over corners: 62.1 to 111.2 deg
+     - Second stage at 720 uA a side, Rz_H of 12.5 um of rppd (1.7 kohm with the switch) and Rz_L of 0.81 kohm plus the switch. Cc_H is 0.64 pF and Cc_L 1.6 pF.
+     - phase_margin_dm over corners: 60.6 to 111.4 deg
    * - Output common mode latched at vdd after release
      - ss_cold, L0 and L1: CMFB on part of the first-stage loads cannot pull the outputs off the rail
      - serious
@@ -36,7 +36,7 @@ The plan of frivga was reviewed before design work by reviewers who had only the
      - ff_hot, pd asserted: 10.3 uA against 5 uA
      - serious
      - The ibias leg opens through a PMOS switch in power-down. The benches hang the ibias source from vdd through a kit PMOS mirror.
-     - power_down_current: 1.44 uA at ff_hot
+     - power_down_current: 1.68 uA at ff_hot
    * - Logic slack rows with no constrained path
      - the combinational logic has no clock, so slack is infinite or a sentinel
      - moderate
@@ -50,8 +50,38 @@ The plan of frivga was reviewed before design work by reviewers who had only the
    * - Diode-loaded CMFB amplifier with too little gain (second reading)
      - a 10% change of the second-stage current needs 17 mV of common-mode error, 3.7% of vocm
      - serious
-     - The error amplifier has a high-impedance output: a degenerated PMOS pair with two tails, three mirrors onto vcmfb, and Miller capacitors of 0.43 pF from vcmfb to each output. It can still pull vcmfb to vdd. Its PMOS mirror runs at the loads' current density, so the mirrors add no systematic offset.
-     - Final common mode 0.4467 to 0.4481 V over 24 wakeup runs, within 3.3 mV of 0.45 V (budget 4.5 mV). The vocm pin sits 4.1 to 4.9 mV low, because the reference network draws that current through the bench's 1 kohm, and the amplifier's offset puts the outputs 0.8 to 2.9 mV above the pin (``signoff sim signoff/frivga.toml core_op --at code=7``, run at tt, ss_cold and ff_hot). phase_margin_cm: worst 80.4 deg. The project's own row output_cm_dc holds the final common mode within 1% of vocm at every code and corner.
+     - The error amplifier has a high-impedance output: a PMOS pair (w=64u l=1u) with two tails and 0.45 kohm between them, three mirrors onto vcmfb, and Miller capacitors of 0.86 pF from vcmfb to each output. It compares the outputs' midpoint with vocm directly and can still pull vcmfb to vdd.
+     - output_cm_dc: 0.4490 to 0.4501 V over the eight codes at the three corners. phase_margin_cm: worst 59.1 deg (ff_hot, L3)
+   * - Bandwidth at ss, 1.08 V and 85 C under 40 MHz on the schematic (first circuit)
+     - 39.3 MHz at H3 with ss transistors and wcs passives, while the differential margin there was 92 to 94 deg
+     - serious
+     - Cc_H from 0.85 to 0.64 pF, second stage 20% wider (720 uA a side), H zero resistor 12.5 um, so the margin is traded for bandwidth up to the H0 margin at ff_hot (doc/notes/bandwidth_hot_corner.rst). The wiring was budgeted against the 7 MHz and 5 deg of room this left.
+     - own row bandwidth_18db_hot_low_supply: 46.65 MHz extracted (47.27 on the schematic). bandwidth_18db: 54.27 MHz (ss_cold), also in ``signoff run signoff/core.toml``. Lowest crossing in doc/crossings.rst
+   * - Loop benches that would never see the drawn core (first circuit)
+     - the loop benches wired the three blocks by hand and broke the common-mode loop inside the core; make loop kept its own copy of the corner header
+     - serious
+     - frivga_core brings out vcmfb and vload as a port pair, joined in frivga.sp. Both loop benches instantiate frivga_core, broken at the summing nodes and at that pair. make loop runs ``signoff sim signoff/frivga.toml loop_dm loop_cm``, and the copied header is gone.
+     - phase_margin_dm and phase_margin_cm on the extracted core (doc/notes/extraction.rst)
+   * - CMFB amplifier offset larger than the common-mode bands (first circuit)
+     - final common mode 0.427 to 0.461 V over 24 samples at ss_cold and H3, sigma 7.2 mV against a start-up band of 4.5 mV
+     - serious
+     - Direct compare with vocm on a pair gate (no draw from vocm, no reference network), a pair of 64 um2 a side, NMOS mirrors of 64 um2, 0.45 kohm of degeneration (doc/notes/common_mode_mismatch.rst).
+     - sigma 1.55 mV over the same 24 samples on the schematic. The 200-sample sweeps of startup and wakeup at H3 in doc/mc.rst. output_cm_dc
+   * - Start-up band at H3 met with 0.06% to spare (first circuit)
+     - H3 ended 0.94% above the gain at ss_cold against 1%; under mismatch the final differential output had a sigma of 9.8 mV, the OTA's input offset times the noise gain
+     - serious
+     - The H3 tap was set again; three changes for 10 dB more open-loop gain reached at most 2 dB (doc/notes/startup_h3.rst). Three changes against the input offset each cost the margin that the hot slow bandwidth needs (doc/notes/common_mode_mismatch.rst). The datasheet states the input-referred offset.
+     - startup row met at every code and corner. Unmet, in signoff/pending with their attempts: the crossing ff_bcs_1v08_85c at -1.14%, the half-band target (86% of the band used) and the final-value band under mismatch. doc/mc.rst records every sample
+   * - Control selects ignore power-down (first circuit)
+     - the reset test would read cc_high, cc_high_n, cc_low and cc_low_n unknown with pd asserted and range unknown
+     - serious
+     - Not built yet: the reset test and the decode change come with the logic bench.
+     - logic_reset, signoff/pending
+   * - Outputs dip to 50 mV and overshoot by 80 mV at wake-up (first circuit)
+     - wakeup at tt and L3: the drivers come up before their loads and the common-mode loop
+     - moderate
+     - Not mended. The cause is the drivers' turn-on while power-down still holds vcmfb at vdd; three filters on the first-stage tail removed the dip but took the wake-up to 99 to 121 ns (doc/notes/wakeup_dip.rst).
+     - wakeup: worst 94.7 ns (ss_cold, L3), met. The dip stands in signoff/pending with its attempts
 
 Changes to the plan
 -------------------
@@ -81,16 +111,17 @@ The ladder is 15 kohm per side, not the plan's 10 kohm, because the start-up ban
 Operating points at ss_cold
 ---------------------------
 
-``signoff sim signoff/frivga.toml core_op --corner ss_cold --at code=0,7`` reads the operating points that the review named, at 1.08 V and -20 C with res and cap at wcs.
+``signoff sim signoff/frivga.toml core_op --corner ss_cold --at code=0,7 --schematic`` reads the operating points that the review named, at 1.08 V and -20 C with res and cap at wcs. The bench probes nets inside the core by name, so it runs on the schematic cells.
 
 =========================================  ==========  ==========
 Quantity                                   L0          H3
 =========================================  ==========  ==========
-first-stage tail Vds                       191 mV      246 mV
-summing node                               0.373 V     0.316 V
+first-stage tail Vds                       190 mV      246 mV
+common-mode amplifier tail Vds             120 mV      120 mV
+summing node                               0.375 V     0.316 V
 summing-node capacitance                   132 fF      136 fF
-Cc switch at 0.55 V (selected range)       160 ohm     160 ohm
-Cc switch at 0.35 V (selected range)       63 ohm      63 ohm
+Cc switch at 0.55 V (selected range)       163 ohm     163 ohm
+Cc switch at 0.35 V (selected range)       64 ohm      64 ohm
 =========================================  ==========  ==========
 
 The summing-node capacitance is the pair's Cgs and Cgb, its Cgd multiplied by one plus the first-stage gain, the source junctions of the seven tap gates and the two lead switches, and 20 fF of wire. The bias block's own bench at ss_cold is in doc/bias.rst.

@@ -32,6 +32,9 @@ BENCHES = [
     ("power", ()),
 ]
 CODES = dict(BENCHES)
+# block benches that probe nets inside frivga_core by their schematic names, which the flat extracted
+# netlist does not keep; they run on the schematic cells
+SCHEMATIC = {"core_op"}
 
 
 def corners(config=CONFIG):
@@ -53,6 +56,8 @@ def command(crossing, bench, out=OUT):
             "--out", str(out / crossing / bench)]
     if CODES[bench]:
         argv += ["--at", "code=" + ",".join(map(str, CODES[bench]))]
+    if bench in SCHEMATIC:
+        argv.append("--schematic")
     return argv
 
 

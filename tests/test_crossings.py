@@ -31,6 +31,11 @@ def test_every_run_has_one_core_and_a_folder_of_its_own():
     assert "--at" not in crossings.command("one", "bias")
 
 
+def test_block_benches_that_probe_inside_the_core_run_on_the_schematic():
+    assert "--schematic" in crossings.command("one", "core_op")
+    assert "--schematic" not in crossings.command("one", "wakeup")
+
+
 def test_more_than_eight_jobs_is_refused():
     with pytest.raises(SystemExit):
         crossings.main(["run", "--jobs", "9"])

@@ -18,4 +18,4 @@ Step   Change                                                           BW at th
 6      as 5 with the new common-mode amplifier, zero resistor 12.5 um   47.4            60.4
 =====  ===============================================================  ==============  ==================
 
-The built circuit is step 6: Cc_H of 0.64 pF (cap_cmim 20.6 x 20.6 um), a zero resistor of 12.5 um of rppd (1.7 kohm with the switch), and drivers and loads of 86.4 um and 153.6 um. The second stage draws 720 uA a side, and the active power at tt is 2.61 mW (``signoff sim signoff/frivga.toml power --corner tt``). The own row bandwidth_18db_hot_low_supply in signoff/frivga.toml keeps the crossing in every run. The figures on the extracted core are in doc/notes/extraction.rst.
+The built circuit is step 6: Cc_H of 0.64 pF (cap_cmim 20.6 x 20.6 um), a zero resistor of 12.5 um of rppd (1.7 kohm with the switch), and drivers and loads of 86.4 um and 153.6 um. The second stage draws 720 uA a side, and the active power at tt is 2.61 mW (``signoff sim signoff/frivga.toml power --corner tt``). The own row bandwidth_18db_hot_low_supply in signoff/frivga.toml keeps the crossing in every run. On the extracted core the crossing reads 46.65 MHz, against 47.27 MHz for the same cells as schematics without wire estimates (doc/notes/extraction.rst).

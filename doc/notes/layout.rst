@@ -9,7 +9,7 @@ frivga_core (ota1, ota2 and the common-mode amplifier, flattened) is drawn by la
 Floorplan
 ---------
 
-The core is a single column of device rows, 136 x 277 um, with a wiring channel between every two rows. The stages follow the signal from top to bottom, so the summing nodes, the first-stage outputs and the outputs each lie in one channel between the rows they join. The differential halves are mirrored about the vertical axis.
+The core is a single column of device rows, 136 x 236.5 um, with a wiring channel between every two rows. The stages follow the signal from top to bottom, so the summing nodes, the first-stage outputs and the outputs each lie in one channel between the rows they join. The differential halves are mirrored about the vertical axis.
 
 .. list-table::
    :header-rows: 1
@@ -24,7 +24,7 @@ The core is a single column of device rows, 136 x 277 um, with a wiring channel 
      - ota1 input pair XM1/XM2 in its own n-well on cs1
      - sum_p and sum_n run in the channel above, o1p and o1n in the one below
    * - second
-     - ota2 drivers XM5/XM6 around the ota1 loads XM3/XM4
+     - ota2 drivers XM5/XM6 around the ota1 loads XM3/XM4, substrate ties at the ends and on both sides of the loads
      - their gates and the loads' drains share the o1p/o1n channel
    * - loads
      - ota2 loads XM7/XM8
@@ -36,14 +36,14 @@ The core is a single column of device rows, 136 x 277 um, with a wiring channel 
      - Cc_L, Cc_H, Cc_H, Cc_L (XCLP, XCHP, XCHN, XCLN)
      - below the switches, mirrored about the axis
    * - cmfb_top, cmfb_pair, cmfb_mirror
-     - common-mode amplifier: tails, PMOS mirror and power-down devices, pair in three n-wells, NMOS mirrors
+     - common-mode amplifier: tails, PMOS mirror and power-down devices, pair in three n-wells with the degeneration bar, NMOS mirrors with a substrate tie in the middle
      - out of the signal path, under the caps
    * - cmfb_caps
-     - XCM1, XCS1, XCR1, XCS3, XCR3, XCR2, XCS2, XCM2
+     - XCM1, XCS1, XCS2, XCM2
      - outp parts on the left and outn parts on the right
-   * - divider
-     - sense and reference dividers, 44 bars of 77.25 um
-     - the largest block, at the bottom, outp and outn chains at the two ends
+   * - sense
+     - output sense resistors XRS1 and XRS2, 12 bars of 25.775 um each
+     - at the bottom, outp's chain on the left and outn's on the right, joined at sense in the middle
 
 The ota1 common-mode sense resistors XR1 and XR2 (12 bars of 25.775 um each) stand on both sides of the second-stage rows, so mid and o1p/o1n reach them in the channel below the pair.
 
@@ -60,28 +60,28 @@ Matching
    * - ota1 input pair XM1 (A), XM2 (B)
      - common centroid D A B B A A B B A D, four parts of 4 fingers each, with a dummy of the same size at each end (all terminals on cs1)
    * - ota2 drivers XM5 (A), XM6 (B) and ota1 loads XM3 (C), XM4 (D)
-     - A B B A A B C D D C B A A B B A, parts of 2 fingers
+     - A B B A A B, tie, C D D C, tie, B A A B B A, parts of 2 fingers
    * - ota2 loads XM7 (A), XM8 (B)
      - A B B A A B B A, parts of 4 fingers
    * - Cc_H and Cc_L
      - one row, Cc_L Cc_H Cc_H Cc_L, mirrored about the axis
-   * - cmfb pair XM1 (A), XM2 (B)
-     - A B B A in three n-wells (A, B B, A), because each half has its own well on its source
+   * - cmfb pair XM1 (A, gate on sense), XM2 (B, gate on vocm)
+     - A B B A in three n-wells (A, B B, A), because each half has its own well on its source; parts of 4 fingers
    * - cmfb tails XMTS (S), XMTR (R), PMOS mirror XM7 (7), XM8 (8)
      - S R 7 8 8 7 R S, the mirror halves split in two parts each
    * - cmfb NMOS mirrors XM3 to XM6
-     - 3 4 4 3 5 6 6 5, one finger a part
-   * - sense and reference dividers
-     - 20 kohm units of two bars each, all of one length and orientation, in one block
+     - 3 4 4 3, tie, 5 6 6 5, parts of 2 fingers
+   * - output sense XRS1, XRS2
+     - 12 bars each, all of one length and orientation, side by side in one row
 
-Every NMOS row has substrate ties (ptap1) at both ends and, in the switch row, in the middle. Every n-well has 1 um ntap1 ties, the tail row five of them, so that every active area lies within 20 um of a tie of its own well or of the substrate (LU.a, LU.b).
+Every NMOS row has substrate ties (ptap1) at both ends and, in the second, switch and mirror rows, in the middle as well. The middle ties of the second and mirror rows came with the final sizes, whose wider rows left N+ up to 26 um from a tie (make rules and the kit's LU.b). Every n-well has 1 um ntap1 ties, the tail row five of them, so that every active area lies within 20 um of a tie of its own well or of the substrate (LU.a, LU.b).
 
 The parts of a device are parallel copies, and the bars of a resistor are in series, so LVS merges them back into the schematic's devices. The cell files keep the schematic's devices unchanged, and only the cparasitic wire estimates were removed from frivga_ota1, frivga_ota2 and frivga_cmfb.
 
 Results
 -------
 
-From ``signoff run signoff/core.toml``, which passed:
+From ``signoff run signoff/core.toml``, which passed on the final sizes:
 
 .. list-table::
    :header-rows: 1
@@ -93,19 +93,19 @@ From ``signoff run signoff/core.toml``, which passed:
    * - lvs
      - match
    * - frivga_core.area_um2
-     - 37646
+     - 32162
    * - frivga_core.wiring_fF
-     - 1860
+     - 1185.5
    * - bandwidth_18db at tt
-     - 51.91 MHz
+     - 63.25 MHz
    * - bandwidth_18db at ss_cold
-     - 45.50 MHz (limit 40 MHz)
+     - 54.27 MHz (limit 40 MHz)
    * - bandwidth_18db at ff_hot
-     - 57.16 MHz
+     - 70.68 MHz
 
-The same bench on the schematic cells, which have no wire estimates now (``signoff sim signoff/core.toml ac --corner C --schematic``), gives 52.72, 46.13 and 58.17 MHz, so the drawn wiring costs 1.4 to 1.7% of bandwidth.
+The same bench on the schematic cells, which have no wire estimates (``signoff sim signoff/core.toml ac --corner tt,ss_cold,ff_hot --schematic``), gives 64.26, 55.01 and 72.02 MHz, so the drawn wiring costs 1.3 to 1.9% of bandwidth. The comparison of every loop and the wake-up is in extraction.rst.
 
-Wiring capacitance of the signal nets, each net's total to every other net, read from build/extracted/frivga_core.spice (written by ``signoff extract signoff/core.toml frivga_core``):
+Wiring capacitance of the signal nets, each net's total to every other net, read from the netlist that the run above extracted (build/signoff/core/netlists/frivga_core.spice):
 
 .. list-table::
    :header-rows: 1
@@ -119,17 +119,21 @@ Wiring capacitance of the signal nets, each net's total to every other net, read
      - sum_n
      - 13.0
    * - o1p
-     - 51.6
+     - 53.4
      - o1n
-     - 52.6
+     - 54.6
    * - outp
-     - 88.0
+     - 101.5
      - outn
-     - 85.2
+     - 96.1
    * - vcmfb
-     - 42.2
+     - 45.9
      - vload
-     - 24.9
+     - 27.7
+   * - cs1 (ota1 tail)
+     - 98.5
+     - sense (cmfb)
+     - 49.2
 
 sum_p lies 2.3 fF above sum_n because its track sits next to the tail row's source bars, while sum_n's sits next to the pair's gate bars. This is under 2% of the summing node's capacitance.
 
@@ -139,3 +143,13 @@ Configuration
 signoff/core.toml lists frivga_core alone, with its layout and its schematic files. The bandwidth deck brings in the bias and ladder schematics itself (benches/include/amplifier.inc), because signoff holds a row to the schematic while any listed cell of its bench has no layout, and reports them as kit devices in no layout. signoff/frivga.toml lists frivga_bias, frivga_core (with the same layout) and frivga_ladder, so every bench there simulates the extracted core, and the loop benches instantiate frivga_core in place of its three blocks.
 
 The extracted netlist is flat, so the block bench benches/blocks/core_op.sp, which probes nets inside the core by their hierarchical names, runs only on the schematic (``--schematic``).
+
+Own rule measurement
+--------------------
+
+``make rules`` runs layout/rules.py on the drawn core. On the final drawing it reads 30 N+ areas and 10 substrate ties, lu_b_violations = 0 with the farthest N+ point 18.83 um from a tie (limit 20 um), and wide_space_violations = 0. The first drawing at the final sizes read 6 LU.b violations with a worst of 26.29 um, in the middle of the second-stage and mirror rows, which the kit's deck also flagged in the mirror row; the middle ties above mended both. CI runs ``make rules`` after ``make layout``.
+
+Planted fault
+-------------
+
+tests/faults/miller_plate_on_wrong_output.patch is a deliberate test bug for the [[fault]] of signoff/core.toml: it draws the bottom plate of XCM2 on outp instead of outn, as a slip in copying the line of XCM1 would. The script's own clash check passes it, because the plate reaches a track of a real net. ``signoff run signoff/core.toml --only faults`` reports it caught by lvs: 7 MIM capacitors in the layout against 8 in the schematic, outn lacking a bottom plate and vcmfb a top plate.

@@ -30,3 +30,5 @@ Step   Tail filter          Lowest CM (mV)        Worst wake-up (ns)
 =====  ===================  ====================  ======================
 
 Every filter also delays the differential settling, and the common mode then rings once around vocm, so wake-up ends at 99 to 121 ns against 100. Twice the error amplifier's tail current (16 units a tail) left the dip as it was (lowest common mode 3 to 58 mV). The filter was not built, and the dip stands as recorded above. A mend that keeps the wake-up time needs the loads to come on with the drivers, for example a replica of the load bias that tracks the tail's turn-on, and is left for a later change of the core.
+
+On the extracted core the dip and the overshoot are much the same (lowest common mode 11 mV and highest 0.530 V at ss_cold and L3), and the worst wake-up is 87.2 ns at tt, 94.7 ns at ss_cold and 81.9 ns at ff_hot, all at L3 (``signoff run signoff/frivga.toml``; doc/notes/extraction.rst explains the 14 ns at ss_cold). The dip stands in signoff/pending with the three attempts above.

@@ -1,6 +1,6 @@
 # frivga
 
-frivga is a closed-loop fully differential variable-gain amplifier for the burst-mode receive path of an optical link, built on IHP SG13G2 with sg13_lv MOS, rppd and cap_cmim at 1.2 V. It covers 0 to 18 dB in 3 dB steps over two ranges (L from 0 to 9 dB, H from 9 to 18 dB), reaches 46 MHz of closed-loop bandwidth at 18 dB at the slowest corner, and wakes from power-down in under 85 ns, so it can be powered down between bursts.
+frivga is a closed-loop fully differential variable-gain amplifier for the burst-mode receive path of an optical link, built on IHP SG13G2 with sg13_lv MOS, rppd and cap_cmim at 1.2 V. It covers 0 to 18 dB in 3 dB steps over two ranges (L from 0 to 9 dB, H from 9 to 18 dB), reaches 54 MHz of closed-loop bandwidth at 18 dB at the slowest sign-off corner on the extracted core (47 MHz at ss, 1.08 V and 85 C), and wakes from power-down in under 95 ns, so it can be powered down between bursts.
 
 ```
           50R   ladder P (rppd, taps t0 ... t18)
@@ -27,40 +27,44 @@ The selected tap reaches the OTA input through a transmission gate at the virtua
 
 ## Results
 
-Every figure below is from the schematic (every analog block as kit transistors, rppd and cap_cmim, with junction areas and estimated wire loads; the control logic as the kit's cell netlists), made by `signoff run signoff/frivga.toml` on this commit, and is the worst over the corners the row names: tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C, res and cap wcs) and ff_hot (1.32 V, 85 C, res and cap bcs). No figure comes from a model or an extracted layout yet.
+Every figure below is the worst over the corners its row names: tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C, res and cap wcs) and ff_hot (1.32 V, 85 C, res and cap bcs). "Extracted" means that frivga_core (ota1, ota2 and the common-mode amplifier) is simulated as Magic extracts it from the drawn layout, with the bias block, the ladders and the control logic as schematics (kit transistors, rppd and cap_cmim with junction areas and their own wire estimates; the logic as the kit's cell netlists). signoff prints such rows as "met on the schematic", because the bias and ladder have no layout. No figure comes from a model yet.
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| bandwidth_18db | at least 40 MHz | 46.2 MHz | ss_cold, H3 | met on the schematic |
-| bandwidth_18db_stretch | at least 60 MHz | 46.2 MHz | ss_cold, H3 | missed (stretch, gates nothing) |
-| phase_margin_dm | at least 55 deg | 62.1 deg | ff_hot, H0 | met |
-| phase_margin_cm | at least 50 deg | 80.4 deg | ff_hot, L3 | met |
-| wakeup | at most 100 ns | 84.3 ns | tt, L3 | met |
-| startup | at most 1000 ns | 27.2 ns | ss_cold, L3 | met |
-| gain_error | within 0.3 dB | 0.081 dB | ss_cold, H3 | met |
-| gain_mismatch | sigma at most 0.0666 dB | 0.021 dB | tt, H3, 30 samples | met |
-| hd3 | at most -50 dBc | -73.3 dBc | ss_cold, H3 | met |
-| power_active | at most 4 mW | 2.25 mW | tt | met |
-| power_down_current | at most 5 uA | 1.44 uA | ff_hot | met |
-| noise_stretch | at most 15 nV/rtHz | 10.4 nV/rtHz | ff_hot, H3 | met (stretch), from .noise |
-| function_typical | within 0.3 dB | 0.017 dB | tt | met |
-| function_corners | within 0.3 dB | 0.080 dB | ss_cold, H3 | met |
-| output_cm_dc (the project's own row) | 0.4455 to 0.4545 V | 0.4467 V | ss_cold, H3 | met (read from the wakeup runs) |
-| model_bandwidth | within 10% | | | not built (signoff/pending) |
-| logic_bench, logic_reset | 0 | | | not built (signoff/pending) |
-| logic_setup_slack, logic_hold_slack, logic_route | | | | not built (signoff/pending) |
+Runs: (a) `signoff run signoff/frivga.toml`, whole, on the commit that added doc/notes/extraction.rst; (b) `signoff run signoff/core.toml`, on the same commit; (c) `make crossings`, doc/crossings.rst; (d) `make mc`, doc/mc.rst.
 
-The startup row has little margin at H3: the DC output there ends 0.94% above the gain at ss_cold and 0.79% below it at ff_hot, against a 1% band (doc/notes/startup_h3.rst).
+| Row | Limit | Worst | Where | Source | Run | Status |
+|---|---|---|---|---|---|---|
+| bandwidth_18db | at least 40 MHz | 54.27 MHz | ss_cold, H3 | extracted | (a), (b) | met |
+| bandwidth_18db_stretch | at least 60 MHz | 54.27 MHz | ss_cold, H3 | extracted | (a) | missed (stretch, gates nothing) |
+| bandwidth_18db_hot_low_supply (own row) | at least 40 MHz | 46.65 MHz | ss, wcs, 1.08 V, 85 C, H3 | extracted | (a) | met |
+| phase_margin_dm | at least 55 deg | 60.6 deg | ff_hot, H0 | extracted | (a) | met |
+| phase_margin_cm | at least 50 deg | 59.1 deg | ff_hot, L3 | extracted | (a) | met |
+| wakeup | at most 100 ns | 94.7 ns | ss_cold, L3 | extracted | (a) | met |
+| startup | at most 1000 ns | 0.06 ns | ff_hot, L0 | extracted | (a) | met (settled by the end of the supply ramp) |
+| gain_error | within 0.3 dB | 0.074 dB | ss_cold, H3 | extracted | (a) | met |
+| gain_mismatch | sigma at most 0.0666 dB | 0.020 dB | tt, H3, 30 samples | extracted | (a) | met |
+| hd3 | at most -50 dBc | -76.0 dBc | ss_cold, H3 | extracted | (a) | met |
+| power_active | at most 4 mW | 2.62 mW | tt | extracted | (a) | met |
+| power_down_current | at most 5 uA | 1.68 uA | ff_hot | extracted | (a) | met |
+| noise_stretch | at most 15 nV/rtHz | 10.45 nV/rtHz | ff_hot, H3 | extracted | (a) | met (stretch), from .noise |
+| function_typical | within 0.3 dB | 0.019 dB | tt | extracted | (a) | met |
+| function_corners | within 0.3 dB | 0.073 dB | ss_cold, H3 | extracted | (a) | met |
+| output_cm_dc (own row) | 0.4455 to 0.4545 V | 0.4490 V | ss_cold, H3 | extracted | (a) | met (read from the wakeup runs) |
+| drc, lvs, pex of frivga_core | clean, match | 0 errors, match; 32162 um2, 1185.5 fF of wiring | | layout | (b) | passed |
+| model_bandwidth | within 10% | | | | | not built (signoff/pending) |
+| logic_bench, logic_reset | 0 | | | | | not built (signoff/pending) |
+| logic_setup_slack, logic_hold_slack, logic_route | | | | | | not built (signoff/pending) |
 
-The whole `signoff run` took 6 min 27 s on 8 cores.
+The extracted figures against the schematic ones, corner by corner, are in doc/notes/extraction.rst. Figures that the sign-off's three corners do not show, and that stay unmet after three recorded attempts, stand in signoff/pending with their best figures: the start-up band at H3 at one crossing and its spread over the corners (doc/notes/startup_h3.rst), the final differential output under mismatch (doc/notes/common_mode_mismatch.rst, doc/mc.rst), and the wake-up dip (doc/notes/wakeup_dip.rst).
+
+In run (a) the spec check took 1940 s on 8 cores, which a mismatch sweep shared.
 
 ## Tools
 
 The project needs these, as installed on the chip machine kind:
 
-- `signoff`, the project's sign-off. It runs the benches at every corner and judges each figure against the locked rows in signoff/frivga.limits.toml. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending.
-- ngspice 45 with the kit's OSDI models, Yosys with read_slang, and the IHP SG13G2 kit under `PDK_ROOT`.
-- Python 3.11 with numpy, spicelib and klayout (requirements.txt). spicelib decodes the raw files; frivga.raw also checks that the plots it returns account for every byte of the file, because spicelib passes over a plot that ngspice left half written.
+- `signoff`, the project's sign-off. It runs the benches at every corner and judges each figure against the locked rows in signoff/frivga.limits.toml (and, for the drawn core, signoff/core.limits.toml), with DRC, LVS and extraction of the drawn core by the kit's decks, KLayout, Magic and Netgen. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending.
+- ngspice 45 with the kit's OSDI models, Yosys with read_slang, KLayout 0.30 for the layout script, and the IHP SG13G2 kit under `PDK_ROOT` (/opt/pdk unless set).
+- Python 3.11 or later with numpy, spicelib, pytest, matplotlib and klayout (requirements.txt), which make installs once into build/venv. spicelib decodes the raw files; frivga.raw also checks that the plots it returns account for every byte of the file, because spicelib passes over a plot that ngspice left half written.
 
 ## Commands
 
@@ -119,4 +123,4 @@ A spacing violation is one gap, counted once, and its worst figure is printed on
 
 ## Continuous integration
 
-`.ci/run` installs the Python packages in a fresh environment, rebuilds the control netlist and checks it against the committed one, runs `make test`, prints signoff/pending, draws the core (`make layout`) and runs `signoff run signoff/core.toml` and `signoff run signoff/frivga.toml` whole.
+`.ci/run` makes the Python environment that every make target uses (build/venv, from requirements.txt), rebuilds the control netlist and checks it against the committed one, runs `make test`, prints signoff/pending, draws the core (`make layout`), measures its layout rules (`make rules`) and runs `signoff run`, whole, on every configuration in signoff/ (core.toml and frivga.toml). It exits non-zero when any of them fails. The crossings and mismatch sweeps (`make crossings`, `make mc`) are make targets that CI does not run.
