@@ -63,16 +63,16 @@ Offset
      - Typical
      - Source and run
    * - input-referred differential offset, one sigma
-     - 1.1 mV
-     - the final differential output at H3 under mismatch (sigma 9.9 mV over 24 samples at ss_cold, ``signoff sim signoff/frivga.toml wakeup startup --corner ss_cold --at code=7 --samples 24 --seed 11`` on the schematic) divided by the noise gain of 8.9; the 200-sample record is doc/mc.rst
+     - 1.15 mV
+     - the final differential output at H3 under mismatch (sigma 10.2 mV over 200 samples at tt and at ss_cold, start-up and wake-up sweeps of ``make mc`` on the extracted core, doc/mc.rst) divided by the noise gain of 8.9
    * - output differential offset at H3, one sigma
-     - 9.9 mV (4.9% of a 200 mV output)
-     - the same run
+     - 10.2 mV (5.1% of a 200 mV output)
+     - the same sweeps
    * - output common-mode offset from vocm, one sigma
-     - 1.55 mV
-     - the same run
+     - 1.5 mV (1.48 mV at tt, 1.50 mV at ss_cold)
+     - the same sweeps
 
-The differential offset is the OTA's input offset, from the input pair and the first-stage loads, times the noise gain. A receiver that needs its output within 2% of the code's gain at 3 sigma must trim it or couple the output through an AC path; the circuit has no trim (signoff/pending, final_dm_band_under_mismatch).
+The differential offset is the OTA's input offset, from the input pair and the first-stage loads, times the noise gain. A receiver that needs its output within 2% of the code's gain at 3 sigma must trim it or couple the output through an AC path; the circuit has no trim (signoff/pending, final_dm_band_under_mismatch). The common-mode offset fills the 4.5 mV band of output_cm_dc at 3 sigma; one sample of the 200 ends 0.5 to 1.2 mV outside it (signoff/pending, output_cm_dc_under_mismatch).
 
 Performance
 -----------

@@ -66,12 +66,12 @@ The plan of frivga was reviewed before design work by reviewers who had only the
      - final common mode 0.427 to 0.461 V over 24 samples at ss_cold and H3, sigma 7.2 mV against a start-up band of 4.5 mV
      - serious
      - Direct compare with vocm on a pair gate (no draw from vocm, no reference network), a pair of 64 um2 a side, NMOS mirrors of 64 um2, 0.45 kohm of degeneration (doc/notes/common_mode_mismatch.rst).
-     - sigma 1.55 mV over the same 24 samples on the schematic. The 200-sample sweeps of startup and wakeup at H3 in doc/mc.rst. output_cm_dc
+     - sigma 1.55 mV over the same 24 samples on the schematic; 1.48 mV at tt and 1.50 mV at ss_cold over 200 samples of startup and wakeup at H3 on the extracted core (doc/mc.rst, make mc). output_cm_dc
    * - Start-up band at H3 met with 0.06% to spare (first circuit)
      - H3 ended 0.94% above the gain at ss_cold against 1%; under mismatch the final differential output had a sigma of 9.8 mV, the OTA's input offset times the noise gain
      - serious
      - The H3 tap was set again; three changes for 10 dB more open-loop gain reached at most 2 dB (doc/notes/startup_h3.rst). Three changes against the input offset each cost the margin that the hot slow bandwidth needs (doc/notes/common_mode_mismatch.rst). The datasheet states the input-referred offset.
-     - startup row met at every code and corner. Unmet, in signoff/pending with their attempts: the crossing ff_bcs_1v08_85c at -1.14%, the half-band target (86% of the band used) and the final-value band under mismatch. doc/mc.rst records every sample
+     - startup row met at every code and corner. Unmet, in signoff/pending with their attempts: the crossing ff_bcs_1v08_85c at -1.13% on the extracted core, the half-band target (86% of the band used) and the final-value band under mismatch. doc/mc.rst records every sample
    * - Control selects ignore power-down (first circuit)
      - the reset test would read cc_high, cc_high_n, cc_low and cc_low_n unknown with pd asserted and range unknown
      - serious

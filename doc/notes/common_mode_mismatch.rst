@@ -20,7 +20,7 @@ Step   Change                                                               CM s
 5      as 4, Miller capacitors 0.86 pF (built)                              1.55         59.9           84.5
 =====  ===================================================================  ===========  =============  ==============
 
-Step 2 was dropped because the larger PMOS mirror slows the pg node and the wake-up. With step 5 the nominal final common mode is 0.4490 to 0.4501 V at the three corners (``signoff sim signoff/frivga.toml wakeup --corner tt,ss_cold,ff_hot --at code=3,7``), and 3 sigma is 4.7 mV, just over the 4.5 mV band. The 200-sample record is in doc/mc.rst.
+Step 2 was dropped because the larger PMOS mirror slows the pg node and the wake-up. With step 5 the nominal final common mode is 0.4490 to 0.4501 V at the three corners (``signoff sim signoff/frivga.toml wakeup --corner tt,ss_cold,ff_hot --at code=3,7``), and 3 sigma is 4.7 mV, just over the 4.5 mV band. The 200-sample sweeps of ``make mc`` on the extracted core give a sigma of 1.48 mV at tt and 1.50 mV at ss_cold, with the final common mode from 0.4443 to 0.4533 V (doc/mc.rst).
 
 Differential offset
 -------------------
@@ -36,4 +36,4 @@ Step   Change                                                      BW at the    
 3      first-stage loads w=34u l=0.7u (twice the area)             49.0            57.3
 =====  ==========================================================  ==============  ==================
 
-Each costs the differential margin that the bandwidth at the hot slow crossing needs, and step 3 also moves the second-stage current by 30% because the loads no longer match the drivers' length. Keeping the final value within 2% of 200 mV at 3 sigma would need about 0.15 mV of input offset sigma, some 50 times the pair's area, so the final-value band of the wakeup and startup benches is out of reach under mismatch with this architecture. The nominal circuit is unchanged, the input-referred offset is stated in the datasheet, and the samples outside the band are recorded in doc/mc.rst.
+Each costs the differential margin that the bandwidth at the hot slow crossing needs, and step 3 also moves the second-stage current by 30% because the loads no longer match the drivers' length. Keeping the final value within 2% of 200 mV at 3 sigma would need about 0.15 mV of input offset sigma, some 50 times the pair's area, so the final-value band of the wakeup and startup benches is out of reach under mismatch with this architecture. The nominal circuit is unchanged, the input-referred offset is stated in the datasheet, and the samples outside the band are recorded in doc/mc.rst. There, 200 samples at tt and at ss_cold on the extracted core give a final differential output of 171.8 to 226.9 mV, a sigma of 10.2 mV at both corners, or 1.15 mV at the input.
