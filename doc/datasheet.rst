@@ -72,7 +72,7 @@ Offset
      - 1.5 mV (1.48 mV at tt, 1.50 mV at ss_cold)
      - the same sweeps
 
-The differential offset is the OTA's input offset, from the input pair and the first-stage loads, times the noise gain. A receiver that needs its output within 2% of the code's gain at 3 sigma must trim it or couple the output through an AC path; the circuit has no trim (signoff/pending, final_dm_band_under_mismatch). The common-mode offset fills the 4.5 mV band of output_cm_dc at 3 sigma; one sample of the 200 ends 0.5 to 1.2 mV outside it (signoff/pending, output_cm_dc_under_mismatch).
+The differential offset is the OTA's input offset, from the input pair and the first-stage loads, times the noise gain. A receiver that needs its output within 2% of the code's gain at 3 sigma must trim it or couple the output through an AC path; the circuit has no trim (signoff/pending, final_dm_band_under_mismatch). The common-mode offset fills the 4.5 mV band of output_cm_dc at 3 sigma; one sample of the 200 ends below it, by 0.5 mV at tt and 1.2 mV at ss_cold (signoff/pending, output_cm_dc_under_mismatch).
 
 Performance
 -----------

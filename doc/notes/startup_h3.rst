@@ -34,4 +34,4 @@ No.    Change                                                                  s
 8      as 6, input pair at l=0.28u                                             +1.98%    +0.39%    1.59%   H0 margin 57.4 deg at ff_hot
 =====  ======================================================================  ========  ========  ======  ==================================================
 
-None of them came near 10 dB. The cascodes help least at ss_cold, where they leave the loads the least headroom, and the longer devices cost the margin that the bandwidth at the hot slow crossing needs (bandwidth_hot_corner.rst). All three were dropped. The H3 tap was then set again on the built circuit: H3 ends 0.86% above the gain at ss_cold, 0.19% above at tt and 0.85% below at ff_hot (``signoff sim signoff/frivga.toml startup --corner tt,ss_cold,ff_hot --at code=7``), inside the band but using 86% of it, not half. That figure stands in signoff/pending with these attempts.
+None of them came near 10 dB. The cascodes help least at ss_cold, where they leave the loads the least headroom, and the longer devices cost the margin that the bandwidth at the hot slow crossing needs (bandwidth_hot_corner.rst). All three were dropped. The H3 tap was then set again on the built circuit: H3 ends 0.86% above the gain at ss_cold, 0.19% above at tt and 0.85% below at ff_hot (``signoff sim signoff/frivga.toml startup --corner tt,ss_cold,ff_hot --at code=7``), inside the band but using 86% of it, not half. On the extracted core H3 ends 0.86% above the gain at ss_cold, 0.19% above at tt and 0.84% below at ff_hot (final_dm 201.72, 200.38 and 198.33 mV in ``signoff run signoff/frivga.toml`` on the commit that recorded the mismatch sweeps). That figure stands in signoff/pending with these attempts.

@@ -54,9 +54,9 @@ Runs: (a) `signoff run signoff/frivga.toml`, whole, on the commit that added doc
 | logic_bench, logic_reset | 0 | | | | | not built (signoff/pending) |
 | logic_setup_slack, logic_hold_slack, logic_route | | | | | | not built (signoff/pending) |
 
-The extracted figures against the schematic ones, corner by corner, are in doc/notes/extraction.rst. Figures that the sign-off's three corners do not show, and that stay unmet after three recorded attempts, stand in signoff/pending with their best figures: the start-up band at H3 at one crossing and its spread over the corners (doc/notes/startup_h3.rst), the final differential output under mismatch (doc/notes/common_mode_mismatch.rst, doc/mc.rst), and the wake-up dip (doc/notes/wakeup_dip.rst).
+The extracted figures against the schematic ones, corner by corner, are in doc/notes/extraction.rst. Figures that the sign-off's three corners do not show, and that stay unmet after three recorded attempts, stand in signoff/pending with their best figures: the start-up band at H3 at one crossing and its spread over the corners (doc/notes/startup_h3.rst), the final differential output under mismatch (doc/notes/common_mode_mismatch.rst, doc/mc.rst), the final common mode of one mismatch sample (doc/mc.rst), and the wake-up dip (doc/notes/wakeup_dip.rst).
 
-In run (a) the spec check took 1940 s on 8 cores, which a mismatch sweep shared. Run (c) took 764 s in 8 single-core jobs and run (d) 8731 s on 8 cores, each with the machine to itself.
+In run (a) the spec check took 1940 s on 8 cores, which a mismatch sweep shared. Run (c) took 764 s in 8 single-core jobs with the machine to itself. Run (d) took 8731 s on 8 cores; for about 4 minutes of it a fresh-clone `make test` and `make sim` ran beside it at the lowest priority.
 
 Under mismatch, run (d) on the extracted core: gain_mismatch reads 0.0207 dB at tt and 0.0208 dB at ss_cold at H3 over 200 samples (0.020 dB over the 30 samples of run (a)); the final differential output at H3 has a sigma of 10.2 mV (1.15 mV at the input) and the final common mode 1.48 to 1.50 mV; the wake-up, timed to within 1% of each sample's own final values, takes 63.9 to 74.5 ns; the differential margin at H0 at ss_cold is 71.1 to 73.0 deg over 50 samples. 165 and 175 of the 200 start-up samples and 134 and 138 of the 200 wake-up samples at tt and ss_cold end outside their final-value band, and one sample ends outside output_cm_dc (signoff/pending). In run (c) the lowest bandwidth at H3 is 46.65 MHz, at ss transistors with wcs passives, 1.08 V and 85 C, and the only missed figure is the start-up at H3 at ff transistors with bcs passives, 1.08 V and 85 C.
 
