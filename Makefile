@@ -36,7 +36,7 @@ code_H3 := 7
 corner = $(corner_$(CORNER))
 code = $(code_$(CODE))
 
-.PHONY: all sim loop test rules ctrl layout layout-image signoff signoff-core plots crossings mc check-corner check-code clean
+.PHONY: all sim loop test rules ctrl flow datasheet layout layout-image signoff signoff-core plots crossings mc check-corner check-code clean
 
 # made once from requirements.txt, so a fresh clone needs nothing run first
 $(VENV)/ready: requirements.txt
@@ -78,6 +78,19 @@ build/ctrl/frivga_ctrl.v: rtl/frivga_ctrl.sv flow/synth_ctrl.ys
 cells/frivga_ctrl.sp: build/ctrl/frivga_ctrl.v scripts/write_ctrl_spice.py | $(VENV)/ready
 	$(PYTHON) scripts/write_ctrl_spice.py build/ctrl/frivga_ctrl.v cells/frivga_ctrl.sp
 
+.PHONY: logic-reset logic-bench
+
+# control logic in Icarus: power-down at power-up on the RTL and the mapped netlist, and the RTL around the model
+logic-reset: $(VENV)/ready
+	signoff sim signoff/frivga.toml logic_reset --corner tt -j 1 --out build/logic/reset
+
+logic-bench: $(VENV)/ready
+	signoff sim signoff/frivga.toml logic_bench --corner tt -j 1 --out build/logic/bench
+
+# control logic through the stock OpenROAD flow to a routed block, timed at the slow and fast corners
+flow: $(VENV)/ready
+	signoff sim signoff/frivga.toml flow --corner tt --out build/flow/signoff
+
 # drawn core from the kit's PCells
 layout: $(CORE_GDS)
 
@@ -96,11 +109,16 @@ signoff-core: $(VENV)/ready $(CORE_GDS)
 	signoff run signoff/core.toml
 
 # datasheet curves at tt, drawn from the runs made here
-plots: $(VENV)/ready cells/frivga_ctrl.sp $(CORE_GDS)
+plots: $(VENV)/ready cells/frivga_ctrl.sp $(CORE_GDS) layout-image
 	signoff sim signoff/frivga.toml ac --corner tt --at code=0,1,2,3,4,5,6,7
 	signoff sim signoff/frivga.toml wakeup --corner tt --at code=7
-	signoff sim signoff/frivga.toml loop_dm --corner tt --at code=4
+	signoff sim signoff/frivga.toml loop_dm --corner tt --at code=4,7
 	$(PYTHON) -m frivga.plots --out doc/img
+
+# table of electrical characteristics from the last signoff run of frivga.toml; RUN names that run
+datasheet: $(VENV)/ready
+	@test -n "$(RUN)" || { echo "RUN must name the signoff run that left build/signoff/frivga" >&2; exit 2; }
+	$(PYTHON) -m frivga.datasheet --run "$(RUN)"
 
 # short benches at the corner crossings, written to doc/crossings.rst; not run by CI
 crossings: $(VENV)/ready cells/frivga_ctrl.sp $(CORE_GDS)
@@ -111,6 +129,28 @@ crossings: $(VENV)/ready cells/frivga_ctrl.sp $(CORE_GDS)
 mc: $(VENV)/ready cells/frivga_ctrl.sp $(CORE_GDS)
 	$(PYTHON) -m frivga.mc run --seed $(MC_SEED) --cores $(MC_CORES) $(if $(MC_SAMPLES),--samples $(MC_SAMPLES)) $(if $(MC_CORNER),--corner $(MC_CORNER))
 	$(PYTHON) -m frivga.mc report
+
+.PHONY: model model-params gain-table two-tone
+
+# Verilog-A model fitted from block runs at one corner, its bandwidth against the transistors' at H3
+model: check-corner $(VENV)/ready cells/frivga_ctrl.sp $(CORE_GDS)
+	signoff sim signoff/frivga.toml model --corner $(corner) --at code=7 -j 1 --out build/model/$(CORNER)
+
+# the typical fit, committed for the control logic's bench
+model-params: $(VENV)/ready cells/frivga_ctrl.sp $(CORE_GDS)
+	$(MAKE) model CORNER=tt
+	$(PYTHON) -m frivga.model_records params --corner tt --out model/frivga_tt.params
+
+# model records at every code, written to doc/; not run by CI
+gain-table: $(VENV)/ready cells/frivga_ctrl.sp $(CORE_GDS)
+	$(MAKE) model CORNER=tt
+	$(MAKE) model CORNER=ss
+	$(MAKE) model CORNER=ff
+	$(PYTHON) -m frivga.model_records gain-table --corner tt --corner ss --corner ff --doc doc/model_gain_table.rst
+
+two-tone: $(VENV)/ready cells/frivga_ctrl.sp $(CORE_GDS)
+	$(MAKE) model CORNER=tt
+	$(PYTHON) -m frivga.model_records two-tone --corner tt --doc doc/model_two_tone.rst
 
 clean:
 	rm -rf build

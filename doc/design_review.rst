@@ -40,8 +40,8 @@ The plan of frivga was reviewed before design work by reviewers who had only the
    * - Logic slack rows with no constrained path
      - the combinational logic has no clock, so slack is infinite or a sentinel
      - moderate
-     - Not built yet. The flow's SDC must set a virtual clock of 10 ns with input and output delays on every pin.
-     - logic_setup_slack, logic_hold_slack, signoff/pending
+     - flow/frivga_ctrl.sdc sets a virtual clock of 10 ns with 2 ns input and output delays on every pin, 1.2 pF on cc_high and cc_low and 20 fF on the other lines, and a 5% derate. The flow script reads one finite slack per check and corner, or fails.
+     - logic_setup_slack: 4.48 ns (slow corner, pd to cc_high). logic_hold_slack: 4.16 ns (fast corner, pd to power_down). logic_route: 0 (``make flow``)
    * - Longest CI run underestimated
      - the whole make-sim transient at tt
      - moderate
@@ -75,8 +75,8 @@ The plan of frivga was reviewed before design work by reviewers who had only the
    * - Control selects ignore power-down (first circuit)
      - the reset test would read cc_high, cc_high_n, cc_low and cc_low_n unknown with pd asserted and range unknown
      - serious
-     - Not built yet: the reset test and the decode change come with the logic bench.
-     - logic_reset, signoff/pending
+     - Power-down now forces code L0 ahead of the decode, so every select is known while pd is asserted. L0 keeps Cc_L in, so the L codes, whose wake-up is the longest, see no capacitor change at release. The taps are decoded by equality, so an unknown range or step gives unknown taps in the RTL as in the mapped netlist.
+     - logic_reset: 0 unknown outputs of 40 (RTL and mapped netlist), and 36 of 40 unknown once pd is released with range and step still unknown. wakeup at every code and corner after the change: worst 94.72 ns (ss_cold, L3) against 94.66 ns before; startup unchanged
    * - Outputs dip to 50 mV and overshoot by 80 mV at wake-up (first circuit)
      - wakeup at tt and L3: the drivers come up before their loads and the common-mode loop
      - moderate

@@ -1,7 +1,8 @@
 """Draws the datasheet's curves from the raw files of signoff sim runs.
 
-Generated files: doc/img/closed_loop_gain.png, doc/img/wakeup.png and
-doc/img/loop_gain_h0.png, written by `make plots` from the runs it names.
+Generated files: doc/img/closed_loop_gain.png, doc/img/wakeup.png,
+doc/img/loop_gain_h0.png and doc/img/loop_gain_h3.png, written by `make plots`
+from the runs it names, all on the extracted core.
 """
 
 import argparse
@@ -22,7 +23,7 @@ def closed_loop_gain(axes, folder):
         gain = 20 * np.log10(np.abs(plot.vector("outp") - plot.vector("outn")))
         axes.semilogx(frequency, gain, label=("L" if code < 4 else "H") + str(code % 4))
     axes.set(xlim=(1e5, 1e10), ylim=(-30, 25), xlabel="frequency (Hz)", ylabel="gain (dB)",
-             title="closed-loop gain at tt, schematic")
+             title="closed-loop gain at tt, extracted core")
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(ncol=2, fontsize=8)
 
@@ -34,13 +35,13 @@ def wakeup(axes, folder):
     axes.plot(time, outp - outn, label="outp - outn")
     axes.plot(time, (outp + outn) / 2, label="(outp + outn)/2")
     axes.axvline(100, color="grey", linestyle=":", label="pd released")
-    axes.set(xlim=(50, 400), xlabel="time (ns)", ylabel="voltage (V)", title="wake-up at tt, H3, schematic")
+    axes.set(xlim=(50, 400), xlabel="time (ns)", ylabel="voltage (V)", title="wake-up at tt, H3, extracted core")
     axes.grid(True, alpha=0.3)
     axes.legend(fontsize=8)
 
 
-def loop_gain(axes, folder):
-    plots = raw.read(folder / "tt_code_4.0" / "loop0.raw")
+def loop_gain(axes, folder, code):
+    plots = raw.read(folder / f"tt_code_{code}.0" / "loop0.raw")
     plot = next(plot for plot in plots if plot.scale_name == "frequency")
     frequency = np.real(plot.scale)
     gain = loop.loop_gain(plot.vector("tv"), plot.vector("ti"))
@@ -48,7 +49,7 @@ def loop_gain(axes, folder):
     axes.semilogx(frequency, 20 * np.log10(np.abs(gain)), label="|T| (dB)")
     axes.semilogx(frequency, phase, label="phase of T (deg)")
     axes.axhline(0, color="grey", linewidth=0.8)
-    axes.set(xlim=(1e5, 1e10), ylim=(-200, 60), xlabel="frequency (Hz)", title="differential loop gain at tt, H0, schematic")
+    axes.set(xlim=(1e5, 1e10), ylim=(-200, 60), xlabel="frequency (Hz)", title=f"differential loop gain at tt, H{code - 4}, extracted core")
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(fontsize=8)
 
@@ -65,7 +66,8 @@ def main(argv=None):
     out.mkdir(parents=True, exist_ok=True)
     for name, draw, folder in (("closed_loop_gain", closed_loop_gain, RUNS / "frivga.sim.ac" / "spec" / "ac"),
                                ("wakeup", wakeup, RUNS / "frivga.sim.wakeup" / "spec" / "wakeup"),
-                               ("loop_gain_h0", loop_gain, RUNS / "frivga.sim.loop_dm" / "spec" / "loop_dm")):
+                               ("loop_gain_h0", lambda axes, folder: loop_gain(axes, folder, 4), RUNS / "frivga.sim.loop_dm" / "spec" / "loop_dm"),
+                               ("loop_gain_h3", lambda axes, folder: loop_gain(axes, folder, 7), RUNS / "frivga.sim.loop_dm" / "spec" / "loop_dm")):
         figure, axes = pyplot.subplots(figsize=(6, 3.6), dpi=100)
         try:
             draw(axes, folder)

@@ -1,3 +1,5 @@
+`timescale 1ns / 1ps
+
 module frivga_ctrl (
   input  logic       range,
   input  logic [1:0] step,
@@ -12,29 +14,30 @@ module frivga_ctrl (
   output logic       power_down_n
 );
 
-  // tap select, L3 and H0 share tap 3
-  always_comb begin
-    unique case ({range, step})
-      3'd0:    tap = 7'b000_0001;
-      3'd1:    tap = 7'b000_0010;
-      3'd2:    tap = 7'b000_0100;
-      3'd3:    tap = 7'b000_1000;
-      3'd4:    tap = 7'b000_1000;
-      3'd5:    tap = 7'b001_0000;
-      3'd6:    tap = 7'b010_0000;
-      default: tap = 7'b100_0000;
-    endcase
-  end
+  // power-down holds code L0 ahead of the decode, so every select is known
+  // while pd is asserted, whatever range and step are. L0 keeps Cc_L in, so
+  // the L codes, whose wake-up is the longest, see no Cc change at release.
+  logic [2:0] code;
+
+  assign code = pd ? 3'd0 : {range, step};
+
+  // tap select, L3 and H0 share tap 3; equality keeps an unknown code unknown
+  assign tap[0] = code == 3'd0;
+  assign tap[1] = code == 3'd1;
+  assign tap[2] = code == 3'd2;
+  assign tap[3] = code == 3'd3 || code == 3'd4;
+  assign tap[4] = code == 3'd5;
+  assign tap[5] = code == 3'd6;
+  assign tap[6] = code == 3'd7;
 
   assign tap_n = ~tap;
 
   // range selects
-  assign cc_high   = range;
-  assign cc_high_n = ~range;
-  assign cc_low    = ~range;
-  assign cc_low_n  = range;
+  assign cc_high   = code[2];
+  assign cc_high_n = ~code[2];
+  assign cc_low    = ~code[2];
+  assign cc_low_n  = code[2];
 
-  // the selects above ignore pd, so they are already decoded at wake-up
   assign power_down   = pd;
   assign power_down_n = ~pd;
 

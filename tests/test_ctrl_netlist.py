@@ -45,6 +45,9 @@ def tool(name):
 
 
 def expected_levels(range_bit, step, pd):
+    # power-down holds code L0 ahead of the decode
+    if pd:
+        range_bit, step = 0, 0
     tap = TAP_OF_CODE[4 * range_bit + step]
     levels = {}
     for i in range(7):

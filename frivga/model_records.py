@@ -1,0 +1,213 @@
+"""Records made with the fitted model: the committed typical parameters, the gain table and the two-tone.
+
+Each reads the run folder that make model leaves in build/model/CORNER, with
+the corner's header, the compiled model and its parameter include, and runs
+the model decks there at every code.
+"""
+
+import argparse
+import math
+import os
+import shutil
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import model_fit, wave
+from .benches import nominal_db
+from .cli import MeasurementError
+from .loop_run import ROOT, STDCELLS, RunError, ngspice
+from .model_bench import compose, printed
+from .raw import RawError
+from .rst import number, table
+
+CORNERS = {"tt": "tt", "ss": "ss_cold", "ff": "ff_hot"}
+CODE_NAMES = ["L0", "L1", "L2", "L3", "H0", "H1", "H2", "H3"]
+AC_DECK = ROOT / "benches" / "model_ac.sp"
+TWO_TONE_DECK = ROOT / "benches" / "model_two_tone.sp"
+TRANSISTOR_DECK = ROOT / "benches" / "ac.sp"
+TONES = (9e6, 11e6)
+PRODUCTS = (7e6, 13e6)
+SPACING = 1e6
+SETTLE = 1e-6
+PERIODS = 8
+OUTPUT_VPPD = 0.4
+
+
+def run_folder(corner, out=ROOT / "build" / "model"):
+    found = sorted((Path(out) / corner / "spec" / "model").glob(f"{CORNERS[corner]}_code_*/frivga.params"))
+    if len(found) != 1:
+        raise MeasurementError(f"{Path(out) / corner}: {len(found)} fitted runs of the model bench, not one; run make model CORNER={corner}")
+    folder = found[0].parent
+    for name in ("header.spice", "frivga.osdi", "frivga_model.inc"):
+        if not (folder / name).is_file():
+            raise MeasurementError(f"{folder}: no {name}")
+    return folder
+
+
+def spice_init(source):
+    """The start-up file that signoff wrote beside the run, which loads the kit's compiled devices."""
+    folder = source.parents[2] / "spice"
+    if not (folder / ".spiceinit").is_file():
+        raise MeasurementError(f"{folder}: no .spiceinit; run make model again")
+    os.environ["SPICE_USERINIT_DIR"] = str(folder)
+
+
+def simulate(deck, source, folder, params, transistors=False):
+    """One deck at the corner of the source run folder, in a folder of its own: the model's, or with transistors
+    the cells that signoff wrote for the run."""
+    spice_init(source)
+    folder.mkdir(parents=True, exist_ok=True)
+    cells = [ROOT / "cells" / "frivga_ctrl.sp", os.path.expandvars(STDCELLS)]
+    if transistors:
+        cells = [source / "cells.spice", ROOT / "cells" / "frivga.sp"] + cells
+    else:
+        for name in ("frivga.osdi", "frivga_model.inc"):
+            shutil.copy(source / name, folder / name)
+    text = compose(deck, source / "header.spice", cells, params)
+    path = folder / deck.name
+    ngspice(text, path)
+    return path.with_suffix(".log").read_text()
+
+
+# two-tone read
+
+def two_tone(time, values, tones=TONES, products=PRODUCTS, spacing=SPACING, start=SETTLE, periods=PERIODS):
+    """Peak amplitudes of the tones and the third-order products, Hann window over whole periods of the spacing.
+
+    Every frequency is a multiple of the spacing, so each falls on a bin of a
+    record of whole periods, and the window's coherent gain of one half is divided out.
+    """
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.size < 2 or np.any(np.diff(time) <= 0) or time.size != values.size or not np.all(np.isfinite(values)):
+        raise MeasurementError("the record is empty, garbled or its time does not rise")
+    stop = start + periods / spacing
+    if start < time[0] or stop > time[-1] * (1 + 1e-9):
+        raise MeasurementError(f"the read from {start:g} to {stop:g} s is not inside the record ({time[0]:g} to {time[-1]:g} s)")
+    highest = max(tones + products)
+    inside = (time >= start) & (time <= stop)
+    if inside.sum() < 2 or np.diff(time[inside]).max() > 1 / (32 * highest):
+        raise MeasurementError(f"the record steps longer than 1/32 of a period at {highest:g} Hz")
+    for frequency in tones + products:
+        if abs(frequency / spacing - round(frequency / spacing)) > 1e-9:
+            raise MeasurementError(f"{frequency:g} Hz is not a multiple of the spacing {spacing:g} Hz")
+
+    count = 64 * int(math.ceil(highest / spacing)) * periods
+    grid = start + (stop - start) * np.arange(count) / count
+    samples = np.interp(grid, time, values)
+    window = 0.5 - 0.5 * np.cos(2 * math.pi * np.arange(count) / count)
+    spectrum = np.fft.rfft((samples - samples.mean()) * window)
+    amplitude = {frequency: 2 * abs(spectrum[int(round(frequency / spacing)) * periods]) / (0.5 * count)
+                 for frequency in tones + products}
+    fundamental = max(amplitude[frequency] for frequency in tones)
+    if fundamental <= 0:
+        raise MeasurementError("no tone in the record")
+    third = max(amplitude[frequency] for frequency in products)
+    return amplitude, 20 * math.log10(max(third, 1e-300) / fundamental)
+
+
+# records
+
+def params(arguments):
+    source = run_folder(arguments.corner) / "frivga.params"
+    values = model_fit.read_params(source)
+    first = f"generated by make model-params (python3 -m frivga.model_records params) from the model bench at {CORNERS[arguments.corner]}"
+    model_fit.write_params(values, arguments.out, first)
+    return [f"{arguments.out}: {len(values)} parameters"]
+
+
+def gain_table(arguments):
+    lines = []
+    for corner in arguments.corner:
+        source = run_folder(corner)
+        for code in range(8):
+            where = source / "records" / f"gain_code_{code}"
+            log = simulate(AC_DECK, source, where, {"code": code})
+            gain = printed(log, "gain_1mhz", where)
+            bandwidth = printed(log, "bw_mhz", where)
+            check = source / "records" / f"transistor_code_{code}"
+            transistor = printed(simulate(TRANSISTOR_DECK, source, check, {"code": code}, transistors=True), "bw_mhz", check)
+            lines.append([CORNERS[corner], CODE_NAMES[code], number(gain), number(gain - nominal_db(code), 3),
+                          number(printed(log, "peaking_db", where), 3), number(bandwidth), number(transistor),
+                          number(100 * (bandwidth - transistor) / transistor, 3)])
+    header = ["Corner", "Code", "Gain at 1 MHz (dB)", "Error (dB)", "Peaking (dB)", "Bandwidth (MHz)",
+              "Transistors (MHz)", "Difference (%)"]
+    command = "make gain-table (python3 -m frivga.model_records gain-table " + " ".join(f"--corner {c}" for c in arguments.corner) + ")"
+    names = [CORNERS[corner] for corner in arguments.corner]
+    corners = names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+    text = (f".. Generated by {command} from the model benches in build/model.\n\n"
+            "Model gain table\n================\n\n"
+            "The Verilog-A model model/frivga.va is fitted from block simulations at each corner by the model bench "
+            f"(make model CORNER=...), here at {corners}. Each code is then simulated through the model in the fixture of "
+            "the ac bench: 50 ohm a side from the source EMF, 0.5 pF a side, vocm from 1 kohm, and the code pins through "
+            "the control netlist. The gain is read at 1 MHz, the bandwidth where the gain falls 3 dB below it, and the "
+            "peaking is the highest gain less the gain at 1 MHz. The error is against the code's nominal gain. The "
+            "transistor column is the ac bench (benches/ac.sp) at the same corner and code, on the cells that the model "
+            "bench simulated, with the core extracted from its layout.\n\n"
+            "The OTA of each range is fitted up to twice the loop crossover of its lowest-gain code (H0, L0), which "
+            "crosses over highest, with a dominant pole, a zero and the non-dominant pole pair. The pair's input "
+            "admittance at the summing node holds its Miller share and the conductance that rises above 100 MHz "
+            "(doc/notes/model_fit.rst).\n\n"
+            + table(header, lines))
+    Path(arguments.doc).write_text(text)
+    return [f"{arguments.doc}: {len(lines)} rows"]
+
+
+def two_tone_table(arguments):
+    corner = arguments.corner[0]
+    source = run_folder(corner)
+    lines = []
+    for code in range(8):
+        # each side's share of one tone, set for a quarter of the output's peak-to-peak
+        tone = OUTPUT_VPPD / 4 / 10 ** (nominal_db(code) / 20) / 2
+        where = source / "records" / f"two_tone_code_{code}"
+        simulate(TWO_TONE_DECK, source, where, {"code": code, "tone": f"{tone:.6g}"})
+        plot = wave.transient(where / "model_two_tone.raw")
+        amplitude, im3 = two_tone(plot.scale, wave.signal(plot, "outp-outn"))
+        lines.append([CODE_NAMES[code], number(2 * tone * 1e3, 4), number(1e3 * amplitude[TONES[0]], 4),
+                      number(1e3 * amplitude[TONES[1]], 4), number(im3, 3)])
+    header = ["Code", "Input per tone (mVpd)", "9 MHz out (mVpd)", "11 MHz out (mVpd)", "IM3 (dBc)"]
+    command = f"make two-tone (python3 -m frivga.model_records two-tone --corner {corner})"
+    text = (f".. Generated by {command} from the model bench in build/model/{corner}.\n\n"
+            "Model two-tone distortion\n=========================\n\n"
+            f"The model fitted at {CORNERS[corner]} is driven at every code with two tones at 9 and 11 MHz of equal size, "
+            "each set for 100 mV peak differential at the output, so the two together reach 400 mVppd. The source, load "
+            "and vocm are those of the ac bench, and the control lines are held at the rails of the code, as the control "
+            "netlist holds them. The transient runs for 9 us with steps of 0.2 ns, and the "
+            f"differential output is read over the last {PERIODS} us, eight whole periods of the 1 MHz spacing, through a "
+            "Hann window. IM3 is the larger product at 7 or 13 MHz against the larger tone.\n\n"
+            "The model's only nonlinearity is the soft limit of each output toward the rails, set by headroom_high and "
+            "headroom_low, which keep their defaults because no block run fits them. The figures are therefore the "
+            "model's own and do not stand for the transistor circuit's distortion, which the hd3 and sim benches "
+            "measure.\n\n"
+            + table(header, lines))
+    Path(arguments.doc).write_text(text)
+    return [f"{arguments.doc}: {len(lines)} rows"]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m frivga.model_records", description=__doc__.split("\n")[0])
+    commands = parser.add_subparsers(dest="command", required=True)
+    one = commands.add_parser("params")
+    one.add_argument("--corner", choices=CORNERS, required=True)
+    one.add_argument("--out", required=True)
+    one.set_defaults(action=params)
+    for name, action in (("gain-table", gain_table), ("two-tone", two_tone_table)):
+        command = commands.add_parser(name)
+        command.add_argument("--corner", choices=CORNERS, action="append", required=True)
+        command.add_argument("--doc", required=True)
+        command.set_defaults(action=action)
+    arguments = parser.parse_args(argv)
+    try:
+        lines = arguments.action(arguments)
+    except (MeasurementError, RunError, RawError) as error:
+        print(f"python -m frivga.model_records: error: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -65,7 +65,7 @@ Under mismatch, run (d) on the extracted core: gain_mismatch reads 0.0207 dB at 
 The project needs these, as installed on the chip machine kind:
 
 - `signoff`, the project's sign-off. It runs the benches at every corner and judges each figure against the locked rows in signoff/frivga.limits.toml (and, for the drawn core, signoff/core.limits.toml), with DRC, LVS and extraction of the drawn core by the kit's decks, KLayout, Magic and Netgen. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending.
-- ngspice 45 with the kit's OSDI models, Yosys with read_slang, KLayout 0.30 for the layout script, and the IHP SG13G2 kit under `PDK_ROOT` (/opt/pdk unless set).
+- ngspice 45 with the kit's OSDI models and XSPICE's d_cosim, Yosys with read_slang, KLayout 0.30 for the layout script, OpenVAF for the Verilog-A model, Icarus Verilog 13 for the logic's reset test and for d_cosim, OpenROAD with the OpenROAD-flow-scripts under `FLOW_HOME` (/opt/orfs/flow unless set), and the IHP SG13G2 kit under `PDK_ROOT` (/opt/pdk unless set).
 - Python 3.11 or later with numpy, spicelib, pytest, matplotlib and klayout (requirements.txt), which make installs once into build/venv. spicelib decodes the raw files; frivga.raw also checks that the plots it returns account for every byte of the file, because spicelib passes over a plot that ngspice left half written.
 
 ## Commands
@@ -83,6 +83,12 @@ More targets:
 | `make loop CODE=H3 CORNER=ss` | differential and common-mode loop gain in closed loop by Middlebrook's injection, with crossover, phase margin and gain margin |
 | `python -m frivga.loop out.raw --band 1e5 1e10` | the extractor behind `make loop` |
 | `make ctrl` | the control logic from rtl/frivga_ctrl.sv through Yosys to cells/frivga_ctrl.sp |
+| `make model CORNER=tt` | fits the Verilog-A model from block simulations at the corner (ss, ff) and prints model.bw_mhz, model.bw_transistor_mhz and model.bw_error_pct at H3 |
+| `make model-params` | model/frivga_tt.params, the parameters fitted at tt, which the logic bench uses |
+| `make gain-table`, `make two-tone` | the model's records at every code: doc/model_gain_table.rst (tt, ss, ff, against the transistors) and doc/model_two_tone.rst (tt) |
+| `make logic-reset`, `make logic-bench` | the Icarus reset test of the logic (RTL and mapped netlist), and its self-checking bench around the model in ngspice |
+| `make flow` | the logic through the stock OpenROAD flow to a routed block, with its slack at the slow and fast corners and its routing violations |
+| `make datasheet RUN="..."` | doc/characteristics.rst from the last `signoff run signoff/frivga.toml`, with RUN naming that run |
 | `make plots` | the datasheet curves in doc/img |
 | `make rules` | the layout rules below on build/layout/frivga_core.gds, cell frivga_core (`GDS=` and `CELL=` name another layout) |
 | `make signoff` | `signoff run signoff/frivga.toml` |
@@ -92,7 +98,7 @@ More targets:
 | `make crossings JOBS=8` | the short benches of every block at the supply, temperature and process crossings of crossings/crossings.toml, through `signoff sim` in at most 8 single-core jobs, written to doc/crossings.rst (`CROSSINGS="NAME ..."` picks some) |
 | `make mc` | fixed-seed mismatch sweeps of gain, start-up, wake-up, the differential loop and HD3 through `signoff sim`, written to doc/mc.rst with histograms in doc/img (`MC_SAMPLES=4 MC_CORNER=tt` for a short run) |
 
-A wrong CODE (L0 to L3, H0 to H3) or CORNER (tt, ss, ff) stops with a message and exit code 2. `make model` is not built yet. Neither `make crossings` nor `make mc` is run by CI.
+A wrong CODE (L0 to L3, H0 to H3) or CORNER (tt, ss, ff) stops with a message and exit code 2. Neither `make crossings` nor `make mc`, nor the model's records, is run by CI.
 
 ## Layout rules
 
@@ -115,13 +121,15 @@ A spacing violation is one gap, counted once, and its worst figure is printed on
 |---|---|
 | cells/ | one hand-written subcircuit a file: frivga_bias, frivga_ota1, frivga_ota2, frivga_cmfb, frivga_ladder, frivga_core, the top frivga, and the generated frivga_ctrl |
 | benches/ | plain ngspice decks, one for each bench of the sign-off, and block benches in benches/blocks |
-| rtl/, flow/, scripts/ | the control logic, its Yosys script and the netlist writer |
+| rtl/, tb/, scripts/ | the control logic, its reset testbench, d_cosim wrapper and logic-bench deck, and the netlist writer |
+| flow/ | the Yosys script of the analog netlist, and the OpenROAD flow script with its configuration and constraints |
+| model/ | the Verilog-A model and its parameters fitted at tt |
 | layout/ | frivga_core.py, the klayout.db script that draws frivga_core (doc/notes/layout.rst), snapshot.py, its picture, and rules.py, the project's own measurement of layout rules |
-| frivga/ | the Python package: loop extractor, settling, spectrum and gain reads, the loop runner, plots, the crossings and mismatch sweeps |
+| frivga/ | the Python package: loop extractor, settling, spectrum and gain reads, the loop runner, the model fit and bench, the logic benches, plots, the datasheet table, the crossings and mismatch sweeps |
 | signoff/ | frivga.toml, core.toml for the drawn core, the copied locked limits, and pending |
 | crossings/ | crossings.toml, the corner crossings beyond the sign-off's three corners |
-| doc/ | datasheet, design review, bias notes, design failure notes in doc/notes, curves in doc/img, the generated records crossings.rst and mc.rst with their lead paragraphs in doc/src |
-| tests/ | pytest, with own inputs in tests/cases |
+| doc/ | datasheet with its generated characteristics table, design review, bias notes, design failure notes in doc/notes, curves in doc/img, the generated records crossings.rst, mc.rst, model_gain_table.rst and model_two_tone.rst |
+| tests/ | pytest, with own inputs in tests/cases and the planted faults in tests/faults |
 
 ## Continuous integration
 
