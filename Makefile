@@ -150,7 +150,9 @@ gain-table: $(VENV)/ready cells/frivga_ctrl.sp $(CORE_GDS)
 
 two-tone: $(VENV)/ready cells/frivga_ctrl.sp $(CORE_GDS)
 	$(MAKE) model CORNER=tt
-	$(PYTHON) -m frivga.model_records two-tone --corner tt --doc doc/model_two_tone.rst
+	$(MAKE) model CORNER=ss
+	$(MAKE) model CORNER=ff
+	$(PYTHON) -m frivga.model_records two-tone --corner tt --corner ss --corner ff --doc doc/model_two_tone.rst
 
 clean:
 	rm -rf build

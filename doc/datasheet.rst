@@ -144,11 +144,11 @@ model/frivga.va is a Verilog-A model of the amplifier, compiled by OpenVAF. It h
 
 - the two-stage OTA of each range as DC gain, a dominant pole, the nulling zero and the pair of non-dominant poles that the extracted core shows;
 - each ladder as the input and feedback fractions of each tap with the Thevenin resistance at the summing node, the summing node's capacitance, the lead capacitor, the input pair's Miller share and the loss that its gate shows above 100 MHz;
-- the output common-mode loop, soft output swing limits, and a wake-up state that moves from power-down to active as a first-order lag.
+- the output common-mode loop, the output swing limits and the stages' third-order terms, and a wake-up state that moves from power-down to active as a first-order lag.
 
-frivga/model_fit.py takes every fitted parameter from block simulations at the corner: an AC run of the extracted core with its closed-loop operating point and its ladder loads, an AC run of the ladder at every tap, and the bias block's wake-up bench, whose 2% settling time sets the wake-up constant. ``make model CORNER=tt`` (ss, ff) fits the model and compares its closed-loop bandwidth at H3 with the transistors' from the same source and load (model_bandwidth). doc/model_gain_table.rst compares every code at every corner (``make gain-table``), and doc/model_two_tone.rst holds a long two-tone record at every code (``make two-tone``).
+frivga/model_fit.py takes every fitted parameter from block simulations at the corner: an AC run and a slow input ramp of the extracted core with its closed-loop operating point and its ladder loads, an AC run of the ladder at every tap, and the bias block's wake-up bench, whose 2% settling time sets the wake-up constant. ``make model CORNER=tt`` (ss, ff) fits the model and compares its closed-loop bandwidth at H3 with the transistors' from the same source and load (model_bandwidth). doc/model_gain_table.rst compares every code at every corner (``make gain-table``), and doc/model_two_tone.rst holds a long two-tone record at every code (``make two-tone``).
 
-The model's wake-up follows the bias block alone. Its time constant is 6.3 ns at tt, from the bias block's 24.7 ns of settling, where the transistors take 63 to 95 ns to settle, and it shows no dip. Its output headroom is not fitted from a block run, so its two-tone figures stand for the model alone. The transistor circuit's distortion is measured by the hd3 and sim benches.
+The model's wake-up follows the bias block alone. Its time constant is 6.3 ns at tt, from the bias block's 24.7 ns of settling, where the transistors take 63 to 95 ns to settle, and it shows no dip. Its third harmonic at H3 agrees with the transistors' at 1 MHz (-84.6 against -85.0 dBc at tt) but reads 7 to 14 dB lower at 10 MHz, where the transistors' distortion grows with frequency in ways the model does not hold, the Cc_H switch resistance among them (doc/model_two_tone.rst). Its two-tone figures are therefore optimistic at 10 MHz, and the transistor circuit's distortion is the one measured by the hd3 and sim benches.
 
 Curves
 ------

@@ -22,6 +22,7 @@ from .raw import RawError
 MODEL = ROOT / "model" / "frivga.va"
 LADDER_DECK = ROOT / "benches" / "blocks" / "ladder_ac.sp"
 CORE_DECK = ROOT / "benches" / "blocks" / "core_ac.sp"
+CORE_DC_DECK = ROOT / "benches" / "blocks" / "core_dc.sp"
 BIAS_DECK = ROOT / "benches" / "blocks" / "bias.sp"
 MODEL_DECK = ROOT / "benches" / "model_ac.sp"
 AC_DECK = ROOT / "benches" / "ac.sp"
@@ -100,12 +101,14 @@ def fit(folder, header, cells, corner):
     simulate(LADDER_DECK, folder / "ladder", header, cells)
     for name, code in model_fit.RANGES.items():
         simulate(CORE_DECK, folder / f"core_{name}", header, cells + [ROOT / "cells" / "frivga_ctrl.sp", stdcells], {"code": code})
+    simulate(CORE_DC_DECK, folder / "core_dc", header, cells + [ROOT / "cells" / "frivga_ctrl.sp", stdcells], {"code": model_fit.RANGES["h"]})
     bias_log = simulate(BIAS_DECK, folder / "bias", header, cells + [stdcells])
     if not re.search(r"settle_ns\s*=", bias_log):
         raise MeasurementError(f"{folder / 'bias'}: the bias bench printed no settle_ns")
 
     values = model_fit.fit(folder / "ladder" / "ladder_ac.raw", folder / "core_h" / "core_ac.raw",
-                           folder / "core_l" / "core_ac.raw", folder / "bias" / "bias.log")
+                           folder / "core_l" / "core_ac.raw", folder / "bias" / "bias.log",
+                           folder / "core_dc" / "core_dc.raw")
     params = folder / "frivga.params"
     model_fit.write_params(values, params, f"frivga model parameters fitted at {corner} by python3 -m frivga.model_bench")
     compile_model(folder)

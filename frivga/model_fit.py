@@ -10,7 +10,10 @@ share below the loop crossover of the highest-gain code and the conductance
 that rises above it over the OTA's band. The ladder's summing node is solved
 at every frequency from three runs (input, output and a current driven), so
 its fractions and Thevenin resistance are the DC values and its capacitances
-follow from the admittance by linear least squares.
+follow from the admittance by linear least squares. The large-signal terms
+come from a slow ramp on the core's pair gates: the swing per side at the
+ramp's ends gives the headroom toward each rail, and polynomials through the
+first stage's output and the outputs give each stage's third-order term.
 """
 
 import argparse
@@ -39,6 +42,10 @@ TOLERANCE = 1e-10
 MAX_RMS_DB = 1.0
 MAX_RMS_DEG = 6.0
 LOSS_Q = (0.1, 10.0)
+DC_BAND = 0.4
+DC_DEGREE = 7
+DC_POINTS = 30
+DC_FLAT = 0.1
 
 
 class FitError(MeasurementError):
@@ -391,6 +398,66 @@ def ladder(path):
     return codes
 
 
+def core_dc(path):
+    """Headroom toward each rail, the limit's knee and the first stage's third-order term from the ramp.
+
+    The curvature is read where the differential output stays within DC_BAND
+    of its crossing, from the first stage's output against the pair input and
+    from the outputs against the first stage's output. The knee is the share of
+    a plain tanh's third-order term, with that headroom, that the output stage
+    does not show.
+    """
+    plots = [plot for plot in raw.read(path) if plot.scale_name == "time"]
+    if len(plots) != 1:
+        raise FitError(f"{path}: {len(plots)} transient plots, not one")
+    plot = plots[0]
+    drive = plot.vector("v(gate_p)") - plot.vector("v(gate_n)")
+    first = plot.vector("v(xcore.o1p)") - plot.vector("v(xcore.o1n)")
+    outp, outn = plot.vector("v(outp)"), plot.vector("v(outn)")
+    output = outp - outn
+    supply, vocm = plot.vector("v(vdd)"), plot.vector("v(vocm)")
+    if any(np.iscomplexobj(value) for value in (drive, first, output)):
+        raise FitError(f"{path}: the ramp is complex, not a transient")
+    if drive.size < 2 * DC_POINTS or np.any(np.diff(drive) <= 0) or not np.all(np.isfinite(output)):
+        raise FitError(f"{path}: the ramp has {drive.size} points or a pair input that does not rise")
+
+    slope = np.gradient(output, drive)
+    centre = int(np.argmin(np.abs(output)))
+    gain = slope[centre]
+    if gain <= 0 or output[0] >= 0 or output[-1] <= 0:
+        raise FitError(f"{path}: the outputs do not rise through zero with the pair input; check the signs")
+    if max(slope[0], slope[-1]) > DC_FLAT * gain:
+        raise FitError(f"{path}: the outputs still move at the ramp's ends (slope {max(slope[0], slope[-1]):.4g} "
+                       f"against {gain:.4g}), so the ramp does not reach the rails")
+
+    inside = np.abs(output) <= DC_BAND
+    if inside.sum() < DC_POINTS:
+        raise FitError(f"{path}: {inside.sum()} points within {DC_BAND} V of the crossing, too few for the curvature")
+    offset = np.interp(0, output, drive)
+    middle = np.interp(0, output, first)
+    fit = np.polynomial.polynomial.polyfit
+    stage1 = fit(drive[inside] - offset, first[inside] - middle, DC_DEGREE)
+    stage2 = fit(first[inside] - middle, output[inside], DC_DEGREE)
+    if stage1[1] == 0 or stage2[1] == 0:
+        raise FitError(f"{path}: a stage shows no gain")
+
+    cm = float(np.interp(0, output, vocm))
+    high = float(np.interp(0, output, supply)) - max(outp.max(), outn.max())
+    low = min(outp.min(), outn.min())
+    up, down = float(np.interp(0, output, supply)) - high - cm, cm - low
+    if not (high > 0 and low > 0 and up > 0 and down > 0):
+        raise FitError(f"{path}: the outputs reach {low:.4g} and {high:.4g} V from the rails about {cm:.4g} V")
+
+    # the limit's differential third-order term is (1/3 - knee) (1/up^2 + 1/down^2) / 8
+    second = stage2[3] / stage2[1] / stage2[1] ** 2
+    knee = 1 / 3 + second / ((1 / up**2 + 1 / down**2) / 8)
+    if knee < 0:
+        raise FitError(f"{path}: the outputs bend harder than a tanh with {up:.4g} and {down:.4g} V of swing "
+                       f"(knee {knee:.4g}), which the limit cannot hold")
+    return {"headroom_high": float(high), "headroom_low": float(low), "knee": float(knee),
+            "k3_first": float(-stage1[3] / stage1[1]), "a0_dc": float(stage1[1] * stage2[1])}
+
+
 LINE = re.compile(r"^\s*settle_ns\s*=\s*(\S+)\s*$", re.MULTILINE)
 
 
@@ -412,7 +479,7 @@ def bias_settle(path):
 
 # parameters
 
-def parameters(core_high, core_low, ladder_codes, settle_ns):
+def parameters(core_high, core_low, ladder_codes, settle_ns, swing):
     values = {}
     for name, fit in (("h", core_high), ("l", core_low)):
         values[f"a0_{name}"] = fit["a0"]
@@ -438,6 +505,8 @@ def parameters(core_high, core_low, ladder_codes, settle_ns):
         for key, label in (("a", "a"), ("b", "b"), ("rth", "rth")):
             values[f"{label}_{index}"] = float(np.mean([ladder_codes[code][key] for code in codes]))
     values["tau_wake"] = settle_ns * 1e-9 / math.log(SETTLE_BAND)
+    for name in ("headroom_high", "headroom_low", "knee", "k3_first"):
+        values[name] = swing[name]
     return values
 
 
@@ -459,11 +528,11 @@ def read_params(path):
         raise FitError(f"{path}: {error}") from None
 
 
-def fit(ladder_raw, core_high_raw, core_low_raw, bias_log):
+def fit(ladder_raw, core_high_raw, core_low_raw, bias_log, core_dc_raw):
     codes = ladder(ladder_raw)
     high = core(core_high_raw, (codes[RANGES["h"]]["b"], codes[LOWEST["h"]]["b"]))
     low = core(core_low_raw, (codes[RANGES["l"]]["b"], codes[LOWEST["l"]]["b"]))
-    return parameters(high, low, codes, bias_settle(bias_log))
+    return parameters(high, low, codes, bias_settle(bias_log), core_dc(core_dc_raw))
 
 
 def parser():
@@ -472,6 +541,7 @@ def parser():
     parser.add_argument("--core-high", required=True, help="raw file of benches/blocks/core_ac.sp at code 7")
     parser.add_argument("--core-low", required=True, help="raw file of benches/blocks/core_ac.sp at code 3")
     parser.add_argument("--bias", required=True, help="log of benches/blocks/bias.sp")
+    parser.add_argument("--core-dc", required=True, help="raw file of benches/blocks/core_dc.sp at code 7")
     parser.add_argument("--out", required=True, help="parameter include to write")
     parser.add_argument("--corner", default="")
     return parser
@@ -479,7 +549,7 @@ def parser():
 
 def measure(argv):
     args = parser().parse_args(argv)
-    values = fit(args.ladder, args.core_high, args.core_low, args.bias)
+    values = fit(args.ladder, args.core_high, args.core_low, args.bias, args.core_dc)
     corner = f" at {args.corner}" if args.corner else ""
     write_params(values, args.out, f"frivga model parameters fitted{corner} by python3 -m frivga.model_fit")
     return [f"{name} = {value:.6g}" for name, value in values.items()]

@@ -79,8 +79,10 @@ electrical sum_p, sum_n, miller_p, miller_n, loss_p, loss_n, loss_current_p, los
 
 // outputs, common-mode loop and wake-up
 (*type="instance"*) parameter real r_out = 10 from (0:inf);
-(*type="instance"*) parameter real headroom_high = 0.15 from (0:inf);
-(*type="instance"*) parameter real headroom_low = 0.1 from (0:inf);
+(*type="instance"*) parameter real headroom_high = 0.3 from (0:inf);
+(*type="instance"*) parameter real headroom_low = 0.02 from (0:inf);
+(*type="instance"*) parameter real knee = 0.24 from [0:inf);
+(*type="instance"*) parameter real k3_first = 0 from (-inf:inf);
 (*type="instance"*) parameter real tau_cm = 2e-9 from (0:inf);
 (*type="instance"*) parameter real tau_wake = 10e-9 from (0:inf);
 
@@ -89,7 +91,7 @@ electrical sum_p, sum_n, miller_p, miller_n, loss_p, loss_n, loss_current_p, los
 
 real mid, on0, on1, on2, on3, on4, on5, on6, on_sum, high, low, range;
 real a, b, rth, cf, csum, c_miller, g_miller, c_loss, r_loss, l_loss, gain, w1, w2, q2, wz, drive;
-real vd, up, down, dp, dn, s, target_p, target_n;
+real vd, vx, w, up, down, s, target_p, target_n;
 
 // smooth switch weight of a logic line
 analog function real weight;
@@ -98,14 +100,27 @@ analog function real weight;
     weight = 0.5 * (1 + tanh(x / (2 * width)));
 endfunction
 
-// soft limit toward the rails, unit slope at zero
+// soft limit toward the rails, unit slope at zero; knee takes off the third-order term of a
+// plain tanh (all of it at 1/3), so the curve stays straight longer and bends harder near the rail
 analog function real limit;
-    input x, up, down;
-    real x, up, down;
-    if (x > 0)
-        limit = up * tanh(x / up);
-    else
-        limit = down * tanh(x / down);
+    input x, up, down, knee;
+    real x, up, down, knee, y;
+    begin
+        if (x > 0) begin
+            y = x / up;
+            limit = up * tanh(y + knee * y * y * y);
+        end else begin
+            y = x / down;
+            limit = down * tanh(y + knee * y * y * y);
+        end
+    end
+endfunction
+
+// differential swing of both sides
+analog function real swing;
+    input x, up, down, knee;
+    real x, up, down, knee;
+    swing = limit(0.5 * x, up, down, knee) - limit(-0.5 * x, up, down, knee);
 endfunction
 
 analog begin
@@ -169,12 +184,22 @@ analog begin
     I(loss_current_p) <+ ddt(l_loss / r_loss * V(loss_current_p));
     I(loss_current_n) <+ ddt(l_loss / r_loss * V(loss_current_n));
 
-    // OTA, differential: gain / (1 + s/w1) * (1 + s/wz) / (1 + s/(q2 w2) + (s/w2)^2)
+    // swing toward each rail from the common mode
+    up = max(V(vdd, vss) - headroom_high - V(cm), 1e-3);
+    down = max(V(cm) - headroom_low, 1e-3);
+
+    // first stage, third-order term bounded at large inputs: vd (1 - w / (1 + w^2)), w = k3 vd^2
     vd = V(sum_p, sum_n);
-    I(first) <+ V(first) - s * gain * vd;
-    I(first) <+ ddt(V(first) / w1);
+    w = k3_first * vd * vd;
+    vx = vd * (1 - w / (1 + w * w));
+
+    // OTA, differential: gain / (1 + s/w1) * (1 + s/wz) / (1 + s/(q2 w2) + (s/w2)^2)
+    // the limited swing is what the Miller integrator charges, so the second stage's curvature is
+    // held back by the local loop above p1 as in the core, while the static curve stays the limit
+    I(first) <+ V(first) - s * gain * vx;
+    I(first) <+ ddt(swing(V(first), up, down, knee)) / w1;
     I(pair_rate) <+ V(pair_rate) - ddt(V(pair)) / w2;
-    I(pair) <+ V(pair) + V(pair_rate) / q2 - V(first);
+    I(pair) <+ V(pair) + V(pair_rate) / q2 - swing(V(first), up, down, knee);
     I(pair) <+ ddt(V(pair_rate)) / w2;
     drive = V(pair) + w2 / wz * V(pair_rate);
 
@@ -182,13 +207,9 @@ analog begin
     I(cm) <+ 0.5 * (V(outp, vss) + V(outn, vss)) - V(vocm, vss);
     I(cm) <+ ddt(tau_cm * V(cm));
 
-    // outputs, limited toward the rails and held at the common mode in power-down
-    up = max(V(vdd, vss) - headroom_high - V(cm), 1e-3);
-    down = max(V(cm) - headroom_low, 1e-3);
-    dp = limit(0.5 * drive, up, down);
-    dn = limit(-0.5 * drive, up, down);
-    target_p = V(cm) + s * dp;
-    target_n = V(cm) + s * dn;
+    // outputs, held at the common mode in power-down
+    target_p = V(cm) + 0.5 * s * drive;
+    target_n = V(cm) - 0.5 * s * drive;
     I(outp, vss) <+ (V(outp, vss) - target_p) / r_out;
     I(outn, vss) <+ (V(outn, vss) - target_n) / r_out;
 end

@@ -126,11 +126,12 @@ def test_parameters_from_raw_files(tmp_path):
     bias = tmp_path / "bias.log"
     bias.write_text("settle_ns = 2.5e+01\n")
     values = model_fit.fit(ladder_raw(tmp_path / "ladder.raw"), core_raw(tmp_path / "high.raw"),
-                           core_raw(tmp_path / "low.raw", p1=1.2e6), bias)
+                           core_raw(tmp_path / "low.raw", p1=1.2e6), bias, core_dc_raw(tmp_path / "dc.raw"))
     assert close(values["p1_h"], 2.8e6) and close(values["p1_l"], 1.2e6)
     assert close(values["csum_h"], 110e-15 + 350e-15 - values["c_loss_h"], 1e-2)
     assert close(values["p2_h"], 290e6) and close(values["q2_h"], 0.72)
     assert close(values["tau_wake"], 25e-9 / math.log(50))
+    assert close(values["knee"], 0.24, 0.02) and close(values["headroom_high"], 0.32, 0.01)
     params = tmp_path / "frivga.params"
     model_fit.write_params(values, params, "test")
     assert model_fit.read_params(params).keys() == values.keys()
@@ -172,7 +173,7 @@ def test_garbled_bias_log_fails(tmp_path, text):
 
 def test_command_fails_on_a_missing_file(tmp_path, capsys):
     code = model_fit.main(["--ladder", str(tmp_path / "none.raw"), "--core-high", "x", "--core-low", "y",
-                           "--bias", "z", "--out", str(tmp_path / "out.params")])
+                           "--bias", "z", "--core-dc", "w", "--out", str(tmp_path / "out.params")])
     assert code == 1
     assert "no such raw file" in capsys.readouterr().err
     assert not (tmp_path / "out.params").exists()
@@ -219,3 +220,58 @@ def test_response_beyond_three_poles_fails():
     response = 220.0 / ((1 + 1j * FREQUENCY / 2.8e6) * (1 + 1j * FREQUENCY / 50e6) ** 3)
     with pytest.raises(model_fit.FitError):
         model_fit.fit_ota(FREQUENCY, response, (1e3, 5e9))
+
+
+# slow ramp on the pair gates
+
+def core_dc_raw(path, high=0.32, low=0.022, knee=0.24, k3=160.0, first_gain=-15.0, second_gain=-14.6, ends=(-0.015, 0.015)):
+    """The model's own static curve: a cubic first stage and the knee-shaped limit about 0.45 V on 1.2 V."""
+    drive = np.linspace(ends[0], ends[1], 3001)
+    cm, supply = 0.45, 1.2
+    up, down = supply - high - cm, cm - low
+
+    def limit(x):
+        scale = np.where(x > 0, up, down)
+        y = x / scale
+        return scale * np.tanh(y + knee * y**3)
+
+    w = k3 * drive**2
+    first = first_gain * drive * (1 - w / (1 + w**2))
+    u = first * second_gain
+    outp, outn = cm + limit(0.5 * u), cm + limit(-0.5 * u)
+    vectors = {"v(gate_p)": 0.3 + drive / 2, "v(gate_n)": 0.3 - drive / 2, "v(xcore.o1p)": 0.53 + first / 2,
+               "v(xcore.o1n)": 0.53 - first / 2, "v(outp)": outp, "v(outn)": outn,
+               "v(vocm)": np.full(drive.size, cm), "v(vdd)": np.full(drive.size, supply)}
+    rawfile.write(path, [rawfile.transient(np.linspace(1e-6, 9e-6, drive.size), **vectors)])
+    return path
+
+
+def test_core_dc_is_exact(tmp_path):
+    fit = model_fit.core_dc(core_dc_raw(tmp_path / "dc.raw"))
+    assert close(fit["headroom_high"], 0.32, 0.01) and close(fit["headroom_low"], 0.022, 0.05)
+    assert close(fit["knee"], 0.24, 0.02) and close(fit["k3_first"], 160.0, 0.02)
+    assert close(fit["a0_dc"], 15.0 * 14.6, 1e-3)
+
+
+def test_core_dc_tells_the_sign_of_the_first_stage(tmp_path):
+    fit = model_fit.core_dc(core_dc_raw(tmp_path / "dc.raw", k3=-160.0))
+    assert close(fit["k3_first"], -160.0, 0.02)
+
+
+def test_core_dc_needs_the_rails(tmp_path):
+    with pytest.raises(model_fit.FitError, match="rails"):
+        model_fit.core_dc(core_dc_raw(tmp_path / "dc.raw", ends=(-0.004, 0.004)))
+
+
+def test_core_dc_refuses_inverted_outputs(tmp_path):
+    with pytest.raises(model_fit.FitError, match="signs"):
+        model_fit.core_dc(core_dc_raw(tmp_path / "dc.raw", second_gain=14.6))
+
+
+def test_core_dc_refuses_a_missing_or_garbled_raw(tmp_path):
+    with pytest.raises(RawError):
+        model_fit.core_dc(tmp_path / "none.raw")
+    path = tmp_path / "garbled.raw"
+    path.write_bytes(b"Title: x\nPlotname: Transient Analysis\nNo. Variables: banana\n")
+    with pytest.raises(RawError):
+        model_fit.core_dc(path)

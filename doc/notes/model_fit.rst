@@ -37,3 +37,10 @@ With the OTA alone H0 ran 8% high at tt and ff_hot. The pair's input conductance
      - -9.49% (H0)
      - +1.37% (H0)
      - -0.81%
+
+Large-signal ramp at ff_hot
+===========================
+
+The large-signal terms (headroom_high, headroom_low, knee, k3_first) are fitted from a slow differential ramp on the core's pair gates (benches/blocks/core_dc.sp). The first version of that deck broke the loop as core_ac.sp does, with 1e9 H from each summing node to its gate and the ramp through 1 F. It ran at tt and ss_cold, but at ff_hot the transient stopped on its first time step with "Timestep too small ... trouble with node vocm" (``make model CORNER=ff``), with reltol at 1e-5, at 1e-4 and at its default, with the gear method, and with 1 uF in place of 1 F. Each inductor carries the pair's gate leakage at ff_hot (0.15 nA at the operating point), and the stiff 1e9 H branch is the likely cause.
+
+The ramp's deck now breaks the loop with 100 kohm and 1 uF. The operating point is still the closed-loop one (the leakage drops some 15 uV across the resistor, the same on both sides), and the gates follow the 8 us ramp to within 1e-4 because the break's time constant is 0.1 s. At tt the fit moved by less than 0.1% against the inductor break (knee 0.2380, k3_first 162 per V squared).
