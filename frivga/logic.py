@@ -12,9 +12,10 @@ from pathlib import Path
 
 import numpy as np
 
-from . import wave
+from . import model_bench, wave
 from .benches import nominal_db
 from .cli import MeasurementError, figure, run
+from .loop_run import RunError as LoopRunError
 
 RTL = Path("rtl/frivga_ctrl.sv")
 SYNTH_SCRIPT = Path("flow/synth_ctrl.ys")
@@ -204,34 +205,6 @@ def stimulus(segments):
 TAP_OF_CODE = [0, 1, 2, 3, 3, 4, 5, 6]
 SELECTS = [f"tap{k}" for k in range(7)] + [f"tap{k}_n" for k in range(7)] + ["cc_high", "cc_low", "power_down"]
 
-PORTS = ("vdd vss inp inn outp outn vocm tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap0_n tap1_n tap2_n tap3_n tap4_n "
-         "tap5_n tap6_n cc_high cc_low power_down")
-
-
-def model_include(model, params):
-    """A subcircuit around the compiled module, with every fitted parameter of the include on its instance."""
-    source = model.read_text()
-    modules = re.findall(r"^\s*module\s+(\w+)", source, re.MULTILINE)
-    if len(modules) != 1:
-        raise RunError(f"{model} holds {len(modules)} modules, not one")
-    known = {name.lower() for name in re.findall(r"\bparameter\s+(?:real|integer)\s+(\w+)", source)}
-    fitted = [name.lower() for name in
-              re.findall(r"^\s*\.param\s+(\w+)\s*=", params.read_text(), re.MULTILINE | re.IGNORECASE)]
-    if not fitted:
-        raise RunError(f"{params} holds no .param line")
-    unknown = sorted(set(fitted) - known)
-    if unknown:
-        raise RunError(f"{params} sets {', '.join(unknown)}, which {model} does not have")
-    values = " ".join(f"{name}={{{name}}}" for name in fitted)
-    return "\n".join([
-        f".include {params}",
-        f".model frivga_va {modules[0]}",
-        f".subckt frivga_model {PORTS}",
-        f"Nmodel {PORTS} frivga_va {values}",
-        ".ends frivga_model",
-    ]) + "\n"
-
-
 def simulate(folder, model, params):
     root_deck = project_file(BENCH_DECK)
     sources = [project_file(COSIM_WRAPPER), project_file(RTL)]
@@ -243,11 +216,14 @@ def simulate(folder, model, params):
 
     tool(["iverilog", "-g2012", "-s", "frivga_ctrl_cosim", "-o", folder / "frivga_ctrl_cosim.vvp", *sources],
          folder, folder / "iverilog.log")
-    tool(["openvaf", model, "-o", folder / "frivga.osdi"], folder, folder / "openvaf.log")
+    try:
+        model_bench.compile_model(folder, model)
+    except LoopRunError as error:
+        raise RunError(str(error)) from None
 
     segments = schedule()
     (folder / "stimulus.inc").write_text(stimulus(segments))
-    (folder / "model.inc").write_text(model_include(model, params))
+    (folder / "model.inc").write_text(model_bench.model_card(params, model))
     deck = folder / "frivga_logic.sp"
     shutil.copy(root_deck, deck)
     raw = folder / "frivga_logic.raw"

@@ -69,28 +69,29 @@ def printed(log, name, where):
         raise MeasurementError(f"{where}: {name} is '{found[0]}', not a number") from None
 
 
-def compile_model(folder):
+def compile_model(folder, model=MODEL):
     target = folder / "frivga.osdi"
     try:
-        done = subprocess.run(["openvaf", str(MODEL), "-o", str(target)], capture_output=True, text=True)
+        done = subprocess.run(["openvaf", str(model), "-o", str(target)], capture_output=True, text=True)
     except FileNotFoundError:
         raise RunError("openvaf is not on PATH") from None
     (folder / "openvaf.log").write_text(done.stdout + done.stderr)
     if done.returncode or not target.is_file():
-        raise RunError(f"openvaf failed on {MODEL}: see {folder / 'openvaf.log'}")
+        raise RunError(f"openvaf failed on {model}: see {folder / 'openvaf.log'}")
     return target
 
 
-def model_card(params_path):
-    source = MODEL.read_text()
+def model_card(params_path, model=MODEL):
+    """The parameter include and a .model card frivga_model that sets every fitted parameter."""
+    source = Path(model).read_text()
     module = re.findall(r"^\s*module\s+(\w+)", source, re.MULTILINE)
     known = set(re.findall(r"\bparameter\s+real\s+(\w+)", source))
     values = model_fit.read_params(params_path)
     unknown = sorted(set(values) - known)
     if len(module) != 1:
-        raise MeasurementError(f"{MODEL} holds {len(module)} modules, not one")
+        raise MeasurementError(f"{model} holds {len(module)} modules, not one")
     if unknown:
-        raise MeasurementError(f"{params_path} sets {', '.join(unknown)}, which {MODEL} does not have")
+        raise MeasurementError(f"{params_path} sets {', '.join(unknown)}, which {model} does not have")
     card = " ".join(f"{name}={{{name}}}" for name in values)
     return f".include {params_path}\n.model frivga_model {module[0]} {card}\n"
 

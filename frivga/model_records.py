@@ -11,6 +11,7 @@ import os
 import shutil
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 
@@ -84,33 +85,22 @@ def simulate(deck, source, folder, params, transistors=False):
 # two-tone read
 
 def two_tone(time, values, tones=TONES, products=PRODUCTS, spacing=SPACING, start=SETTLE, periods=PERIODS):
-    """Peak amplitudes of the tones and the third-order products, Hann window over whole periods of the spacing.
+    """Peak amplitudes of the tones and the third-order products over whole periods of the spacing.
 
-    Every frequency is a multiple of the spacing, so each falls on a bin of a
-    record of whole periods, and the window's coherent gain of one half is divided out.
+    Every frequency is a multiple of the spacing, so the tones and products are
+    harmonics of it and each falls on a bin of the read.
     """
     time = np.asarray(time, dtype=float)
     values = np.asarray(values, dtype=float)
     if time.size < 2 or np.any(np.diff(time) <= 0) or time.size != values.size or not np.all(np.isfinite(values)):
         raise MeasurementError("the record is empty, garbled or its time does not rise")
-    stop = start + periods / spacing
-    if start < time[0] or stop > time[-1] * (1 + 1e-9):
-        raise MeasurementError(f"the read from {start:g} to {stop:g} s is not inside the record ({time[0]:g} to {time[-1]:g} s)")
-    highest = max(tones + products)
-    inside = (time >= start) & (time <= stop)
-    if inside.sum() < 2 or np.diff(time[inside]).max() > 1 / (32 * highest):
-        raise MeasurementError(f"the record steps longer than 1/32 of a period at {highest:g} Hz")
-    for frequency in tones + products:
-        if abs(frequency / spacing - round(frequency / spacing)) > 1e-9:
+    orders = [round(frequency / spacing) for frequency in tones + products]
+    for frequency, order in zip(tones + products, orders):
+        if abs(frequency / spacing - order) > 1e-9:
             raise MeasurementError(f"{frequency:g} Hz is not a multiple of the spacing {spacing:g} Hz")
 
-    count = 64 * int(math.ceil(highest / spacing)) * periods
-    grid = start + (stop - start) * np.arange(count) / count
-    samples = np.interp(grid, time, values)
-    window = 0.5 - 0.5 * np.cos(2 * math.pi * np.arange(count) / count)
-    spectrum = np.fft.rfft((samples - samples.mean()) * window)
-    amplitude = {frequency: 2 * abs(spectrum[int(round(frequency / spacing)) * periods]) / (0.5 * count)
-                 for frequency in tones + products}
+    record = SimpleNamespace(scale=time, source="the two-tone record")
+    amplitude = dict(zip(tones + products, wave.tones(record, values, spacing, start, periods, orders)))
     fundamental = max(amplitude[frequency] for frequency in tones)
     if fundamental <= 0:
         raise MeasurementError("no tone in the record")
@@ -203,8 +193,9 @@ def two_tone_table(arguments):
             "each set for 100 mV peak differential at the output, so the two together reach 400 mVppd. The source, load "
             "and vocm are those of the ac bench, and the control lines are held at the rails of the code, as the control "
             "netlist holds them. The transient runs for 9 us with steps of 0.2 ns, and the "
-            f"differential output is read over the last {PERIODS} us, eight whole periods of the 1 MHz spacing, through a "
-            "Hann window. IM3 is the larger product at 7 or 13 MHz against the larger tone.\n\n"
+            f"differential output is read over the last {PERIODS} us, eight whole periods of the 1 MHz spacing, so every "
+            "tone and product falls on a bin of the read. IM3 is the larger product at 7 or 13 MHz against the larger "
+            "tone.\n\n"
             "The model's distortion is fitted at each corner by the model bench from a slow ramp on the core's pair "
             "gates (benches/blocks/core_dc.sp), with the closed-loop operating point and the ladder loads of the "
             "core's AC run. The swing per side at the ramp's ends sets headroom_high and headroom_low, the outputs "

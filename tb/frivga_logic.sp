@@ -25,7 +25,7 @@ Aselects [ tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap0_n tap1_n tap2_n tap3_n tap4_n
 * amplifier from 50 ohm a side into 0.5 pF a side
 Rsp ep inp 50
 Rsn en inn 50
-Xvga vdd 0 inp inn outp outn vocm a_tap0 a_tap1 a_tap2 a_tap3 a_tap4 a_tap5 a_tap6 a_tap0_n a_tap1_n
+Nvga vdd 0 inp inn outp outn vocm a_tap0 a_tap1 a_tap2 a_tap3 a_tap4 a_tap5 a_tap6 a_tap0_n a_tap1_n
 + a_tap2_n a_tap3_n a_tap4_n a_tap5_n a_tap6_n a_cc_high a_cc_low a_power_down frivga_model
 Cloadp outp 0 0.5p
 Cloadn outn 0 0.5p

@@ -155,20 +155,6 @@ def test_expected_selects_of_the_decode():
     assert high(1, 3, 1) == sorted(["tap0", "cc_low", "power_down"] + [name for name in taps_n if name != "tap0_n"])
 
 
-def test_parameters_the_model_lacks_fail(tmp_path):
-    model = tmp_path / "amplifier.va"
-    model.write_text('module amplifier(a, b);\n(*type="instance"*) parameter real gain = 1;\nendmodule\n')
-    params = tmp_path / "fit.params"
-    params.write_text(".param gain = 2\n")
-    assert "gain={gain}" in logic.model_include(model, params)
-    params.write_text(".param gain = 2\n.param pole = 1e6\n")
-    with pytest.raises(MeasurementError, match="pole"):
-        logic.model_include(model, params)
-    params.write_text("* nothing fitted\n")
-    with pytest.raises(MeasurementError):
-        logic.model_include(model, params)
-
-
 # whole runs in a copy of the project
 
 def copy_project(folder, parts):

@@ -55,3 +55,17 @@ def test_bench_fails_outside_signoff(monkeypatch, tmp_path, capsys):
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
     assert model_bench.main(["--code", "7", "--dir", str(tmp_path)]) == 1
     assert "SIGNOFF_HEADER" in capsys.readouterr().err
+
+
+def test_model_card_reads_the_model_it_is_given(tmp_path):
+    model = tmp_path / "amplifier.va"
+    model.write_text('module amplifier(a, b);\n(*type="instance"*) parameter real gain = 1;\nendmodule\n')
+    params = tmp_path / "fit.params"
+    params.write_text(".param gain = 2\n")
+    assert ".model frivga_model amplifier gain={gain}" in model_bench.model_card(params, model)
+    params.write_text(".param gain = 2\n.param pole = 1e6\n")
+    with pytest.raises(MeasurementError, match="pole"):
+        model_bench.model_card(params, model)
+    params.write_text("* nothing fitted\n")
+    with pytest.raises(MeasurementError):
+        model_bench.model_card(params, model)
