@@ -1,4 +1,4 @@
-.subckt frivga_bias vdd vss ibias pd pd_n vbp
+.subckt frivga_bias vdd vss ibias pd pd_n vbp vcmfb
 
 * input leg
 * a pmos switch, because an nmos at the 0.7 V pin has little overdrive at ss_cold. 8u keeps its drop near 40 mV
@@ -22,6 +22,18 @@ XP1 vbp vbp vdd vdd sg13_lv_pmos w=60u l=0.5u ng=12 as=12.9p ad=11.4p ps=75.16u 
 XSP vbp pd_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XSN1 vn pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XSN2 vcn pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* wake-up kick on vcmfb
+* at release the kick pulls vcmfb down from vdd until a 1/16 copy of one second-stage load
+* outruns the 1 uA sink on k, so the loads stand at their threshold before the drivers come on.
+* the sink follows vn, so the stop point holds over corners; with the pair off (outputs at the
+* rail) the loads are held near 16 uA, under the ladder's pull-down, and cannot latch the outputs
+XMD k vcmfb vdd vdd sg13_lv_pmos w=9.6u l=0.3u ng=2 as=3.26p ad=1.82p ps=20.56u pd=10.36u
+XMS k vn vss vss sg13_lv_nmos w=0.2u l=1.5u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
+XMK vcmfb k kd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* long, so it leaks little at ff_hot in power-down
+XME kd pd_n vss vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XSK k pd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * wire estimates
 XW1 vn vss cparasitic c=5f

@@ -238,12 +238,12 @@ def simulate(folder, model, params):
 
 
 def expected_selects(segment):
-    """Levels of the model's control lines; power-down holds code L0."""
+    """Levels of the model's control lines; power-down holds code L0 with both Cc selects low."""
     code = 0 if segment.pd else segment.code
     tap = TAP_OF_CODE[code]
     levels = {f"tap{k}": k == tap for k in range(7)}
     levels |= {f"tap{k}_n": k != tap for k in range(7)}
-    levels |= {"cc_high": code >= 4, "cc_low": code < 4, "power_down": bool(segment.pd)}
+    levels |= {"cc_high": code >= 4, "cc_low": code < 4 and not segment.pd, "power_down": bool(segment.pd)}
     return levels
 
 

@@ -15,8 +15,9 @@ module frivga_ctrl (
 );
 
   // power-down holds code L0 ahead of the decode, so every select is known
-  // while pd is asserted, whatever range and step are. L0 keeps Cc_L in, so
-  // the L codes, whose wake-up is the longest, see no Cc change at release.
+  // while pd is asserted, whatever range and step are. Both Cc selects are
+  // low in power-down: a switch that turns on at release lifts the outputs,
+  // where one that turns off would pull them down with the drivers.
   logic [2:0] code;
 
   assign code = pd ? 3'd0 : {range, step};
@@ -35,8 +36,8 @@ module frivga_ctrl (
   // range selects
   assign cc_high   = code[2];
   assign cc_high_n = ~code[2];
-  assign cc_low    = ~code[2];
-  assign cc_low_n  = code[2];
+  assign cc_low    = ~pd & ~code[2];
+  assign cc_low_n  = pd | code[2];
 
   assign power_down   = pd;
   assign power_down_n = ~pd;

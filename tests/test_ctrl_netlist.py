@@ -45,7 +45,7 @@ def tool(name):
 
 
 def expected_levels(range_bit, step, pd):
-    # power-down holds code L0 ahead of the decode
+    # power-down holds code L0 ahead of the decode, with both Cc selects low
     if pd:
         range_bit, step = 0, 0
     tap = TAP_OF_CODE[4 * range_bit + step]
@@ -55,8 +55,8 @@ def expected_levels(range_bit, step, pd):
         levels[f"tap{i}_n"] = i != tap
     levels["cc_high"] = range_bit == 1
     levels["cc_high_n"] = range_bit == 0
-    levels["cc_low"] = range_bit == 0
-    levels["cc_low_n"] = range_bit == 1
+    levels["cc_low"] = range_bit == 0 and pd == 0
+    levels["cc_low_n"] = range_bit == 1 or pd == 1
     levels["power_down"] = pd == 1
     levels["power_down_n"] = pd == 0
     return levels

@@ -152,7 +152,7 @@ def test_expected_selects_of_the_decode():
     taps_n = [f"tap{k}_n" for k in range(7)]
     assert high(1, 0, 0) == sorted(["tap3", "cc_high"] + [name for name in taps_n if name != "tap3_n"])
     assert high(0, 3, 0) == sorted(["tap3", "cc_low"] + [name for name in taps_n if name != "tap3_n"])
-    assert high(1, 3, 1) == sorted(["tap0", "cc_low", "power_down"] + [name for name in taps_n if name != "tap0_n"])
+    assert high(1, 3, 1) == sorted(["tap0", "power_down"] + [name for name in taps_n if name != "tap0_n"])
 
 
 # whole runs in a copy of the project
@@ -195,8 +195,8 @@ def test_reset_catches_a_decode_that_ignores_pd(tmp_path):
     rtl.write_text(text.replace("assign code = pd ? 3'd0 : {range, step};", "assign code = {range, step};"))
     code, figures, log = run_logic(folder, "reset")
     assert code == 0, log
-    # tap and cc lines of both views are left unknown
-    assert figures["unknown_outputs"] == 36
+    # tap and cc_high lines of both views are left unknown; pd still holds cc_low low
+    assert figures["unknown_outputs"] == 32
 
 
 def test_reset_without_testbench_fails(tmp_path):
