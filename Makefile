@@ -58,8 +58,10 @@ sim: check-corner $(VENV)/ready cells/frivga_ctrl.sp $(CORE_GDS)
 	signoff sim signoff/frivga.toml sim --corner $(corner)
 
 # differential and common-mode loop gain in closed loop, through the sign-off's own corner header
+# signoff sim prints figures alone, so the gain margin, or why there is none, is read back from each run's log
 loop: check-corner check-code $(VENV)/ready cells/frivga_ctrl.sp $(CORE_GDS)
-	signoff sim signoff/frivga.toml loop_dm loop_cm --corner $(corner) --at code=$(code) --out build/loop/$(CODE)_$(CORNER)
+	signoff sim signoff/frivga.toml loop_dm loop_cm --corner $(corner) --at code=$(code) --out build/loop/$(CODE)_$(CORNER); \
+	status=$$?; $(PYTHON) -m frivga.loop_margins build/loop/$(CODE)_$(CORNER) && exit $$status
 
 test: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
