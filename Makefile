@@ -53,9 +53,10 @@ check-corner:
 check-code:
 	@test -n "$(code)" || { echo "CODE must be one of L0 L1 L2 L3 H0 H1 H2 H3, not '$(CODE)'" >&2; exit 2; }
 
-# whole transient on transistors: wake-up, the eight codes, a two-tone
+# whole transient on transistors: wake-up, the eight codes, a two-tone, drawn to build/sim/sim.png
 sim: check-corner $(VENV)/ready cells/frivga_ctrl.sp $(CORE_GDS)
-	signoff sim signoff/frivga.toml sim --corner $(corner)
+	signoff sim signoff/frivga.toml sim --corner $(corner) --out build/sim/run
+	$(PYTHON) -m frivga.sim_plot build/sim/run/spec/sim/$(corner)/sim.raw --corner $(corner) --out build/sim/sim.png
 
 # differential and common-mode loop gain in closed loop, through the sign-off's own corner header
 # signoff sim prints figures alone, so the gain margin, or why there is none, is read back from each run's log

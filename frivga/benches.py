@@ -9,6 +9,8 @@ import math
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from . import gain, settle, spectrum, wave
 from .cli import MeasurementError, figure, run
 
@@ -20,6 +22,7 @@ SIM_FIRST = 0.3e-6
 SIM_SLOT = 1.2e-6
 SIM_SETTLE = 0.2e-6
 SIM_INPUT = 0.025
+SIM_TONE = 2e6
 SIM_TWO_TONE = 9.9e-6
 SIM_TWO_TONE_READ = 10.4e-6
 
@@ -58,7 +61,7 @@ def sim(folder, code):
     for step in range(8):
         start = SIM_FIRST + step * SIM_SLOT + SIM_SETTLE
         windows += ["--window", f"{start!r}:{start + SIM_SLOT - SIM_SETTLE!r}:{nominal_db(step)}"]
-    lines = gain.measure([str(path), "--freq", "2e6", "--input-amplitude", repr(SIM_INPUT), *windows,
+    lines = gain.measure([str(path), "--freq", repr(SIM_TONE), "--input-amplitude", repr(SIM_INPUT), *windows,
                           "--name", "step_error_db"])
 
     # two-tone at 9 and 11 MHz, read over one whole 1 MHz period once its start has settled
@@ -67,7 +70,48 @@ def sim(folder, code):
     low, high, below, above = wave.tones(plot, values, 1e6, SIM_TWO_TONE_READ, 1, [9, 11, 7, 13])
     if min(low, high) <= 0:
         raise MeasurementError(f"{path}: no two-tone found after {SIM_TWO_TONE_READ:g} s")
-    return lines + [figure("im3_dbc", 20 * math.log10(max(below, above) / max(low, high)))]
+    return lines + [figure("im3_dbc", 20 * math.log10(max(below, above) / max(low, high)))] + sim_wakeup(plot)
+
+
+def sim_wakeup(plot):
+    """Wake-up of the first code, from the release until both outputs stay within 1% of that code's own final values.
+
+    The differential output carries the 2 MHz tone, so its final value is the
+    tone fitted over the code's read window, and its band is 1% of the fitted
+    amplitude around that fit.
+    """
+    stop = SIM_FIRST + SIM_SLOT
+    wave.window(plot, RELEASE, stop)
+    time = plot.scale
+    positive, negative = wave.signal(plot, "outp"), wave.signal(plot, "outn")
+    inside = (time > RELEASE) & (time < stop)
+    window = np.concatenate(([RELEASE], time[inside]))
+
+    def cut(values):
+        return np.concatenate(([np.interp(RELEASE, time, values)], values[inside]))
+
+    common = cut((positive + negative) / 2)
+    differential = cut(positive - negative)
+    final_cm = settle.final_value(window, common)
+
+    # tone, quadrature and offset fitted over whole periods at the end of the slot
+    fit = window >= SIM_FIRST + SIM_SETTLE
+    phase = 2 * np.pi * SIM_TONE * window
+    basis = np.column_stack([np.sin(phase), np.cos(phase), np.ones_like(window)])
+    weights, *_ = np.linalg.lstsq(basis[fit], differential[fit], rcond=None)
+    amplitude = math.hypot(weights[0], weights[1])
+    if not (amplitude > 0 and final_cm > 0):
+        raise MeasurementError(f"{plot.source}: no output after the release at {RELEASE:g} s to read a wake-up from")
+
+    entries, lines = [], []
+    for name, values, half_width in (("CM", common - final_cm, settle.BAND * final_cm),
+                                     ("DM", differential - basis @ weights, settle.BAND * amplitude)):
+        entry = settle.last_entry(window, values, 0.0, half_width)
+        if entry is None or entry > settle.final_start(window):
+            lines.append(f"sim wake-up: {name} never stays within {half_width:.4g} V of its own final values before {stop:g} s")
+        entries.append(entry)
+    wakeup_ns = math.nan if lines else (max(entries) - RELEASE) * 1e9
+    return [figure("wakeup_ns", wakeup_ns)] + lines
 
 
 BENCHES = {"wakeup": wakeup, "startup": startup, "hd3": hd3, "tran": tran, "sim": sim}

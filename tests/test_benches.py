@@ -12,12 +12,12 @@ from frivga.cli import MeasurementError
 SIM_ERRORS = [0.01, -0.02, 0.03, -0.05, 0.04, -0.12, 0.08, 0.02]
 
 
-def sim_record(path, errors=SIM_ERRORS, im3_dbc=-55.0):
+def sim_record(path, errors=SIM_ERRORS, im3_dbc=-55.0, cm_tau=10e-9, dm_tau=5e-9, cm_ring=0.0):
     time = np.arange(0, 11.4e-6 + 0.25e-9, 0.25e-9)
     differential = np.zeros_like(time)
     for code, error in enumerate(errors):
-        start = benches.SIM_FIRST + code * benches.SIM_SLOT
-        inside = (time >= start) & (time < start + benches.SIM_SLOT)
+        start = 0 if code == 0 else benches.SIM_FIRST + code * benches.SIM_SLOT
+        inside = (time >= start) & (time < benches.SIM_FIRST + (code + 1) * benches.SIM_SLOT)
         amplitude = benches.SIM_INPUT * 10 ** ((benches.nominal_db(code) + error) / 20)
         differential[inside] = amplitude * np.sin(2 * np.pi * 2e6 * time[inside] + 0.3)
     tone = 0.1
@@ -25,8 +25,15 @@ def sim_record(path, errors=SIM_ERRORS, im3_dbc=-55.0):
     late = time >= benches.SIM_TWO_TONE
     differential[late] = (tone * (np.sin(2 * np.pi * 9e6 * time[late]) + np.sin(2 * np.pi * 11e6 * time[late]))
                           + product * np.sin(2 * np.pi * 13e6 * time[late]))
-    rawfile.write(path / "sim.raw", [rawfile.transient(time, **{"v(outp)": 0.45 + differential / 2,
-                                                                 "v(outn)": 0.45 - differential / 2})])
+
+    # powered down until the release, then a common-mode and a differential offset decay
+    after = np.clip(time - benches.RELEASE, 0, None)
+    common = 0.45 + 0.1 * np.exp(-after / cm_tau) + cm_ring * np.sin(2 * np.pi * 20e6 * after)
+    differential = differential + 0.005 * np.exp(-after / dm_tau)
+    down = time < benches.RELEASE
+    common[down], differential[down] = 0.0, 0.0
+    rawfile.write(path / "sim.raw", [rawfile.transient(time, **{"v(outp)": common + differential / 2,
+                                                                 "v(outn)": common - differential / 2})])
 
 
 def figures(lines):
@@ -44,6 +51,29 @@ def test_sim_reads_each_code_in_its_own_slot(tmp_path):
         assert read[f"error_{code}_db"] == pytest.approx(error, abs=0.005)
     assert read["step_error_db"] == pytest.approx(-0.12, abs=0.005)
     assert read["im3_dbc"] == pytest.approx(-55.0, abs=0.3)
+
+
+def test_sim_wakeup_waits_for_the_slower_output(tmp_path):
+    # 1% bands: 4.5 mV about the 0.45 V common mode, 0.25 mV about the 25 mV tone at L0
+    sim_record(tmp_path, cm_tau=10e-9, dm_tau=5e-9)
+    read = figures(benches.measure(["sim", str(tmp_path)]))
+    assert read["wakeup_ns"] == pytest.approx(10 * math.log(0.1 / 0.0045), rel=0.01)
+    sim_record(tmp_path, cm_tau=5e-9, dm_tau=20e-9)
+    read = figures(benches.measure(["sim", str(tmp_path)]))
+    assert read["wakeup_ns"] == pytest.approx(20 * math.log(0.005 / 0.00025), rel=0.01)
+    assert read["step_error_db"] == pytest.approx(-0.12, abs=0.005)
+
+
+def test_sim_wakeup_still_ringing_at_the_first_step_reads_nan(tmp_path):
+    sim_record(tmp_path, cm_ring=0.01)
+    lines = benches.measure(["sim", str(tmp_path)])
+    assert math.isnan(figures(lines)["wakeup_ns"])
+    assert any("CM never stays within" in line for line in lines)
+
+
+def test_sim_without_record_fails(tmp_path, capsys):
+    assert benches.main(["sim", str(tmp_path)]) == 1
+    assert "wakeup_ns" not in capsys.readouterr().out
 
 
 def test_sim_worst_keeps_its_sign_in_either_order(tmp_path):
