@@ -1,12 +1,14 @@
 """Writes the datasheet's table of electrical characteristics from a sign-off run.
 
 Generated file: doc/characteristics.rst, written by `make datasheet` from
-build/signoff/frivga/spec/values.csv, which `signoff run signoff/frivga.toml`
-leaves behind.
+build/signoff/frivga/spec/values.csv and the bench runs beside it, which
+`signoff run signoff/frivga.toml` leaves behind.
 """
 
 import argparse
 import csv
+import math
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -48,6 +50,11 @@ class DatasheetError(Exception):
     pass
 
 
+LOGS = ("run.log", "post.log", "command.log")
+PRINTED = re.compile(r"^\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(?![\w.])", re.IGNORECASE | re.MULTILINE)
+AGREEMENT = 1e-5
+
+
 def limits(configs):
     """Limits and units of every row in the configuration and the files it includes."""
     rows = {}
@@ -58,8 +65,64 @@ def limits(configs):
     return rows
 
 
+def configuration(configs):
+    """Corner names in order and the benches, from the configuration and the files it includes."""
+    corners, benches = [], {}
+    for path in configs:
+        data = tomllib.loads(Path(path).read_text())
+        corners += [corner["name"] for corner in data.get("corner", [])]
+        benches |= {bench["name"]: bench for bench in data.get("bench", [])}
+    if not corners:
+        raise DatasheetError(f"{', '.join(map(str, configs))} name no corner")
+    return corners, benches
+
+
+def run_folder(spec_folder, bench, where):
+    return Path(spec_folder) / bench / re.sub(r"[^\w.+-]", "_", where)
+
+
+def printed(folder, name):
+    """Every value that a bench run printed under the name, from its ngspice log and its scripts' logs."""
+    logs = [folder / log for log in LOGS if (folder / log).is_file()]
+    if not logs:
+        raise DatasheetError(f"{folder} holds no {', '.join(LOGS)}")
+    found = [float(value) for log in logs for key, value in PRINTED.findall(log.read_text()) if key.lower() == name.lower()]
+    if not found or not all(map(math.isfinite, found)):
+        raise DatasheetError(f"{folder}: no figure {name} in {', '.join(log.name for log in logs)}")
+    return found
+
+
+def every_corner(values, specs, spec_folder, corners):
+    """Rows judged at fewer corners take their figure from every corner at which their bench ran the same conditions.
+
+    The sign-off writes a row's values at the row's own corners alone, while
+    its bench may have run at others for another row (power at ff_hot for the
+    power-down current), so those runs are read back from their logs.
+    """
+    result = dict(values)
+    for name, found in values.items():
+        spec = specs.get(name, {})
+        if "corners" not in spec or spec.get("samples"):
+            continue
+        bench, figure = spec["figure"].split(".", 1)
+        extended = []
+        for where, corner, value in found:
+            own = printed(run_folder(spec_folder, bench, where), figure)
+            if not any(math.isclose(value, item, rel_tol=AGREEMENT, abs_tol=1e-12) for item in own):
+                raise DatasheetError(f"{name} at {where} reads {value:g} in values.csv but {own} in its run's log")
+            conditions = where[len(corner):]
+            for other in corners:
+                folder = run_folder(spec_folder, bench, other + conditions)
+                if other == corner:
+                    extended.append((where, corner, value))
+                elif folder.is_dir():
+                    extended += [(other + conditions, other, item) for item in printed(folder, figure)]
+        result[name] = extended
+    return result
+
+
 def read_values(path):
-    """Values by row and corner from a values.csv of the sign-off."""
+    """Values by row, with where and corner, from a values.csv of the sign-off."""
     path = Path(path)
     if not path.is_file():
         raise DatasheetError(f"{path} is missing: run signoff run signoff/frivga.toml first")
@@ -74,7 +137,7 @@ def read_values(path):
             except (TypeError, ValueError):
                 raise DatasheetError(f"{path}: {record['row']} at {record['where']} has no number: {record['value']!r}")
             corner = record["where"].split()[0].rstrip(",")
-            values.setdefault(record["row"], []).append((corner, value))
+            values.setdefault(record["row"], []).append((record["where"], corner, value))
     if not values:
         raise DatasheetError(f"{path} holds no values")
     return values
@@ -94,16 +157,31 @@ def limit_text(spec):
     return text + " (stretch)" if spec.get("stretch") else text
 
 
-def table(values, specs):
+def corner_text(names):
+    return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+
+
+def conditions_text(conditions, spec, found, corners, benches):
+    """The conditions, with the corners named where the row's runs cover fewer than all of them."""
+    ran = [corner for corner in corners if any(item[1] == corner for item in found)]
+    bench = benches.get(spec["figure"].split(".", 1)[0], {})
+    moved = {"vdd", "temp"} & set(spec.get("at", {}))
+    if not found or len(ran) == len(corners) or bench.get("no_corners") or moved or spec.get("samples"):
+        return conditions or "-"
+    return ", ".join(filter(None, [conditions, corner_text(ran)]))
+
+
+def table(values, specs, corners=(), benches=None):
     lines = []
     for name, parameter, conditions, source in ROWS:
         if name not in specs:
             raise DatasheetError(f"row {name} is in no configuration")
         found = values.get(name, [])
         spec = specs[name]
+        conditions = conditions_text(conditions, spec, found, list(corners), benches or {})
         if found:
-            numbers = [value for _, value in found]
-            typical = [value for corner, value in found if corner == "tt"]
+            numbers = [value for _, _, value in found]
+            typical = [value for _, corner, value in found if corner == "tt"]
             low, high = number(min(numbers)), number(max(numbers))
             if not typical:
                 middle = "-"
@@ -113,14 +191,16 @@ def table(values, specs):
                 middle = f"{number(min(typical))} to {number(max(typical))}"
         else:
             low = middle = high = "not measured"
-        lines += [f"   * - {parameter}", f"     - {conditions or '-'}", f"     - {low}", f"     - {middle}",
+        lines += [f"   * - {parameter}", f"     - {conditions}", f"     - {low}", f"     - {middle}",
                   f"     - {high}", f"     - {spec.get('unit', '-')}", f"     - {limit_text(spec)}", f"     - {source}"]
     return lines
 
 
 def write(values_path, configs, out, run):
     specs = limits(configs)
-    body = table(read_values(values_path), specs)
+    corners, benches = configuration(configs)
+    values = every_corner(read_values(values_path), specs, Path(values_path).parent, corners)
+    body = table(values, specs, corners, benches)
     head = [
         ".. generated by frivga/datasheet.py through make datasheet; do not edit by hand",
         "",
@@ -128,7 +208,8 @@ def write(values_path, configs, out, run):
         "==========================",
         "",
         "Min and max are taken over the corners tt, ss_cold and ff_hot and over the codes that each row names, and typ over the codes at tt.",
-        "A row that is judged at one corner alone gives its one figure as min and max, and as typ only where that corner is tt.",
+        "A row that is judged at fewer corners takes its figure from every corner at which its bench ran, and its conditions name those corners.",
+        "Typ reads - where the bench did not run at tt.",
         "The logic rows are run once, and the flow times its own slow and fast corners.",
         f"Run: {run}.",
         "",

@@ -1,3 +1,5 @@
+import shutil
+
 import pytest
 
 from frivga import datasheet
@@ -38,3 +40,44 @@ def test_garbled_values_fail(tmp_path):
     garbled.write_text("name;value\n")
     with pytest.raises(datasheet.DatasheetError, match="columns"):
         datasheet.write(garbled, CONFIGS, tmp_path / "out.rst", "a test run")
+
+
+def test_rows_of_one_corner_take_every_corner_their_bench_ran(tmp_path):
+    # values.csv holds power_active at tt alone, though the power bench ran at ff_hot too
+    out = tmp_path / "characteristics.rst"
+    datasheet.write(f"{CASES}/values.csv", CONFIGS, out, "a test run")
+    text = out.read_text()
+    assert cells(text, "active power", "tt and ff_hot")[1:4] == ["2.617", "2.617", "3.114"]
+    assert cells(text, "power-down supply current", "ibias source included, tt and ff_hot")[1:4] == ["0.0163", "0.0163", "1.677"]
+    assert cells(text, "closed-loop bandwidth, -3 dB", "H3")[0] == "H3"
+
+
+def test_rows_of_one_corner_in_either_order(tmp_path):
+    cases = shutil.copytree(CASES, tmp_path / "spec")
+    tt, ff = cases / "power" / "tt" / "run.log", cases / "power" / "ff_hot" / "run.log"
+    tt_text, ff_text = tt.read_text(), ff.read_text()
+    tt.write_text(ff_text)
+    ff.write_text(tt_text)
+    values = cases / "values.csv"
+    values.write_text(values.read_text().replace("power_active,tt,2.6171892", "power_active,tt,3.114144")
+                      .replace("power_down_current,ff_hot,1.676698", "power_down_current,ff_hot,0.0162988"))
+    out = tmp_path / "characteristics.rst"
+    datasheet.write(values, CONFIGS, out, "a test run")
+    text = out.read_text()
+    assert cells(text, "active power", "tt and ff_hot")[1:4] == ["2.617", "3.114", "3.114"]
+    assert cells(text, "power-down supply current", "ibias source included, tt and ff_hot")[1:4] == ["0.0163", "1.677", "1.677"]
+
+
+def test_run_of_a_one_corner_row_missing_or_disagreeing_fails(tmp_path):
+    cases = shutil.copytree(CASES, tmp_path / "spec")
+    (cases / "power" / "ff_hot" / "run.log").write_text("Doing analysis at TEMP = 85.000000 and TNOM = 27.000000\n")
+    with pytest.raises(datasheet.DatasheetError, match="no figure active_mw"):
+        datasheet.write(cases / "values.csv", CONFIGS, tmp_path / "out.rst", "a test run")
+    shutil.rmtree(cases / "power" / "ff_hot")
+    values = cases / "values.csv"
+    values.write_text(values.read_text().replace("power_active,tt,2.6171892", "power_active,tt,2.5"))
+    with pytest.raises(datasheet.DatasheetError, match="but"):
+        datasheet.write(values, CONFIGS, tmp_path / "out.rst", "a test run")
+    shutil.rmtree(cases / "power" / "tt")
+    with pytest.raises(datasheet.DatasheetError, match="holds no"):
+        datasheet.write(values, CONFIGS, tmp_path / "out.rst", "a test run")
