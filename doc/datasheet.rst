@@ -153,7 +153,7 @@ The model's wake-up follows the bias block alone. Its time constant is 6.3 ns at
 Curves
 ------
 
-The curves are drawn by ``make plots`` from ``signoff sim`` runs at tt on the extracted core.
+The curves are drawn by ``make plots`` from ``signoff sim`` runs at tt on the extracted core. The loop-gain curves show the differential loop at 0 V DC output, with magnitude and phase on their own axes and the crossover, the phase margin and the gain margin marked.
 
 .. image:: img/closed_loop_gain.png
 

@@ -12,11 +12,14 @@ from pathlib import Path
 import numpy as np
 
 from . import loop, raw
+from .cli import MeasurementError
 
 RUNS = Path("build/signoff")
+BAND = (1e5, 1e10)
 
 
-def closed_loop_gain(axes, folder):
+def closed_loop_gain(figure, folder):
+    axes = figure.subplots()
     for code in range(8):
         plot = next(plot for plot in raw.read(folder / f"tt_code_{code}.0" / "ac.raw") if plot.scale_name == "frequency")
         frequency = np.real(plot.scale)
@@ -28,7 +31,8 @@ def closed_loop_gain(axes, folder):
     axes.legend(ncol=2, fontsize=8)
 
 
-def wakeup(axes, folder):
+def wakeup(figure, folder):
+    axes = figure.subplots()
     plot = next(plot for plot in raw.read(folder / "tt_code_7.0" / "wakeup.raw") if plot.scale_name == "time")
     time = plot.scale * 1e9
     outp, outn = plot.vector("outp"), plot.vector("outn")
@@ -40,18 +44,46 @@ def wakeup(axes, folder):
     axes.legend(fontsize=8)
 
 
-def loop_gain(axes, folder, code):
-    plots = raw.read(folder / f"tt_code_{code}.0" / "loop0.raw")
-    plot = next(plot for plot in plots if plot.scale_name == "frequency")
-    frequency = np.real(plot.scale)
-    gain = loop.loop_gain(plot.vector("tv"), plot.vector("ti"))
-    phase = loop.unwrapped_phase(gain)
-    axes.semilogx(frequency, 20 * np.log10(np.abs(gain)), label="|T| (dB)")
-    axes.semilogx(frequency, phase, label="phase of T (deg)")
-    axes.axhline(0, color="grey", linewidth=0.8)
-    axes.set(xlim=(1e5, 1e10), ylim=(-200, 60), xlabel="frequency (Hz)", title=f"differential loop gain at tt, H{code - 4}, extracted core")
-    axes.grid(True, which="both", alpha=0.3)
-    axes.legend(fontsize=8)
+def loop_gain(figure, folder, code):
+    low, high = BAND
+    path = folder / f"tt_code_{code}.0" / "loop0.raw"
+    sweep = loop.load(path, low, high)
+    crossings = loop.gain_crossings(sweep, low, high)
+    if not crossings:
+        raise MeasurementError(f"{path}: |T| never crosses 0 dB between {low:g} and {high:g} Hz")
+    worst = min(crossings, key=lambda crossing: (crossing.margin_deg, crossing.frequency))
+    phase_crossings = loop.phase_crossings(sweep, low, high)
+
+    magnitude, phase = figure.subplots(2, 1, sharex=True)
+    magnitude.semilogx(sweep.frequency, sweep.gain_db, color="C0")
+    magnitude.axhline(0, color="grey", linewidth=0.8)
+    magnitude.set(xlim=BAND, ylim=(-60, 60), ylabel="|T| (dB)",
+                  title=f"differential loop gain at tt, H{code - 4}, 0 V DC output, extracted core")
+    phase.semilogx(sweep.frequency, sweep.phase_deg, color="C1")
+    phase.axhline(-180, color="grey", linewidth=0.8)
+    phase.set(ylim=(-270, 0), yticks=range(-270, 1, 45), xlabel="frequency (Hz)", ylabel="phase of T (deg)")
+
+    # crossover and phase margin
+    for axes in (magnitude, phase):
+        axes.axvline(worst.frequency, color="C3", linestyle="--", linewidth=0.8)
+        axes.grid(True, which="both", alpha=0.3)
+    magnitude.plot(worst.frequency, 0, "o", color="C3")
+    phase.annotate("", (worst.frequency, -180), (worst.frequency, worst.phase_deg),
+                   arrowprops={"arrowstyle": "<->", "color": "C3"})
+    text = f"crossover {worst.frequency / 1e6:.1f} MHz\nphase margin {worst.margin_deg:.1f} deg"
+    if phase_crossings:
+        weakest = min(phase_crossings, key=lambda item: (item.margin_db, item.frequency))
+        magnitude.plot(weakest.frequency, weakest.gain_db, "s", color="C2")
+        phase.axvline(weakest.frequency, color="C2", linestyle=":", linewidth=0.8)
+        magnitude.annotate("", (weakest.frequency, 0), (weakest.frequency, weakest.gain_db),
+                           arrowprops={"arrowstyle": "<->", "color": "C2"})
+        text += f"\ngain margin {weakest.margin_db:.1f} dB at {weakest.frequency / 1e6:.0f} MHz"
+    else:
+        text += "\nno -180 deg crossing below 10 GHz"
+    magnitude.text(0.02, 0.05, text, transform=magnitude.transAxes, fontsize=8, va="bottom",
+                   bbox={"facecolor": "white", "edgecolor": "grey", "alpha": 0.9})
+    phase.text(worst.frequency * 1.15, (worst.phase_deg - 180) / 2, f"{worst.margin_deg:.1f} deg",
+               color="C3", fontsize=8, va="center")
 
 
 def main(argv=None):
@@ -64,16 +96,16 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     out = Path(arguments.out)
     out.mkdir(parents=True, exist_ok=True)
-    for name, draw, folder in (("closed_loop_gain", closed_loop_gain, RUNS / "frivga.sim.ac" / "spec" / "ac"),
-                               ("wakeup", wakeup, RUNS / "frivga.sim.wakeup" / "spec" / "wakeup"),
-                               ("loop_gain_h0", lambda axes, folder: loop_gain(axes, folder, 4), RUNS / "frivga.sim.loop_dm" / "spec" / "loop_dm"),
-                               ("loop_gain_h3", lambda axes, folder: loop_gain(axes, folder, 7), RUNS / "frivga.sim.loop_dm" / "spec" / "loop_dm")):
-        figure, axes = pyplot.subplots(figsize=(6, 3.6), dpi=100)
+    for name, draw, folder, size in (
+            ("closed_loop_gain", closed_loop_gain, RUNS / "frivga.sim.ac" / "spec" / "ac", (6, 3.6)),
+            ("wakeup", wakeup, RUNS / "frivga.sim.wakeup" / "spec" / "wakeup", (6, 3.6)),
+            ("loop_gain_h0", lambda figure, folder: loop_gain(figure, folder, 4), RUNS / "frivga.sim.loop_dm" / "spec" / "loop_dm", (6, 5)),
+            ("loop_gain_h3", lambda figure, folder: loop_gain(figure, folder, 7), RUNS / "frivga.sim.loop_dm" / "spec" / "loop_dm", (6, 5))):
+        figure = pyplot.figure(figsize=size, dpi=100, layout="constrained")
         try:
-            draw(axes, folder)
-        except (OSError, StopIteration, raw.RawError) as error:
+            draw(figure, folder)
+        except (OSError, StopIteration, raw.RawError, MeasurementError) as error:
             sys.exit(f"plots: {name} needs its run in {folder}: {error}")
-        figure.tight_layout()
         figure.savefig(out / f"{name}.png", metadata={"Description": "generated by frivga/plots.py through make plots"})
         pyplot.close(figure)
 
