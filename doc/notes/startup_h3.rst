@@ -1,9 +1,9 @@
 Start-up band at H3
 ===================
 
-The startup row needs the outputs within 1% of vocm and of the code's gain times the input. With a 10 kohm ladder, the DC output at H3 was 1.03% above the gain at ss_cold and 1.14% below it at ff_hot, so those two runs never entered the band (``signoff run signoff/frivga.toml`` on the first cut).
+The startup row needs the outputs within 1% of vocm and of the code's gain times the input. With a 10 kohm ladder, the DC output at H3 was 1.03% above the gain at ss_cold and 1.14% below it at ff_hot, so those two runs never entered the band (``signoff run signoff/frivga.toml`` on commit c2b84cb, whose cells are those of the first commit, cc5b447).
 
-Two causes shared the 2.17% spread. The rppd corner moves R_below by 10% against the fixed 50 ohm source, which moved the H3 gain by 0.46% either way. The open-loop gain of the OTA, estimated from the gm and gds of the four devices in the signal path at the operating point, is 46.7 dB at ss_cold and 44.9 dB at ff_hot, so the loop-gain error at H3 differs by about 1% between the two corners.
+Two causes shared the 2.17% spread. The rppd corner moves R_below by 10% against the fixed 50 ohm source, which moved the H3 gain by 0.46% either way. The open-loop gain of the OTA, estimated from the gm and gds of the four devices in the signal path at the operating point, was 46.7 dB at ss_cold and 44.9 dB at ff_hot, so the loop-gain error at H3 differed by about 1% between the two corners.
 
 Four changes to the OTA were tried first, each run with ``signoff sim signoff/frivga.toml`` on a copy of the cells, with the wakeup bench at ss_cold and ff_hot and code H3 among its runs. The table gives the final differential output against 200 mV, before the taps were set again for the change, so the spread between the corners is the figure that matters.
 
@@ -18,12 +18,12 @@ No.    Change                                                      ss_cold      
 5      15 kohm ladder, taps unchanged in ratio                     +2.72%          +0.93%          spread 1.79%, H0 margin 59 deg at ff_hot
 =====  ==========================================================  ==============  ==============  ============================================================
 
-The fix is the fifth change. A 15 kohm ladder takes the rppd share down to 0.31% and loads the second stage less. The taps were then set on the DC outputs midway between ss_cold and ff_hot, and Cf_H was raised to 54 fF, which brought the H0 margin at ff_hot back to 62 deg (``signoff run signoff/frivga.toml``, phase_margin_dm). H3 now ends 0.94% above the gain at ss_cold and 0.79% below it at ff_hot (final_dm of the startup bench in ``signoff run signoff/frivga.toml``), inside the band but with little margin. More open-loop gain is what would widen it.
+The fix was the fifth change, in commit f82dfe4. A 15 kohm ladder takes the rppd share down to 0.31% and loads the second stage less. The taps were then set on the DC outputs midway between ss_cold and ff_hot, and Cf_H was raised to 54 fF, which brought the H0 margin at ff_hot back to 62 deg (phase_margin_dm, ``signoff run signoff/frivga.toml`` on commit f82dfe4). H3 then ended 0.94% above the gain at ss_cold and 0.79% below it at ff_hot (final_dm of the startup bench in the same run), inside the band but with little margin. More open-loop gain is what would widen it.
 
 Open-loop gain
 --------------
 
-A run of the two ladders with an ideal amplifier (an operating point in a scratch deck, not kept in the project) puts the passive share of the spread at 0.60%: the H3 gain of the ladders alone is 8.338 at ss_cold and 8.289 at ff_hot. The other 1.1% is the loop-gain error, so about 10 dB more open-loop gain would bring the spread near 1% and let the corners use half of the band. Three changes were tried on the circuit with the 20% wider second stage, each with ``signoff sim signoff/frivga.toml startup --corner ss_cold,ff_hot --at code=7`` and ``loop_dm --corner ff_hot --at code=4`` on the cells of the change, before any tap was set again.
+A run of the two ladders with an ideal amplifier (an operating point in a scratch deck, not kept in the project) put the passive share of the spread at 0.60%: the H3 gain of the ladders alone was 8.338 at ss_cold and 8.289 at ff_hot. The other 1.1% was the loop-gain error, so about 10 dB more open-loop gain would bring the spread near 1% and let the corners use half of the band. Three changes were tried on the circuit with the 20% wider second stage of commit b03b3c1, each with ``signoff sim signoff/frivga.toml startup --corner ss_cold,ff_hot --at code=7`` and ``loop_dm --corner ff_hot --at code=4`` on the cells of the change, before any tap was set again.
 
 =====  ======================================================================  ========  ========  ======  ==================================================
 No.    Change                                                                  ss_cold   ff_hot    Spread  Other effect
@@ -34,4 +34,4 @@ No.    Change                                                                  s
 8      as 6, input pair at l=0.28u                                             +1.98%    +0.39%    1.59%   H0 margin 57.4 deg at ff_hot
 =====  ======================================================================  ========  ========  ======  ==================================================
 
-None of them came near 10 dB. The cascodes help least at ss_cold, where they leave the loads the least headroom, and the longer devices cost the margin that the bandwidth at the hot slow crossing needs (bandwidth_hot_corner.rst). All three were dropped. The H3 tap was then set again on the built circuit: H3 ends 0.86% above the gain at ss_cold, 0.19% above at tt and 0.85% below at ff_hot (``signoff sim signoff/frivga.toml startup --corner tt,ss_cold,ff_hot --at code=7``), inside the band but using 86% of it, not half. On the extracted core H3 ends 0.86% above the gain at ss_cold, 0.19% above at tt and 0.84% below at ff_hot (final_dm 201.72, 200.38 and 198.33 mV in ``signoff run signoff/frivga.toml`` on the commit that recorded the mismatch sweeps). That figure stands in signoff/pending with these attempts.
+None of them came near 10 dB. The cascodes help least at ss_cold, where they leave the loads the least headroom, and the longer devices cost the margin that the bandwidth at the hot slow crossing needs (bandwidth_hot_corner.rst). All three were dropped. The H3 tap was then set again in commit b03b3c1, and H3 ended 0.86% above the gain at ss_cold, 0.19% above at tt and 0.85% below at ff_hot on the schematic (``signoff sim signoff/frivga.toml startup --corner tt,ss_cold,ff_hot --at code=7``, recorded in commit b83765e), inside the band but using 86% of it, not half. On the extracted core H3 ended 0.86% above the gain at ss_cold, 0.19% above at tt and 0.84% below at ff_hot (final_dm 201.72, 200.38 and 198.33 mV in ``signoff run signoff/frivga.toml`` on commit 7ec1b29, which recorded the mismatch sweeps). These are the latest recorded figures of the spread, and they stand in signoff/pending with these attempts.
