@@ -81,15 +81,17 @@ The project needs these, as installed on the chip machine kind:
 
 On a fresh machine, from the repository root:
 
-    make sim      # the whole transient at the typical corner: wake-up, the eight codes, a two-tone
+    make sim      # the whole transient at the typical corner: wake-up, the eight codes, a two-tone, drawn to build/sim/sim.png
     make test     # the pytest tests
+
+`make sim` prints the gain error of each code in its own window (error_0_db to error_7_db, worst step_error_db), the two-tone's im3_dbc, and wakeup_ns, the time from the power-down release until the outputs stay within 1% of the first code's own final values (the common mode's level and the differential 2 MHz tone fitted over that code's window). It draws the outputs against time, with the release, the code steps and the two-tone marked, to build/sim/sim.png.
 
 More targets:
 
 | Command | Does |
 |---|---|
 | `make sim CORNER=ss` | the same transient at ss_cold (`ff` for ff_hot) |
-| `make loop CODE=H3 CORNER=ss` | differential and common-mode loop gain in closed loop by Middlebrook's injection, with crossover, phase margin and gain margin |
+| `make loop CODE=H3 CORNER=ss` | differential and common-mode loop gain in closed loop by Middlebrook's injection, with crossover, phase margin and each loop's gain margin, or the reason that it has none |
 | `python -m frivga.loop out.raw --band 1e5 1e10` | the extractor behind `make loop` |
 | `make ctrl` | the control logic from rtl/frivga_ctrl.sv through Yosys to cells/frivga_ctrl.sp |
 | `make model CORNER=tt` | fits the Verilog-A model from block simulations at the corner (ss, ff) and prints model.bw_mhz, model.bw_transistor_mhz and model.bw_error_pct at H3 |
