@@ -9,12 +9,14 @@ import math
 import sys
 from pathlib import Path
 
-from . import gain, settle, spectrum, wave
+from . import excursion, gain, settle, spectrum, wave
 from .cli import MeasurementError, figure, run
 
 VOCM = 0.45
 OUTPUT_DC = 0.2
 RELEASE = 100e-9
+POWER_DOWN_STRETCH = 5e-9
+CM_WINDOW = "0.35:0.55"
 RAMP = 1e-6
 SIM_FIRST = 0.3e-6
 SIM_SLOT = 1.2e-6
@@ -29,8 +31,11 @@ def nominal_db(code):
 
 
 def wakeup(folder, code):
-    return settle.measure([str(folder / "wakeup.raw"), "--start", repr(RELEASE), "--vocm", repr(VOCM),
-                           "--expect-dm", repr(OUTPUT_DC), "--mode", "wakeup"])
+    path = str(folder / "wakeup.raw")
+    levels = excursion.measure([path, "--release", repr(RELEASE), "--before", repr(POWER_DOWN_STRETCH),
+                                "--window", CM_WINDOW])
+    return settle.measure([path, "--start", repr(RELEASE), "--vocm", repr(VOCM), "--expect-dm", repr(OUTPUT_DC),
+                           "--mode", "wakeup"]) + levels
 
 
 def startup(folder, code):

@@ -83,6 +83,18 @@ def test_wakeup_counts_from_the_release(tmp_path):
     assert read["settle_ns"] == pytest.approx(10 * math.log(100), rel=0.01)
     assert read["settle_own_ns"] == pytest.approx(read["settle_ns"], rel=1e-6)
     assert read["final_dm"] == pytest.approx(0.2, rel=1e-4)
+    assert read["cm_pd"] == pytest.approx(0.45, abs=1e-9)
+    assert read["cm_drop"] == pytest.approx(0, abs=1e-9)
+    assert read["out_min"] == pytest.approx(0.35, abs=1e-9)
+    assert read["cm_entered_max"] == pytest.approx(0.45, abs=1e-9)
+
+
+def test_wakeup_without_the_power_down_stretch_fails(tmp_path):
+    time = np.arange(97e-9, 500e-9, 0.1e-9)
+    level = np.full_like(time, 0.45)
+    rawfile.write(tmp_path / "wakeup.raw", [rawfile.transient(time, **{"v(outp)": level + 0.1,
+                                                                       "v(outn)": level - 0.1})])
+    assert benches.main(["wakeup", str(tmp_path)]) == 1
 
 
 def test_loop_deck_without_analysis_marker_fails(tmp_path):
