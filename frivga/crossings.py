@@ -22,10 +22,11 @@ MOST_JOBS = 8
 BENCHES = [
     ("bias", ()),
     ("core_op", ()),
-    ("loop_dm", (4, 0)),
-    ("loop_cm", (4, 0)),
-    ("wakeup", (7, 0)),
+    ("loop_dm", tuple(range(8))),
+    ("loop_cm", tuple(range(8))),
+    ("wakeup", tuple(range(8))),
     ("startup", (7, 0)),
+    ("rail", (0,)),
     ("gain", tuple(range(8))),
     ("ac", (7,)),
     ("hd3", (7,)),
@@ -35,6 +36,8 @@ CODES = dict(BENCHES)
 # block benches that probe nets inside frivga_core by their schematic names, which the flat extracted
 # netlist does not keep; they run on the schematic cells
 SCHEMATIC = {"core_op"}
+# wake-up figures set side by side, one line for each crossing and code
+WAKEUP_FIGURES = ("settle_ns", "cm_min", "cm_max", "out_min")
 
 
 def corners(config=CONFIG):
@@ -161,22 +164,40 @@ def write(result, doc, lead):
                          + f"\nThe runs took {result['seconds']:.0f} s in all with {result['jobs']} jobs of one core.\n"))
 
     missed = []
+
+    def judge(bench, code, name, crossing, value):
+        judged = [row for row in rows if row.bench == bench and row.quantity == name
+                  and row.statistic == "worst" and row.applies(code, crossing)]
+        failed = [row for row in judged if not row.holds(value)]
+        missed.extend((crossing, bench, code, name, value, row) for row in failed)
+        return number(value) + " (missed)" * bool(failed)
+
     for bench, values, records in result["benches"]:
         template = shlex.join(command("CROSSING", bench)).replace("CROSSING", "*CROSSING*")
+        exits = sorted({record["exit"] for record in records.values()})
+        body = (f"Every figure is from ``{template}``, with *CROSSING* the figure's crossing "
+                f"(exit codes {', '.join(map(str, exits))}).\n\n")
+        side = WAKEUP_FIGURES if bench == "wakeup" else ()
+
+        # wake-up time and output levels side by side
+        if side:
+            codes = list(dict.fromkeys(code for code, _ in values))
+            lines = [[crossing, code_name(code),
+                      *(judge(bench, code, name, crossing, values.get((code, name), {}).get(crossing, float("nan")))
+                        for name in side)]
+                     for crossing in chosen for code in codes]
+            body += ("The wake-up time and the output levels after release:\n\n"
+                     + table(["Crossing", "Code", *side], lines)
+                     + "\nThe other figures of the bench:\n\n")
+
         lines, coded = [], any(code is not None for code, _ in values)
         for (code, name), found in values.items():
+            if name in side:
+                continue
             line = [code_name(code)] * coded + [name]
-            for crossing in chosen:
-                value = found.get(crossing, float("nan"))
-                judged = [row for row in rows if row.bench == bench and row.quantity == name
-                          and row.statistic == "worst" and row.applies(code, crossing)]
-                failed = [row for row in judged if not row.holds(value)]
-                missed += [(crossing, bench, code, name, value, row) for row in failed]
-                line.append(number(value) + " (missed)" * bool(failed))
+            line += [judge(bench, code, name, crossing, found.get(crossing, float("nan"))) for crossing in chosen]
             lines.append(line)
-        exits = sorted({record["exit"] for record in records.values()})
-        body = (f"Every figure is from ``{template}``, with *CROSSING* the column's crossing "
-                f"(exit codes {', '.join(map(str, exits))}).\n\n" + table(["Code"] * coded + ["Figure", *chosen], lines))
+        body += table(["Code"] * coded + ["Figure", *chosen], lines)
         parts.append(section(f"Bench {bench}", body))
 
     if missed:

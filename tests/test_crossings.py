@@ -27,7 +27,7 @@ def test_every_run_has_one_core_and_a_folder_of_its_own():
     assert len(set(outs)) == len(commands)
     assert all(argv[argv.index("-j") + 1] == "1" and argv[argv.index("--samples") + 1] == "0" for argv in commands)
     wakeup = crossings.command("one", "wakeup")
-    assert wakeup[wakeup.index("--at") + 1] == "code=7,0"
+    assert wakeup[wakeup.index("--at") + 1] == "code=0,1,2,3,4,5,6,7"
     assert "--at" not in crossings.command("one", "bias")
 
 
@@ -76,3 +76,51 @@ def test_run_moved_off_its_corner_is_read_apart(tmp_path):
     assert set(runs) == {"", "_temp_85_vdd_1.08"}
     assert runs[""].figures["bw_mhz"] == 46.0 and runs[""].code == 7
     assert runs["_temp_85_vdd_1.08"].figures["bw_mhz"] == 39.0 and runs["_temp_85_vdd_1.08"].corner == "ss_cold"
+
+
+def fake_crossing(out, crossing, wakeup):
+    (out / "plan.json").write_text(json.dumps({"crossings": [crossing], "jobs": 2, "seconds": 10.0}))
+    for bench, codes in crossings.BENCHES:
+        (out / crossing / f"{bench}.record.json").parent.mkdir(parents=True, exist_ok=True)
+        (out / crossing / f"{bench}.record.json").write_text(json.dumps({"command": "signoff sim", "seconds": 1.0,
+                                                                         "exit": 0}))
+        for code in codes or (None,):
+            name = crossing if code is None else f"{crossing}_code_{code}.0"
+            place = out / crossing / bench / "spec" / bench / name
+            place.mkdir(parents=True)
+            text = wakeup(code) if bench == "wakeup" else "figure_x = 1.5\n"
+            (place / "run.log").write_text(text)
+
+
+def test_wakeup_levels_stand_beside_the_wakeup_time(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    crossing = "ss_wcs_1v08_85c"
+
+    # code 5 dips to 0.05 V on one output, every other code stays above 0.1 V
+    def wakeup(code):
+        return (f"settle_ns = {50 + 2 * code}\ncm_min = {0.3 + code / 100:.4g}\ncm_max = 0.52\nout_min = "
+                f"{0.05 if code == 5 else 0.25}\nfinal_cm = 0.45\n")
+
+    fake_crossing(tmp_path, crossing, wakeup)
+    doc = tmp_path / "crossings.rst"
+    missed = crossings.write(crossings.collect(tmp_path), doc, crossings.LEAD)
+    text = doc.read_text()
+    section = text[text.index("Bench wakeup"):text.index("Bench startup")]
+    wide = section[:section.index("The other figures")]
+    for code in range(8):
+        settle = f"{50 + 2 * code}" + " (missed)" * (code > 5)
+        line = (f"   * - {crossing}\n     - {crossings.code_name(code)}\n     - {settle}\n     - {0.3 + code / 100:.4g}\n"
+                f"     - 0.52\n     - {'0.05 (missed)' if code == 5 else '0.25'}\n")
+        assert line in wide
+    assert "final_cm" in section[section.index("The other figures"):]
+    assert {(row.name, code, value) for _, bench, code, name, value, row in missed if bench == "wakeup"} >= {
+        ("wakeup_out_min", 5, 0.05), ("wakeup_60ns", 7, 64.0)}
+    assert not any(name == "out_min" and code != 5 for _, _, code, name, _, _ in missed)
+
+
+def test_wakeup_and_loops_run_at_every_code_and_the_rail_at_l0():
+    for bench in ("wakeup", "loop_dm", "loop_cm"):
+        argv = crossings.command("one", bench)
+        assert argv[argv.index("--at") + 1] == "code=0,1,2,3,4,5,6,7"
+    rail = crossings.command("one", "rail")
+    assert rail[rail.index("--at") + 1] == "code=0"
