@@ -43,6 +43,18 @@ def startup(folder, code):
                            "--expect-dm", repr(OUTPUT_DC), "--mode", "startup"])
 
 
+def rail(folder, code):
+    path = folder / "rail.raw"
+    lines = settle.measure([str(path), "--start", "0", "--vocm", repr(VOCM), "--expect-dm", repr(OUTPUT_DC),
+                            "--mode", "startup"])
+
+    # the state that the operating point held, read at the first sample
+    plot = wave.transient(path)
+    outputs = [wave.signal(plot, name)[0] for name in ("outp", "outn")]
+    sums = [wave.signal(plot, name)[0] for name in ("xdut.sum_p", "xdut.sum_n")]
+    return lines + [figure("out_start", min(outputs)), figure("sum_start", min(sums))]
+
+
 def hd3(folder, code):
     return spectrum.measure([str(folder / "hd3.raw"), "--freq", "10e6", "--from", "300e-9", "--periods", "8",
                              "--harmonic", "3"])
@@ -75,7 +87,7 @@ def sim(folder, code):
     return lines + [figure("im3_dbc", 20 * math.log10(max(below, above) / max(low, high)))]
 
 
-BENCHES = {"wakeup": wakeup, "startup": startup, "hd3": hd3, "tran": tran, "sim": sim}
+BENCHES = {"wakeup": wakeup, "startup": startup, "rail": rail, "hd3": hd3, "tran": tran, "sim": sim}
 
 
 def measure(argv):

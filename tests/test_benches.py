@@ -117,3 +117,27 @@ def test_code_argument():
     for wrong in ("8", "-1", "2.5"):
         with pytest.raises(argparse.ArgumentTypeError):
             loop_run.code_number(wrong)
+
+
+def rail_record(path, names=("v(outp)", "v(outn)", "v(xdut.sum_p)", "v(xdut.sum_n)")):
+    # from 1.2 V on both outputs and 1.1 V and 1.0 V on the summing nodes, into vocm and 200 mV with 40 ns
+    time = np.arange(0, 1.5e-6, 0.2e-9)
+    fall = np.exp(-time / 40e-9)
+    outp = 0.55 + (1.2 - 0.55) * fall
+    outn = 0.35 + (1.2 - 0.35) * fall
+    vectors = dict(zip(names, (outp, outn, 0.3 + 0.8 * fall, 0.3 + 0.7 * fall)))
+    rawfile.write(path / "rail.raw", [rawfile.transient(time, **vectors)])
+
+
+def test_rail_counts_from_the_start_and_reads_the_held_state(tmp_path):
+    rail_record(tmp_path)
+    read = figures(benches.measure(["rail", str(tmp_path), "--code", "0"]))
+    # the common mode enters its 4.5 mV band last, after 40 ns ln(0.75 / 4.5 mV); the difference after 40 ns ln(100)
+    assert read["settle_ns"] == pytest.approx(40 * math.log(0.75 / 0.0045), rel=0.005)
+    assert read["out_start"] == pytest.approx(1.2, abs=1e-9)
+    assert read["sum_start"] == pytest.approx(1.0, abs=1e-9)
+
+
+def test_rail_without_summing_nodes_fails(tmp_path):
+    rail_record(tmp_path, names=("v(outp)", "v(outn)", "v(a)", "v(b)"))
+    assert benches.main(["rail", str(tmp_path)]) == 1
