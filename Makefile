@@ -7,6 +7,8 @@ MC_SAMPLES ?=
 MC_CORNER ?=
 MC_SEED ?= 1
 MC_CORES ?= 8
+# empty MC_SET runs every sweep; MC_SET=wakeup (benches with commas) runs those and keeps the others' runs
+MC_SET ?=
 # corner crossings: empty CROSSINGS runs every one in crossings/crossings.toml; JOBS runs of one core side by side
 CROSSINGS ?=
 JOBS ?= 8
@@ -127,7 +129,7 @@ crossings: $(VENV)/ready cells/frivga_ctrl.sp $(CORE_GDS)
 
 # mismatch sweeps with fixed seeds, written to doc/mc.rst; not run by CI
 mc: $(VENV)/ready cells/frivga_ctrl.sp $(CORE_GDS)
-	$(PYTHON) -m frivga.mc run --seed $(MC_SEED) --cores $(MC_CORES) $(if $(MC_SAMPLES),--samples $(MC_SAMPLES)) $(if $(MC_CORNER),--corner $(MC_CORNER))
+	$(PYTHON) -m frivga.mc run --seed $(MC_SEED) --cores $(MC_CORES) $(if $(MC_SAMPLES),--samples $(MC_SAMPLES)) $(if $(MC_CORNER),--corner $(MC_CORNER)) $(if $(MC_SET),--set $(MC_SET))
 	$(PYTHON) -m frivga.mc report
 
 .PHONY: model model-params gain-table two-tone

@@ -21,6 +21,11 @@ OUT = Path("build/mc")
 LEAD = Path("doc/src/mc_lead.rst")
 ALL_CODES = tuple(range(8))
 BANDS = {"wakeup": settle.FINAL_TOLERANCE, "startup": settle.BAND}
+WAKEUP_SAMPLE_FIGURES = ("settle_ns", "settle_own_ns", "final_dm", "final_cm", "cm_pd", "cm_min", "cm_max", "cm_drop",
+                         "cm_entered_min", "cm_entered_max", "out_min")
+EXIT_CODES = ("signoff sim exits with 0 when a sample misses a row, so the exit code does not tell whether the "
+              "samples met their rows, and the tables below judge every sample themselves. A code other than 0 "
+              "or 1 means that signoff sim could not run, and it stops the sweeps.")
 
 
 @dataclass(frozen=True)
@@ -41,17 +46,29 @@ SWEEPS = [
     Sweep("startup", "tt", (7,), 200),
     Sweep("startup", "ss_cold", (7,), 200),
     Sweep("wakeup", "tt", (7,), 200),
-    Sweep("wakeup", "ss_cold", (7,), 200),
+    Sweep("wakeup", "ss_cold", (3, 7), 200),
     Sweep("loop_dm", "ss_cold", (4,), 50),
     Sweep("hd3", "ss_cold", (7,), 50),
 ]
 
 
-def plan(samples=None, corner=None):
+SETS = tuple(dict.fromkeys(sweep.bench for sweep in SWEEPS))
+
+
+def plan(samples=None, corner=None, benches=None):
     chosen = []
     for sweep in SWEEPS:
+        if benches and sweep.bench not in benches:
+            continue
         sweep = Sweep(sweep.bench, corner or sweep.corner, sweep.codes, samples or sweep.samples)
-        if sweep not in chosen:
+
+        # one corner for all folds two sweeps of a bench into one with the codes of both
+        same = [index for index, earlier in enumerate(chosen) if earlier.name == sweep.name]
+        if same:
+            earlier = chosen[same[0]]
+            codes = tuple(sorted(set(earlier.codes) | set(sweep.codes)))
+            chosen[same[0]] = Sweep(sweep.bench, sweep.corner, codes, max(earlier.samples, sweep.samples))
+        else:
             chosen.append(sweep)
     return chosen
 
@@ -71,16 +88,54 @@ def code_name(code):
     return ("L" if code < 4 else "H") + str(code % 4)
 
 
+def bench_set(text):
+    names = [name.strip() for name in text.split(",") if name.strip()]
+    if not names or any(name not in SETS for name in names):
+        raise argparse.ArgumentTypeError(f"'{text}' is not a list of {', '.join(SETS)}")
+    return names
+
+
+def commit():
+    """The commit that a sweep runs on, marked where the worktree holds changes to tracked files."""
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short=7", "HEAD"], capture_output=True, text=True, check=True)
+        changes = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True,
+                                 text=True, check=True)
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise RecordError(f"the commit to record is unknown ({error})") from None
+    return head.stdout.strip() + " with local changes" * bool(changes.stdout.strip())
+
+
 # running
+
+def earlier_sweeps(out, chosen):
+    """Sweeps of an earlier run that this one leaves in place, each with its seed and its record."""
+    try:
+        settings = json.loads((out / "plan.json").read_text())
+        entries = [entry | {"seed": entry.get("seed", settings["seed"])} for entry in settings["sweeps"]]
+    except (OSError, json.JSONDecodeError, KeyError, TypeError):
+        return []
+    names = {sweep.name for sweep in chosen}
+    return [entry for entry in entries if isinstance(entry, dict) and "bench" in entry and "corner" in entry
+            and f"{entry['bench']}_{entry['corner']}" not in names
+            and (out / f"{entry['bench']}_{entry['corner']}.record.json").is_file()]
+
 
 def run(arguments):
     out = Path(arguments.out)
     out.mkdir(parents=True, exist_ok=True)
-    chosen = plan(arguments.samples, arguments.corner)
-    for stale in [out / "plan.json", *out.glob("*.record.json")]:
-        stale.unlink(missing_ok=True)
-    (out / "plan.json").write_text(json.dumps({"seed": arguments.seed, "cores": arguments.cores,
-                                               "sweeps": [asdict(sweep) for sweep in chosen]}, indent=1))
+    chosen = plan(arguments.samples, arguments.corner, arguments.set)
+    revision = commit()
+
+    # a run of some sets keeps the others' sweeps and records, so the report holds every sweep
+    kept = earlier_sweeps(out, chosen) if arguments.set else []
+    kept_names = {f"{entry['bench']}_{entry['corner']}" for entry in kept}
+    for stale in out.glob("*.record.json"):
+        if stale.name.removesuffix(".record.json") not in kept_names:
+            stale.unlink()
+    entries = kept + [asdict(sweep) | {"seed": arguments.seed} for sweep in chosen]
+    (out / "plan.json").write_text(json.dumps({"seed": arguments.seed, "cores": arguments.cores, "sweeps": entries},
+                                              indent=1))
     for sweep in chosen:
         argv = command(sweep, arguments.seed, arguments.cores, out)
         print(shlex.join(argv), flush=True)
@@ -89,13 +144,13 @@ def run(arguments):
             done = subprocess.run(argv, stdout=log, stderr=subprocess.STDOUT)
         seconds = time.monotonic() - start
         print((out / f"{sweep.name}.log").read_text(), end="", flush=True)
-        # Exit code 1 is a missed row or a failed sample, which the report lists. Any other code stops the sweeps.
+        # signoff sim exits with 0 even where samples miss rows, so every sample is judged in the report
         if done.returncode not in (0, 1):
             print(f"mc: signoff sim stopped with exit code {done.returncode}; see {out / sweep.name}.log",
                   file=sys.stderr)
             return 1
         record = {"command": shlex.join(argv), "seconds": round(seconds, 1), "exit": done.returncode,
-                  "cores": arguments.cores}
+                  "cores": arguments.cores, "commit": revision, "seed": arguments.seed}
         (out / f"{sweep.name}.record.json").write_text(json.dumps(record, indent=1))
     return 0
 
@@ -169,16 +224,19 @@ def collect(out, root="."):
     settings = load_json(out / "plan.json")
     try:
         seed = int(settings["seed"])
-        chosen = [Sweep(entry["bench"], entry["corner"], tuple(entry["codes"]), int(entry["samples"]))
-                  for entry in settings["sweeps"]]
+        chosen = [(Sweep(entry["bench"], entry["corner"], tuple(entry["codes"]), int(entry["samples"])),
+                   int(entry.get("seed", seed))) for entry in settings["sweeps"]]
     except (KeyError, TypeError, ValueError) as error:
         raise RecordError(f"{out / 'plan.json'}: garbled ({error!r})") from None
     rows = spec_rows(CONFIG, root)
     result = {"seed": seed, "sweeps": [], "samples": [], "figures": [], "sigma": [], "failing": [], "off_band": [],
               "unsettled": []}
-    for sweep in chosen:
+    for sweep, sweep_seed in chosen:
         record = load_json(out / f"{sweep.name}.record.json")
-        values, nominal, samples = read_sweep(out, sweep, seed)
+        if "commit" not in record:
+            raise RecordError(f"{out / sweep.name}.record.json: no commit, so the sweep cannot be named")
+        record = record | {"seed": sweep_seed}
+        values, nominal, samples = read_sweep(out, sweep, sweep_seed)
         result["sweeps"].append((sweep, record))
         result["samples"].append((sweep, samples))
         for code in sweep.codes:
@@ -237,6 +295,8 @@ def histograms(result, images):
              BANDS["wakeup"])):
         groups = [(sweep, [sample.figures.get(figure_name, math.nan) * scale for sample in samples.get(7, [])])
                   for sweep, samples in result["samples"] if sweep.bench == bench]
+        if not groups:
+            continue
         groups = [(sweep, finite(numbers)) for sweep, numbers in groups]
         if not any(numbers for _, numbers in groups):
             raise RecordError(f"no {bench} sample at H3 has a value of {figure_name} to draw")
@@ -267,14 +327,14 @@ def write(result, doc, images, lead):
              f"The text above the tables is {LEAD}.\n",
              "Mismatch sweeps\n===============\n", lead_text + "\n"]
 
-    lines = [[sweep.name, f"``{record['command']}``", str(sweep.samples),
-              f"{seeds(result['seed'], sweep.samples)[0]} to {seeds(result['seed'], sweep.samples)[-1]}",
+    lines = [[sweep.name, f"``{record['command']}``", record["commit"], str(sweep.samples),
+              f"{seeds(record['seed'], sweep.samples)[0]} to {seeds(record['seed'], sweep.samples)[-1]}",
               f"{record['seconds']:.0f} s", str(record["cores"]), str(record["exit"])]
              for sweep, record in result["sweeps"]]
-    parts.append(section("Sweeps", table(["Sweep", "Command", "Samples", "Seeds", "Wall time", "Cores",
-                                          "Exit code"], lines, [10, 44, 7, 12, 9, 6, 6])
+    parts.append(section("Sweeps", table(["Sweep", "Command", "Commit", "Samples", "Seeds", "Wall time", "Cores",
+                                          "Exit code"], lines, [10, 40, 8, 6, 12, 8, 5, 5])
                          + f"\nThe sweeps took {total:.0f} s in all on {' and '.join(map(str, cores))} cores. "
-                           "Exit code 1 of signoff sim means that a row was missed or a sample failed.\n"))
+                         + EXIT_CODES + "\n"))
 
     lines = []
     for sweep, code, name, nominal, count, (mean, sigma, least, greatest, empty), worst in result["figures"]:
@@ -335,6 +395,20 @@ def write(result, doc, images, lead):
                          "These outputs never stay within 1% of 200 mV and of vocm around their own final "
                          "values.\n\n" + body))
 
+    wakeup = [(sweep, sample) for sweep, samples in result["samples"] if sweep.bench == "wakeup"
+              for code in sweep.codes for sample in samples[code]]
+    if wakeup:
+        lines = [[sweep.name, code_name(sample.code), sample_name(sample),
+                  *(number(sample.figures.get(name, math.nan)) for name in WAKEUP_SAMPLE_FIGURES)]
+                 for sweep, sample in wakeup]
+        parts.append(section("Wake-up samples",
+                             "Every wake-up sample, with settle_own_ns whether or not its final values lie in their "
+                             "band, and the output common mode after release (in V): its mean over the last 5 ns of "
+                             "power-down (cm_pd), its lowest and highest values, its drop below cm_pd, its lowest "
+                             "and highest values from its first entry into 0.35 to 0.55 V on (no value where it "
+                             "never enters), and the lowest single output.\n\n"
+                             + table(["Sweep", "Code", "Sample", *WAKEUP_SAMPLE_FIGURES], lines)))
+
     pictures = []
     for file_name, bench, figure_name in histograms(result, images):
         names = " and ".join(sweep.name for sweep, samples in result["samples"] if sweep.bench == bench and 7 in samples)
@@ -359,6 +433,9 @@ def main(argv=None):
     runner = commands.add_parser("run", help="run every sweep through signoff sim")
     runner.add_argument("--samples", type=int, help="this many samples in every sweep, in place of 200 and 50")
     runner.add_argument("--corner", help="this corner in place of every sweep's own")
+    runner.add_argument("--set", type=bench_set, metavar="BENCHES",
+                        help=f"only the sweeps of these benches, with commas between them ({', '.join(SETS)}); "
+                             "the other sweeps' runs are kept for the report")
     runner.add_argument("--seed", type=int, default=1)
     runner.add_argument("--cores", type=int, default=8)
     runner.add_argument("--out", default=str(OUT))

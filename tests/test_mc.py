@@ -10,7 +10,8 @@ from frivga.records import RecordError
 
 GAIN_ERRORS = [0.01, 0.02, 0.03, 0.04, 0.35]
 WAKEUP = {
-    "good": {"settle_ns": 80.0, "settle_own_ns": 80.0, "final_cm": 0.448, "final_dm": 0.201},
+    "good": {"settle_ns": 80.0, "settle_own_ns": 80.0, "final_cm": 0.448, "final_dm": 0.201, "cm_min": 0.312,
+             "cm_max": 0.538, "out_min": 0.211},
     "offset": {"settle_ns": math.nan, "settle_own_ns": 60.0, "final_cm": 0.449, "final_dm": 0.21},
     "ringing": {"settle_ns": math.nan, "settle_own_ns": math.nan, "final_cm": 0.45, "final_dm": 0.2},
     "slow": {"settle_ns": 120.0, "settle_own_ns": 120.0, "final_cm": 0.45, "final_dm": 0.2},
@@ -27,7 +28,7 @@ def sweep_record(out, sweep, values, runs, log):
         place.mkdir(parents=True)
         (place / log).write_text("".join(f"{name} = {value:.6g}\n" for name, value in figures.items()))
     (out / f"{sweep.name}.record.json").write_text(json.dumps({"command": "signoff sim", "seconds": 12.0,
-                                                               "exit": 1, "cores": 2}))
+                                                               "exit": 0, "cores": 2, "commit": "abc1234"}))
 
 
 def records(out):
@@ -64,9 +65,11 @@ def test_full_and_small_plans():
     assert [(sweep.name, sweep.samples) for sweep in full] == [
         ("gain_tt", 200), ("gain_ss_cold", 200), ("startup_tt", 200), ("startup_ss_cold", 200),
         ("wakeup_tt", 200), ("wakeup_ss_cold", 200), ("loop_dm_ss_cold", 50), ("hd3_ss_cold", 50)]
+    assert next(sweep for sweep in full if sweep.name == "wakeup_ss_cold").codes == (3, 7)
     small = mc.plan(4, "tt")
     assert [sweep.name for sweep in small] == ["gain_tt", "startup_tt", "wakeup_tt", "loop_dm_tt", "hd3_tt"]
     assert {sweep.samples for sweep in small} == {4}
+    assert next(sweep for sweep in small if sweep.name == "wakeup_tt").codes == (3, 7)
 
 
 def test_mean_sigma_and_worst(tmp_path):
@@ -94,7 +97,8 @@ def test_wakeup_samples_are_told_apart(tmp_path):
     assert [sample.seed for _, sample in result["off_band"]] == [seeds["offset"]]
     assert [sample.seed for _, sample in result["unsettled"]] == [seeds["ringing"]]
     causes = {entry[1].seed: entry[5] for entry in result["failing"] if entry[2] == "settle_ns"}
-    assert causes == {seeds["offset"]: "final value off band", seeds["ringing"]: "never settles", seeds["slow"]: ""}
+    assert causes == {seeds["offset"]: "final value off band", seeds["ringing"]: "never settles", seeds["slow"]: "",
+                      seeds["good"]: ""}
     mean, sigma = figure(result, "wakeup", "settle_ns")[5][:2]
     assert mean == pytest.approx(100) and sigma == pytest.approx(statistics.stdev([80, 120]))
     assert figure(result, "wakeup", "settle_ns")[5][4] == 2
@@ -152,3 +156,60 @@ def test_unfinished_sweep_fails(tmp_path):
     (tmp_path / "wakeup_tt.record.json").unlink()
     assert mc.main(["report", "--out", str(tmp_path), "--doc", str(tmp_path / "mc.rst")]) == 1
     assert not (tmp_path / "mc.rst").exists()
+
+
+def test_wakeup_set_plans_the_wakeup_sweeps_only():
+    chosen = mc.plan(2, None, mc.bench_set("wakeup"))
+    assert [(sweep.name, sweep.codes, sweep.samples) for sweep in chosen] == [
+        ("wakeup_tt", (7,), 2), ("wakeup_ss_cold", (3, 7), 2)]
+    for wrong in ("", "wakeup,nothing", "sim"):
+        with pytest.raises(Exception):
+            mc.bench_set(wrong)
+
+
+def test_report_names_the_commit_and_every_wakeup_sample(tmp_path, monkeypatch):
+    records(tmp_path)
+    monkeypatch.chdir(ROOT)
+    doc = tmp_path / "mc.rst"
+    assert mc.main(["report", "--out", str(tmp_path), "--doc", str(doc), "--images", str(tmp_path / "img")]) == 0
+    text = doc.read_text()
+    assert "     - abc1234\n" in text
+    assert "exits with 0 when a sample misses a row" in text
+    samples = text[text.index("Wake-up samples"):text.index("Histograms")]
+    good = mc.seeds(SEED, len(WAKEUP))[0]
+    assert (f"   * - wakeup_tt\n     - H3\n     - seed {good}\n     - 80\n     - 80\n     - 0.201\n     - 0.448\n"
+            f"     - no value\n     - 0.312\n     - 0.538\n") in samples
+    assert samples.count("   * - wakeup_tt") == len(WAKEUP)
+
+
+def test_record_without_commit_fails(tmp_path):
+    records(tmp_path)
+    path = tmp_path / "wakeup_tt.record.json"
+    path.write_text(json.dumps({key: value for key, value in json.loads(path.read_text()).items() if key != "commit"}))
+    with pytest.raises(RecordError, match="no commit"):
+        mc.collect(tmp_path, ROOT)
+
+
+def test_set_run_keeps_the_other_sweeps(tmp_path, monkeypatch):
+    records(tmp_path)
+    ran = []
+
+    class Done:
+        returncode = 0
+
+    def fake(argv, **options):
+        if argv[0] == "git":
+            return type("Out", (), {"stdout": "def5678\n" if "rev-parse" in argv else ""})()
+        ran.append(argv)
+        return Done()
+
+    monkeypatch.setattr(mc.subprocess, "run", fake)
+    assert mc.main(["run", "--set", "wakeup", "--samples", "2", "--seed", "5", "--cores", "2",
+                    "--out", str(tmp_path)]) == 0
+    assert [argv[argv.index("--out") + 1] for argv in ran] == [str(tmp_path / "wakeup_tt"),
+                                                              str(tmp_path / "wakeup_ss_cold")]
+    plan = json.loads((tmp_path / "plan.json").read_text())
+    assert [(entry["bench"], entry["corner"], entry["seed"]) for entry in plan["sweeps"]] == [
+        ("gain", "tt", SEED), ("wakeup", "tt", 5), ("wakeup", "ss_cold", 5)]
+    assert json.loads((tmp_path / "gain_tt.record.json").read_text())["commit"] == "abc1234"
+    assert json.loads((tmp_path / "wakeup_tt.record.json").read_text())["commit"] == "def5678"
