@@ -23,9 +23,10 @@ ALL_CODES = tuple(range(8))
 BANDS = {"wakeup": settle.FINAL_TOLERANCE, "startup": settle.BAND}
 WAKEUP_SAMPLE_FIGURES = ("settle_ns", "settle_own_ns", "final_dm", "final_cm", "cm_pd", "cm_min", "cm_max", "cm_drop",
                          "cm_entered_min", "cm_entered_max", "out_min")
-EXIT_CODES = ("signoff sim exits with 0 when a sample misses a row, so the exit code does not tell whether the "
-              "samples met their rows, and the tables below judge every sample themselves. A code other than 0 "
-              "or 1 means that signoff sim could not run, and it stops the sweeps.")
+EXIT_CODES = ("signoff sim judges the rows on the nominal run of each code, and over the samples only the rows that "
+              "have samples of their own (a sigma), so a sample that misses a row leaves its exit code at 0. It exits "
+              "with 1 where the nominal run misses a row or gives a row no value, and the tables below judge every "
+              "sample apart from it. Any other code means that signoff sim could not run, and it stops the sweeps.")
 
 
 @dataclass(frozen=True)
@@ -144,7 +145,8 @@ def run(arguments):
             done = subprocess.run(argv, stdout=log, stderr=subprocess.STDOUT)
         seconds = time.monotonic() - start
         print((out / f"{sweep.name}.log").read_text(), end="", flush=True)
-        # signoff sim exits with 0 even where samples miss rows, so every sample is judged in the report
+        # Exit code 1 is a row that the nominal run misses or leaves without a value. A sample that misses a
+        # row leaves signoff sim at 0, so the report judges every sample itself. Any other code stops the sweeps.
         if done.returncode not in (0, 1):
             print(f"mc: signoff sim stopped with exit code {done.returncode}; see {out / sweep.name}.log",
                   file=sys.stderr)

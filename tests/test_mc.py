@@ -174,7 +174,7 @@ def test_report_names_the_commit_and_every_wakeup_sample(tmp_path, monkeypatch):
     assert mc.main(["report", "--out", str(tmp_path), "--doc", str(doc), "--images", str(tmp_path / "img")]) == 0
     text = doc.read_text()
     assert "     - abc1234\n" in text
-    assert "exits with 0 when a sample misses a row" in text
+    assert "a sample that misses a row leaves its exit code at 0" in text
     samples = text[text.index("Wake-up samples"):text.index("Histograms")]
     good = mc.seeds(SEED, len(WAKEUP))[0]
     assert (f"   * - wakeup_tt\n     - H3\n     - seed {good}\n     - 80\n     - 80\n     - 0.201\n     - 0.448\n"
