@@ -4,7 +4,7 @@ frivga start from the rail with pd low
 .param vin_dc={0.2/gain_lin}
 .include include/amplifier.inc
 
-* the operating point holds both outputs at vdd, which turns the first-stage pair off, and lets go at t=0
+* the operating point holds both outputs at vdd and lets go of them at t=0
 .ic v(outp)={vdd} v(outn)={vdd}
 Vpd pd_in 0 0
 Vinp ep 0 {0.3 + vin_dc/2}
