@@ -11,12 +11,14 @@ from pathlib import Path
 
 import numpy as np
 
-from . import gain, settle, spectrum, wave
+from . import excursion, gain, settle, spectrum, wave
 from .cli import MeasurementError, figure, run
 
 VOCM = 0.45
 OUTPUT_DC = 0.2
 RELEASE = 100e-9
+POWER_DOWN_STRETCH = 5e-9
+CM_WINDOW = "0.35:0.55"
 RAMP = 1e-6
 SIM_FIRST = 0.3e-6
 SIM_SLOT = 1.2e-6
@@ -32,13 +34,28 @@ def nominal_db(code):
 
 
 def wakeup(folder, code):
-    return settle.measure([str(folder / "wakeup.raw"), "--start", repr(RELEASE), "--vocm", repr(VOCM),
-                           "--expect-dm", repr(OUTPUT_DC), "--mode", "wakeup"])
+    path = str(folder / "wakeup.raw")
+    levels = excursion.measure([path, "--release", repr(RELEASE), "--before", repr(POWER_DOWN_STRETCH),
+                                "--window", CM_WINDOW])
+    return settle.measure([path, "--start", repr(RELEASE), "--vocm", repr(VOCM), "--expect-dm", repr(OUTPUT_DC),
+                           "--mode", "wakeup"]) + levels
 
 
 def startup(folder, code):
     return settle.measure([str(folder / "startup.raw"), "--start", repr(RAMP), "--vocm", repr(VOCM),
                            "--expect-dm", repr(OUTPUT_DC), "--mode", "startup"])
+
+
+def rail(folder, code):
+    path = folder / "rail.raw"
+    lines = settle.measure([str(path), "--start", "0", "--vocm", repr(VOCM), "--expect-dm", repr(OUTPUT_DC),
+                            "--mode", "startup"])
+
+    # the state that the operating point held, read at the first sample
+    plot = wave.transient(path)
+    outputs = [wave.signal(plot, name)[0] for name in ("outp", "outn")]
+    sums = [wave.signal(plot, name)[0] for name in ("xdut.sum_p", "xdut.sum_n")]
+    return lines + [figure("out_start", min(outputs)), figure("sum_start", min(sums))]
 
 
 def hd3(folder, code):
@@ -114,7 +131,7 @@ def sim_wakeup(plot):
     return [figure("wakeup_ns", wakeup_ns)] + lines
 
 
-BENCHES = {"wakeup": wakeup, "startup": startup, "hd3": hd3, "tran": tran, "sim": sim}
+BENCHES = {"wakeup": wakeup, "startup": startup, "rail": rail, "hd3": hd3, "tran": tran, "sim": sim}
 
 
 def measure(argv):

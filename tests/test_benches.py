@@ -113,6 +113,18 @@ def test_wakeup_counts_from_the_release(tmp_path):
     assert read["settle_ns"] == pytest.approx(10 * math.log(100), rel=0.01)
     assert read["settle_own_ns"] == pytest.approx(read["settle_ns"], rel=1e-6)
     assert read["final_dm"] == pytest.approx(0.2, rel=1e-4)
+    assert read["cm_pd"] == pytest.approx(0.45, abs=1e-9)
+    assert read["cm_drop"] == pytest.approx(0, abs=1e-9)
+    assert read["out_min"] == pytest.approx(0.35, abs=1e-9)
+    assert read["cm_entered_max"] == pytest.approx(0.45, abs=1e-9)
+
+
+def test_wakeup_without_the_power_down_stretch_fails(tmp_path):
+    time = np.arange(97e-9, 500e-9, 0.1e-9)
+    level = np.full_like(time, 0.45)
+    rawfile.write(tmp_path / "wakeup.raw", [rawfile.transient(time, **{"v(outp)": level + 0.1,
+                                                                       "v(outn)": level - 0.1})])
+    assert benches.main(["wakeup", str(tmp_path)]) == 1
 
 
 def test_loop_deck_without_analysis_marker_fails(tmp_path):
@@ -135,3 +147,27 @@ def test_code_argument():
     for wrong in ("8", "-1", "2.5"):
         with pytest.raises(argparse.ArgumentTypeError):
             loop_run.code_number(wrong)
+
+
+def rail_record(path, names=("v(outp)", "v(outn)", "v(xdut.sum_p)", "v(xdut.sum_n)")):
+    # from 1.2 V on both outputs and 1.1 V and 1.0 V on the summing nodes, into vocm and 200 mV with 40 ns
+    time = np.arange(0, 1.5e-6, 0.2e-9)
+    fall = np.exp(-time / 40e-9)
+    outp = 0.55 + (1.2 - 0.55) * fall
+    outn = 0.35 + (1.2 - 0.35) * fall
+    vectors = dict(zip(names, (outp, outn, 0.3 + 0.8 * fall, 0.3 + 0.7 * fall)))
+    rawfile.write(path / "rail.raw", [rawfile.transient(time, **vectors)])
+
+
+def test_rail_counts_from_the_start_and_reads_the_held_state(tmp_path):
+    rail_record(tmp_path)
+    read = figures(benches.measure(["rail", str(tmp_path), "--code", "0"]))
+    # the common mode enters its 4.5 mV band last, after 40 ns ln(0.75 / 4.5 mV); the difference after 40 ns ln(100)
+    assert read["settle_ns"] == pytest.approx(40 * math.log(0.75 / 0.0045), rel=0.005)
+    assert read["out_start"] == pytest.approx(1.2, abs=1e-9)
+    assert read["sum_start"] == pytest.approx(1.0, abs=1e-9)
+
+
+def test_rail_without_summing_nodes_fails(tmp_path):
+    rail_record(tmp_path, names=("v(outp)", "v(outn)", "v(a)", "v(b)"))
+    assert benches.main(["rail", str(tmp_path)]) == 1
