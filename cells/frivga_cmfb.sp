@@ -22,8 +22,7 @@ XM2 dr vocm cr cr sg13_lv_pmos w=64u l=1u ng=8 as=15.2p ad=12.2p ps=85.8u pd=67u
 XM3 ds ds vss vss sg13_lv_nmos w=32u l=2u ng=4 as=8.48p ad=6.08p ps=50.1u pd=33.5u
 XM4 vcmfb ds vss vss sg13_lv_nmos w=32u l=2u ng=4 as=8.48p ad=6.08p ps=50.1u pd=33.5u
 
-* reference side: folded through a pmos mirror to source into vcmfb. The pmos has the loads'
-* w/l, so pg and vcmfb sit near one voltage and the nmos mirrors add little offset
+* reference side: folded through a pmos mirror to source into vcmfb
 XM5 dr dr vss vss sg13_lv_nmos w=32u l=2u ng=4 as=8.48p ad=6.08p ps=50.1u pd=33.5u
 XM6 pg dr vss vss sg13_lv_nmos w=32u l=2u ng=4 as=8.48p ad=6.08p ps=50.1u pd=33.5u
 XM7 pg pg vdd vdd sg13_lv_pmos w=16u l=0.6u ng=2 as=4.24p ad=3.04p ps=25.1u pd=16.8u

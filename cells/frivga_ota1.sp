@@ -8,7 +8,7 @@ XMT cs vbp vdd vdd sg13_lv_pmos w=400u l=0.5u ng=80 as=77.5p ad=76p ps=441u pd=4
 XM1 o1p inp cs cs sg13_lv_pmos w=160u l=0.2u ng=16 as=33.4p ad=30.4p ps=187u pd=166u
 XM2 o1n inn cs cs sg13_lv_pmos w=160u l=0.2u ng=16 as=33.4p ad=30.4p ps=187u pd=166u
 
-* loads, a third of the second-stage driver, gates at the output midpoint; l=0.5u keeps the
+* loads, 1/3.6 of the second-stage driver, gates at the output midpoint; l=0.5u keeps the
 * midpoint pole above the common-mode crossover
 XM3 o1p mid vss vss sg13_lv_nmos w=24u l=0.5u ng=4 as=6.36p ad=4.56p ps=38.1u pd=25.5u
 XM4 o1n mid vss vss sg13_lv_nmos w=24u l=0.5u ng=4 as=6.36p ad=4.56p ps=38.1u pd=25.5u

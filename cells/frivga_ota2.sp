@@ -17,7 +17,7 @@ XRZHN o1n zhn vss rppd w=2u l=12.5u b=0
 XCHN zhn chn cap_cmim w=20.6u l=20.6u
 XSHN chn cc_high outn vss sg13_lv_nmos w=80u l=1u ng=8 as=18.2p ad=15.2p ps=104u pd=83u
 
-* range l: 1.6 pF, half the common-mode load of a larger one, and still 85 deg at l0
+* range l: 1.6 pF, half the common-mode load of a larger one
 XRZLP o1p zlp vss rppd w=2u l=6u b=0
 XCLP zlp clp cap_cmim w=32.7u l=32.7u
 XSLP clp cc_low outp vss sg13_lv_nmos w=80u l=1u ng=8 as=18.2p ad=15.2p ps=104u pd=83u

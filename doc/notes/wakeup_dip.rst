@@ -1,34 +1,66 @@
 Output dip at wake-up
 =====================
 
-At release the outputs fall to within a few mV of ground and then overshoot vocm by 50 to 100 mV before they settle. The first stage comes up with the bias line and turns the second-stage drivers on within a few nanoseconds, while the loads are still off, because power-down holds vcmfb at vdd and the error amplifier needs 20 to 30 ns to pull it down to the loads' operating point. With 720 uA a side into 0.5 pF, the drivers discharge the outputs in well under a nanosecond, so no speed of the common-mode loop alone can prevent the dip. The wakeup row is met, but the dip is where a slow corner or a mismatch sample loses time, and a receiver downstream sees it.
+In power-down the drivers, the loads and the common-mode amplifier are off, vcmfb is held at vdd, and the outputs rest near the driver's 0.30 V through the ladders. At release the first stage comes up with vbp and turns the second-stage drivers on within a few nanoseconds, while the loads are still off, because vcmfb must fall one PMOS threshold and the load overdrive through about 2.5 pF (the common-mode Miller capacitors and the load gates) with only the error amplifier's tail current. With 720 uA a side into 0.5 pF, the drivers pulled both outputs to ground, and the common-mode loop then overshot vocm and rang. At an H code the Cc_L switches also turned off at release, since power-down held code L0, and their channel charge pulled the outputs down before any current flowed.
 
-The figures are from ``signoff sim signoff/frivga.toml wakeup --corner tt,ss_cold,ff_hot --at code=3,7``, with the lowest and highest output common mode after release read from the raw files. "Before" is the first circuit and "after" the built one.
+Mend
+----
 
-=========  ======  ===================  ===================  ===================
-Corner     Code    Lowest CM (mV)       Highest CM (mV)      Wake-up (ns)
-                   before / after       before / after       before / after
-=========  ======  ===================  ===================  ===================
-tt         L3      54 / 18              529 / 521            84.3 / 84.5
-tt         H3      16 / 1               518 / 528            67.1 / 65.1
-ss_cold    L3      49 / 14              510 / 512            77.8 / 80.2
-ss_cold    H3      9 / -3               503 / 517            78.2 / 68.1
-ff_hot     L3      70 / 27              554 / 545            76.1 / 80.1
-ff_hot     H3      31 / 6               538 / 539            74.3 / 61.2
-=========  ======  ===================  ===================  ===================
+Two changes remove most of the race without a delay that times the release.
 
-The dip is deeper after the change because the second stage now draws 20% more current for the bandwidth at the hot slow crossing.
+* frivga_bias carries a wake-up kick on vcmfb (XMD, XMS, XMK, XME, XSK). From release a PMOS pulls vcmfb down until a 1/16 copy of one second-stage load (XMD, gate on vcmfb) carries more than a 1 uA sink (XMS, on the bias line vn). The loads then stand at their threshold before the drivers turn on, and the kick stops. In operation the copy holds k at vdd, so the kick is off and draws only the 1 uA. With the first stage off and the outputs at the rail, the kick can only hold the loads near 16 uA, below the ladders' pull-down of about 50 uA, so the latch-up case of design review item 4 still recovers (rail bench, 1 us limit).
+* The control logic holds both Cc selects low in power-down. The selected switch then turns on at release, which lifts the outputs a little, where a switch turning off pulled them down.
 
-Sequencing the second stage behind its loads removes the dip. A filter of rppd and cap_cmim on the first-stage tail gate (a 10 kohm bar and a MIM to vdd) delays the drivers, so the common-mode loop brings vcmfb down before they turn on. Three time constants were tried on the circuit with the 1 kohm common-mode amplifier, each with the same command:
+Figures
+-------
 
-=====  ===================  ====================  ======================
-Step   Tail filter          Lowest CM (mV)        Worst wake-up (ns)
-=====  ===================  ====================  ======================
-1      10 kohm, 1.0 pF      208                   120.5 (ss_cold, L3)
-2      10 kohm, 0.50 pF     210                   103.6 (ss_cold, L3)
-3      10 kohm, 0.30 pF     206                   98.8 (ss_cold, L3)
-=====  ===================  ====================  ======================
+Before is the circuit of commit cd2263f and after the circuit of commit 776e5f8, both with the extracted core, from ``signoff sim signoff/frivga.toml wakeup --corner tt,ss_cold,ff_hot --at code=0,1,2,3,4,5,6,7``. Lowest and highest are the output common mode after release, and the power-down level is 0.300 V at tt and ss_cold and 0.285 V at ff_hot.
 
-Every filter also delays the differential settling, and the common mode then rings once around vocm, so wake-up ends at 99 to 121 ns against 100. Twice the error amplifier's tail current (16 units a tail) left the dip as it was (lowest common mode 3 to 58 mV). The filter was not built, and the dip stands as recorded above. A mend that keeps the wake-up time needs the loads to come on with the drivers, for example a replica of the load bias that tracks the tail's turn-on, and is left for a later change of the core.
+=========  ====  ==================  ==================  ==================  ==================
+Corner     Code  Lowest CM (V)       Highest CM (V)      Lowest output (V)   Wake-up (ns)
+                 before / after      before / after      before / after      before / after
+=========  ====  ==================  ==================  ==================  ==================
+tt         L3    0.015 / 0.164       0.539 / 0.482       0.006 / 0.098       87.3 / 65.2
+tt         H3    0.000 / 0.110       0.545 / 0.476       0.000 / 0.073       66.6 / 71.3
+ss_cold    L3    0.011 / 0.136       0.530 / 0.502       0.003 / 0.061       94.7 / 72.9
+ss_cold    H0    -0.009 / 0.066      0.533 / 0.462       -0.019 / 0.032      70.5 / 76.5
+ss_cold    H3    -0.005 / 0.064      0.533 / 0.467       -0.009 / 0.042      70.8 / 76.5
+ff_hot     L3    0.024 / 0.193       0.559 / 0.491       0.011 / 0.125       81.9 / 71.3
+ff_hot     H3    0.006 / 0.152       0.556 / 0.514       0.005 / 0.102       62.9 / 56.4
+=========  ====  ==================  ==================  ==================  ==================
 
-On the extracted core the dip and the overshoot are much the same (lowest common mode 11 mV and highest 0.530 V at ss_cold and L3), and the worst wake-up is 87.2 ns at tt, 94.7 ns at ss_cold and 81.9 ns at ff_hot, all at L3 (``signoff run signoff/frivga.toml``; doc/notes/extraction.rst explains the 14 ns at ss_cold). The dip stands in signoff/pending with the three attempts above.
+The longest wake-up fell from 94.7 ns to 76.5 ns, and it now comes from a smooth approach rather than a graze of the band by a slow ring. The overshoot stays under 0.515 V at every code and corner. The dip is 0.13 to 0.19 V deep at tt and ff_hot and 0.16 to 0.24 V at ss_cold, against 0.26 to 0.31 V before.
+
+What is left
+------------
+
+The remaining dip comes when the drivers turn on, about 20 ns after release. The loads stand at their threshold by then but still need 0.15 to 0.25 V more on vcmfb, and the first stage's common mode overshoots (o1p reaches 0.54 V against 0.47 V final at ss_cold and H3), because the midpoint of its rppd sense resistors follows the outputs with a time constant of about 5 ns. For a few nanoseconds the drivers carry about twice their final current, which the error amplifier cannot match. The own rows wakeup_60ns, wakeup_cm_drop, wakeup_cm_window_low and wakeup_out_min are therefore missed at ss_cold and at the H codes, and stand in signoff/pending with the figures above.
+
+Attempts
+--------
+
+Each attempt was simulated in hand-run decks on a scratch copy of the schematic core (not the extracted one), with the wakeup bench's fixture, at tt, ss_cold and ff_hot and at L3 and H3. Figures are the lowest output common mode after release and the wake-up time.
+
+======  ================================================================  ============================================================
+Step    Change                                                            Result
+======  ================================================================  ============================================================
+1       10 kohm and 1.0, 0.5 or 0.3 pF on the first-stage tail gate       lowest CM 0.21 V, wake-up 99 to 121 ns, recorded in b83765e
+        (an RC delay of the drivers)                                      on the circuit with a 1 kohm common-mode amplifier
+2       twice the error amplifier's tail current                          lowest CM 0.003 to 0.058 V, recorded in b83765e
+3       share of 50, 75 and 90% of the loads, biased from a replica of    lowest CM unchanged (0.015 to 0.019 V at tt and L3), wake-up
+        the drivers on frivga_ota1's midpoint                             100 to 159 ns at tt: the share's gate must fall one threshold
+                                                                          before any share current flows, about 8 ns behind the drivers
+4       kick on vcmfb with code L0 in power-down                          0.06 to 0.08 V at the H codes, from the Cc_L switch turning
+                                                                          off at release; led to both Cc selects low in power-down
+5       clamp of each output at about 0.2 V through an NMOS from vcmfb,   lowest CM 0.002 to 0.045 V: its reference comes up with vbp,
+        referenced by a diode and rppd from vbp                           too late for the drivers
+6       kick that holds the loads at 80 or 90% of a replica of the        lowest CM 0.05 to 0.06 V at ss_cold and H3, no better than
+        drivers from below, alone and beside the threshold kick           the threshold kick
+7       stronger and longer kick PMOS (8 or 16 um, l=1 um)                lowest CM 0.09 to 0.16 V at ss_cold and H3, but overshoot to
+                                                                          0.62 to 0.78 V at ff_hot and H3
+8       stop point of the kick raised to 32 and 64 uA of load current     lowest CM 0.082 and 0.089 V at ss_cold and H3, against 0.073 V
+                                                                          for the kept kick on the same copy, and overshoot to 0.546 V
+                                                                          at tt and H3 with 64 uA
+======  ================================================================  ============================================================
+
+The kick of 4 um at l=0.13 um with the 16 uA stop point was kept. The mends left are inside the drawn core: a first-stage common mode that does not overshoot (for example a capacitor across each sense resistor, which loads the second pole) or a share of the loads whose gate is held near threshold in the same way as vcmfb. Both change frivga_core's layout and are left for its next layout change.
