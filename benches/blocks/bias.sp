@@ -12,9 +12,10 @@ Vsrc vsrc 0 {vdd}
 XPS ibias rdiode vsrc vsrc sg13_lv_pmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 
 * power-down drivers
-* pd starts high, so the operating point is the off state, and is asserted again after the release
+* pd starts high, so the transient's operating point is the off state, and is asserted again after the
+* release. the dc value of 0 is the released state, which the op analysis alone reads
 Vlogic vlogic 0 {vdd}
-Vpd pd_in 0 pwl(0 {vdd} {trelease} {vdd} {trelease+0.2n} 0 {tassert} 0 {tassert+0.2n} {vdd})
+Vpd pd_in 0 dc 0 pwl(0 {vdd} {trelease} {vdd} {trelease+0.2n} 0 {tassert} 0 {tassert+0.2n} {vdd})
 Xdrv1 pd_n pd_in vlogic 0 sg13g2_inv_1
 Xdrv2 pd pd_n vlogic 0 sg13g2_inv_1
 
@@ -30,6 +31,41 @@ Vtail1 tail1 0 {vdd-0.35}
 Vtail2 tail2 0 {vdd-0.35}
 
 .control
+* saturation margin of the mirrors and master, released. psp gives vds and vdss with the pmos signs
+* turned, so vds - vdss is vsd - |vdsat| there. left out: the input switch and power-down pulls, and the
+* core load, which stands in for the core
+op
+let sat_margin_mv = 1e3
+let sat_listed = 0
+let sat_read = 0
+foreach device xbias.xnc1 xbias.xn1 xbias.xnc2 xbias.xn2
+  unlet margin
+  let margin = (@n.{$device}.nsg13_lv_nmos[vds] - @n.{$device}.nsg13_lv_nmos[vdss])*1e3
+  let sat_listed = sat_listed + 1
+  let sat_read = sat_read + length(margin)
+  if margin < sat_margin_mv
+    let sat_margin_mv = margin
+    set sat_device = $device
+  end
+end
+foreach device xbias.xp1
+  unlet margin
+  let margin = (@n.{$device}.nsg13_lv_pmos[vds] - @n.{$device}.nsg13_lv_pmos[vdss])*1e3
+  let sat_listed = sat_listed + 1
+  let sat_read = sat_read + length(margin)
+  if margin < sat_margin_mv
+    let sat_margin_mv = margin
+    set sat_device = $device
+  end
+end
+* a renamed or removed device must void the run rather than leave the least margin unseen
+if sat_read < sat_listed
+  echo error: saturation margin read from $&sat_read of $&sat_listed devices
+else
+  echo least saturation margin in $sat_device
+  print sat_margin_mv
+end
+
 save v(vdd) v(vbp) v(pd) v(pd_n) v(ibias) i(vdd) i(vsrc) i(vtail1) i(vtail2)
 tran 20p 2u
 

@@ -31,5 +31,41 @@ let c_sum_ff = (c_pair + c_switches + 20e-15)*1e15
 let vcmfb_v = v(xdut.vcmfb)
 let tail_vds_mv = tail_vds*1e3
 print vcmfb_v tail_vds_mv sum_v out_p out_n vocm_pin sense_v tail_cm_vds_mv r_switch_high_p r_switch_high_n r_switch_low_p r_switch_low_n gain1 c_sum_ff
+
+* saturation margin, least over the bias and signal paths. psp gives vds and vdss with the pmos
+* signs turned, so vds - vdss is vsd - |vdsat| there.
+* left out: power-down pulls and the bias input switch, cc switches, ladders with their tap and cf
+* switches, control logic
+let sat_margin_mv = 1e3
+let sat_listed = 0
+let sat_read = 0
+foreach device xbias.xnc1 xbias.xn1 xbias.xnc2 xbias.xn2 xcore.xota1.xm3 xcore.xota1.xm4 xcore.xota2.xm5 xcore.xota2.xm6 xcore.xcmfb.xm3 xcore.xcmfb.xm4 xcore.xcmfb.xm5 xcore.xcmfb.xm6
+  unlet margin
+  let margin = (@n.xdut.{$device}.nsg13_lv_nmos[vds] - @n.xdut.{$device}.nsg13_lv_nmos[vdss])*1e3
+  let sat_listed = sat_listed + 1
+  let sat_read = sat_read + length(margin)
+  if margin < sat_margin_mv
+    let sat_margin_mv = margin
+    set sat_device = $device
+  end
+end
+foreach device xbias.xp1 xcore.xota1.xmt xcore.xota1.xm1 xcore.xota1.xm2 xcore.xota2.xm7 xcore.xota2.xm8 xcore.xcmfb.xmts xcore.xcmfb.xmtr xcore.xcmfb.xm1 xcore.xcmfb.xm2 xcore.xcmfb.xm7 xcore.xcmfb.xm8
+  unlet margin
+  let margin = (@n.xdut.{$device}.nsg13_lv_pmos[vds] - @n.xdut.{$device}.nsg13_lv_pmos[vdss])*1e3
+  let sat_listed = sat_listed + 1
+  let sat_read = sat_read + length(margin)
+  if margin < sat_margin_mv
+    let sat_margin_mv = margin
+    set sat_device = $device
+  end
+end
+
+* a renamed or removed device must void the run rather than leave the least margin unseen
+if sat_read < sat_listed
+  echo error: saturation margin read from $&sat_read of $&sat_listed devices
+else
+  echo least saturation margin in xdut.$sat_device
+  print sat_margin_mv
+end
 .endc
 .end
