@@ -20,7 +20,7 @@ Xdrv1 pd_n pd_in vlogic 0 sg13g2_inv_1
 Xdrv2 pd pd_n vlogic 0 sg13g2_inv_1
 
 Vdd vdd 0 {vdd}
-Xbias vdd 0 ibias pd pd_n vbp frivga_bias
+Xbias vdd 0 ibias pd pd_n vbp vcmfb frivga_bias
 
 * core load, 80 and 16 units with their drains at vdd - 0.35 V
 XW1 vbp 0 cparasitic c=50f
@@ -29,6 +29,15 @@ XT1 tail1 vbp vcore vcore sg13_lv_pmos w=400u l=0.5u ng=80 as=77.5p ad=76p ps=44
 XT2 tail2 vbp vcore vcore sg13_lv_pmos w=80u l=0.5u ng=16 as=16.7p ad=15.2p ps=96.7u pd=86.1u
 Vtail1 tail1 0 {vdd-0.35}
 Vtail2 tail2 0 {vdd-0.35}
+
+* one second-stage load on vcmfb with the common-mode miller capacitors and power-down pull-up, output
+* held at vocm, so the wake-up kick has its copy to stop on; its own supply keeps its current out of the
+* block's
+Vload vload 0 {vdd}
+Vout out 0 0.45
+XL out vcmfb vload vload sg13_lv_pmos w=153.6u l=0.3u ng=16 as=32.0p ad=29.2p ps=180u pd=160u
+XCM vcmfb out cap_cmim w=34u l=34u
+XPU vcmfb pd_n vload vload sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 .control
 * saturation margin of the mirrors and master, released. psp gives vds and vdss with the pmos signs
