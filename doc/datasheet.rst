@@ -69,9 +69,9 @@ Code   Name   Gain   Tap    Compensation
 Power-down and wake-up
 ----------------------
 
-With pd high every current source is off, the ibias leg is open and the supply current is under 2 uA at ff_hot. The control logic holds code L0 while pd is asserted, whatever range and step are, so every select line is defined in power-down. After pd is released the selects move to the code of range and step, and the outputs settle within 1% of their final values in at most 94.7 ns (L3 at ss_cold). The H codes settle in about 71 ns at ss_cold. Range and step are static pins and must be set before pd is released.
+With pd high every current source is off, the ibias leg is open and the supply current is under 2 uA at ff_hot (1.61 uA). The control logic holds code L0 with both Miller capacitor switches open while pd is asserted, whatever range and step are, so every select line is defined in power-down. After pd is released the selects move to the code of range and step, a kick in the bias block brings the second-stage loads to their threshold, and the outputs settle within 1% of their final values in at most 76.5 ns (H codes at ss_cold), 72.9 ns at L3 at ss_cold and 56.4 to 71.3 ns at tt and ff_hot, on the extracted core (``signoff sim signoff/frivga.toml wakeup``, commit 776e5f8). Range and step are static pins and must be set before pd is released.
 
-While waking the outputs dip toward ground before the common-mode loop takes hold, to a lowest common mode of 11 mV at ss_cold and L3, and then overshoot to 0.530 V (doc/notes/wakeup_dip.rst). A receiver must ignore the first 100 ns after release.
+In power-down the outputs rest near 0.30 V, the input common mode, through the ladders. While waking they dip when the drivers turn on, about 20 ns after release, to a lowest common mode of 0.064 V and a lowest single output of 0.032 V at ss_cold and the H codes (0.11 V and 0.064 V at tt), and the common mode stays under 0.515 V at every code and corner (doc/notes/wakeup_dip.rst, same run). A receiver must ignore the first 100 ns after release.
 
 With pd low during a 1 us supply ramp, the outputs stand within 1% of their final values by the end of the ramp at every code and corner.
 
@@ -202,9 +202,17 @@ Every binding row of the specification is met at every corner. These figures are
      - 0.4455 to 0.4545 V
      - one sample of 200 at 0.4450 V (tt) and 0.4443 V (ss_cold)
      - doc/mc.rst, signoff/pending
-   * - output dip at wake-up
-     - none
-     - 11 mV lowest common mode, 0.530 V overshoot (ss_cold, L3)
+   * - wake-up to 1%
+     - 60 ns
+     - 76.5 ns (ss_cold, H codes)
      - doc/notes/wakeup_dip.rst, signoff/pending
+   * - output common mode after release
+     - at most 0.15 V below the power-down level, no output below 0.1 V
+     - 0.236 V below, lowest output 0.032 V (ss_cold, H codes)
+     - doc/notes/wakeup_dip.rst, signoff/pending
+   * - saturation margin, Vds - Vdsat
+     - 30 mV
+     - -29.9 mV in the bias input mirror (ff, bcs, 1.08 V, 85 C), -7.5 mV in the common-mode amplifier's tail (ss_cold)
+     - signoff/pending
 
 The noise stretch row (15 nV/rtHz at 10 MHz and 18 dB) is met. Its figure comes from .noise.

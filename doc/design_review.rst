@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of frivga was reviewed before design work by reviewers who had only the specification and the plan, and a second reading of the plan added one case. The first circuit as built was reviewed again, which added the findings from the bandwidth at the hot slow crossing on. This table holds every fault they showed, how the circuit answers it and the row or run that covers it. Unless a line names another command, figures come from ``signoff run signoff/frivga.toml`` with frivga_core extracted from its layout and the bias block, the ladders and the logic as schematics (doc/notes/extraction.rst).
+The plan of frivga was reviewed before design work by reviewers who had only the specification and the plan, and a second reading of the plan added one case. The first circuit as built was reviewed again, which added the findings from the bandwidth at the hot slow crossing on. The built circuit was read once more against its records, and the plan of the next release was reviewed too. This table holds every fault they showed, how the circuit answers it and the row or run that covers it. Unless a line names another command, figures come from ``signoff run signoff/frivga.toml`` with frivga_core extracted from its layout and the bias block, the ladders and the logic as schematics (doc/notes/extraction.rst).
 
 .. list-table::
    :header-rows: 1
@@ -75,13 +75,88 @@ The plan of frivga was reviewed before design work by reviewers who had only the
    * - Control selects ignore power-down (first circuit)
      - the reset test would read cc_high, cc_high_n, cc_low and cc_low_n unknown with pd asserted and range unknown
      - serious
-     - Power-down now forces code L0 ahead of the decode, so every select is known while pd is asserted. L0 keeps Cc_L in, so the L codes, whose wake-up is the longest, see no capacitor change at release. The taps are decoded by equality, so an unknown range or step gives unknown taps in the RTL as in the mapped netlist.
-     - logic_reset: 0 unknown outputs of 40 (RTL and mapped netlist), and 36 of 40 unknown once pd is released with range and step still unknown. wakeup at every code and corner after the change: worst 94.72 ns (ss_cold, L3) against 94.66 ns before; startup unchanged
+     - Power-down forces code L0 ahead of the decode, so every select is known while pd is asserted, and holds both Cc selects low, so the selected switch turns on at release (built circuit, below). The taps are decoded by equality, so an unknown range or step gives unknown taps in the RTL as in the mapped netlist.
+     - logic_reset: 0 unknown outputs of 40 (RTL and mapped netlist). With a decode that ignores pd, 32 of 40 are unknown (tests/test_logic.py)
    * - Outputs dip to 50 mV and overshoot by 80 mV at wake-up (first circuit)
      - wakeup at tt and L3: the drivers come up before their loads and the common-mode loop
      - moderate
-     - Not mended. The cause is the drivers' turn-on while power-down still holds vcmfb at vdd; three filters on the first-stage tail removed the dip but took the wake-up to 99 to 121 ns (doc/notes/wakeup_dip.rst).
-     - wakeup: worst 94.7 ns (ss_cold, L3), met. The dip stands in signoff/pending with its attempts
+     - Partly mended by the wake-up kick of the built circuit's review (below, doc/notes/wakeup_dip.rst).
+     - the own wake-up rows below
+   * - Wake-up rests on a slow common-mode ring, L3 never swept under mismatch (built circuit)
+     - ss_cold and L3: the common mode grazes the 1% band at 192.7 ns, 94.7 ns after release; nine mismatch samples read 93.2 to 99.2 ns
+     - serious
+     - A kick in frivga_bias pulls vcmfb down at release until a copy of one second-stage load conducts 16 uA, so the loads stand at their threshold when the drivers turn on. Both Cc selects are low in power-down. make mc sweeps wake-up at L3 and H3.
+     - wakeup: worst 76.5 ns (ss_cold, H codes), from a smooth approach (``signoff sim ... wakeup``, commit 776e5f8). Own row wakeup_60ns missed at tt and ss_cold, in signoff/pending with eight attempts. make mc MC_SET=wakeup not yet run on this circuit (signoff/pending)
+   * - Wake-up dip deeper than recorded (built circuit)
+     - common mode -9 mV at ss_cold and H0, one output 19 mV below vss, overshoot to 0.559 V at ff_hot and L3
+     - serious
+     - The kick above. The wakeup bench prints the power-down level, the lowest and highest common mode after release, its drop, its range from its first entry into 0.35 to 0.55 V, and the lowest output (frivga/excursion.py).
+     - wakeup_cm_max met (worst 0.514 V, ff_hot, H codes). wakeup_cm_drop (worst 0.236 V), wakeup_cm_window_low (worst 0.064 V) and wakeup_out_min (worst 0.032 V), all at ss_cold and the H codes, stand in signoff/pending
+   * - Final-value band fails under mismatch at every code (built circuit)
+     - nine samples at ss_cold and L3: five outside the 2% check, sigma 5.8 mV, the 1.15 mV input offset times a noise gain of 3.8
+     - serious
+     - None in this release. The remedy is an offset trim or an auto-zero, not more pair area, which costs the H0 margin.
+     - signoff/pending final_dm_band_under_mismatch, with the codes swept; make mc at L3 and H3 (not yet run on this circuit)
+   * - Devices out of saturation at 1.08 V (built circuit)
+     - common-mode amplifier tails 7 mV below Vdsat at ss_cold, bias output mirror 8 mV below at the hot slow crossing
+     - moderate
+     - core_op and the bias bench print the least Vds - Vdsat over the signal and bias paths and name its device. Not mended in this release.
+     - saturation_margin in signoff/pending: bias input mirror -29.9 mV at ff, bcs, 1.08 V, 85 C; common-mode amplifier tail -7.5 mV at ss_cold
+   * - Crossings at the wrong codes (built circuit)
+     - loop_cm at ff, bcs, 1.32 V, -20 C and L3 reads 52.6 deg, lower than any recorded figure
+     - moderate
+     - make crossings runs loop_dm, loop_cm and wakeup at every code and the rail start at L0.
+     - doc/crossings.rst, not yet run on this circuit (signoff/pending crossings_every_code)
+   * - Model wake-up from the bias block alone (built circuit)
+     - the model reaches 1% in about 29 ns against 62 to 95 ns on the transistors
+     - moderate
+     - To be fitted from a wake-up run of the core in each mode, with the low-power mode.
+     - an own row holding the model's wake-up within 20% of the transistors', not yet built
+   * - Logic bench blind to power_down_n, routed netlist never reset-tested (built circuit)
+     - ``assign power_down_n = pd;`` passes logic_bench and logic_reset
+     - moderate
+     - To be built with the low-power mode: the model reads power-down as a difference, the bench bridges every output, the reset test runs on the flow's netlist.
+     - logic_bench and logic_reset, not yet run
+   * - Datasheet power rows not min and max over corners (built circuit)
+     - active power 2.617 mW as min, typ and max while ff_hot printed 3.114 mW
+     - moderate
+     - A row judged at fewer corners takes its figure from every corner its bench ran, read from the run logs, and names them.
+     - tests/test_datasheet.py
+   * - Records with stale figures (built circuit)
+     - notes with figures of earlier circuits, a wrong exit-code sentence in doc/mc.rst, cell comments that disagree with their netlists
+     - moderate
+     - Notes give earlier figures in the past tense with the commit of their run; mc.py states what the exit code of signoff sim means; cell comments corrected.
+     - reading of doc/notes and cells/
+   * - Loop-gain curves hide their margins (built circuit)
+     - magnitude and phase on one unlabelled axis, histograms without run or limits
+     - low
+     - Magnitude and phase on their own axes with crossover and margins marked; each histogram names its run and marks its row's limits.
+     - make plots, make mc
+   * - Low-power wake-up misses 100 ns if half the bias leg is cut (next-release plan)
+     - lp = 1, ss_cold, L3: 125 to 140 ns
+     - serious
+     - A second PMOS master beside today's, keeping the 60 uA leg.
+     - the low-power wake-up rows, not yet built
+   * - Common-mode window cannot hold at release (next-release plan)
+     - every code, corner and mode: the outputs rest at 0.30 V in power-down
+     - serious
+     - The window is taken from the power-down level: at most 0.15 V below it, never above 0.55 V, 0.35 to 0.55 V from the first entry on, no output below 0.1 V.
+     - wakeup_cm_drop, wakeup_cm_max, wakeup_cm_window_low, wakeup_cm_window_high, wakeup_out_min
+   * - Two named wake-up mechanisms break the latch-up protection (next-release plan)
+     - outputs at the rail at ss_cold and L0 with the pair and the drivers off
+     - serious
+     - The kick stops at 16 uA of load current, under the ladders' pull-down of about 50 uA at the rail. A rail bench starts both outputs at vdd.
+     - rail_start (own row, 1 us at ss_cold and L0)
+   * - Planted ladder fault hidden once the ladder is drawn (next-release plan)
+     - ladder_taps_exchanged patches the schematic only
+     - serious
+     - The patch will also edit the ladder's layout script, with a build step that redraws it.
+     - faults check, not yet run (ladder not drawn)
+   * - Wires between drawn blocks left out (next-release plan)
+     - the H0 margin at ff_hot moves about 0.1 deg per fF on the summing node
+     - moderate
+     - frivga.sp keeps wire estimates on the nets between drawn blocks, sized from the floorplan.
+     - not yet run (ladder and bias not drawn)
 
 Changes to the plan
 -------------------

@@ -1,6 +1,6 @@
 # frivga
 
-frivga is a closed-loop fully differential variable-gain amplifier for the burst-mode receive path of an optical link, built on IHP SG13G2 with sg13_lv MOS, rppd and cap_cmim at 1.2 V. It covers 0 to 18 dB in 3 dB steps over two ranges (L from 0 to 9 dB, H from 9 to 18 dB), reaches 54 MHz of closed-loop bandwidth at 18 dB at the slowest sign-off corner on the extracted core (47 MHz at ss, 1.08 V and 85 C), and wakes from power-down in under 95 ns, so it can be powered down between bursts. A Verilog-A model fitted from block simulations, the control logic's self-checking bench and reset test, and its routed layout come with it.
+frivga is a closed-loop fully differential variable-gain amplifier for the burst-mode receive path of an optical link, built on IHP SG13G2 with sg13_lv MOS, rppd and cap_cmim at 1.2 V. It covers 0 to 18 dB in 3 dB steps over two ranges (L from 0 to 9 dB, H from 9 to 18 dB), reaches 54 MHz of closed-loop bandwidth at 18 dB at the slowest sign-off corner on the extracted core (47 MHz at ss, 1.08 V and 85 C), and wakes from power-down in under 77 ns, so it can be powered down between bursts. A Verilog-A model fitted from block simulations, the control logic's self-checking bench and reset test, and its routed layout come with it.
 
 ```
           50R   ladder P (rppd, taps t0 ... t18)
@@ -29,7 +29,7 @@ The selected tap reaches the OTA input through a transmission gate at the virtua
 
 Every figure below is the worst over the corners its row names: tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C, res and cap wcs) and ff_hot (1.32 V, 85 C, res and cap bcs). "Extracted" means that frivga_core (ota1, ota2 and the common-mode amplifier) is simulated as Magic extracts it from the drawn layout, with the bias block, the ladders and the control logic as schematics (kit transistors, rppd and cap_cmim with junction areas and their own wire estimates, the logic as the kit's cell netlists). signoff prints such rows as "met on the schematic", because the bias and ladder have no layout. "Model" rows compare the Verilog-A model, fitted from block simulations of the same cells at the same corner, with the transistors. The datasheet's table of characteristics (doc/characteristics.rst) gives min, typ and max of every row from run (a).
 
-Runs: (a) `signoff run --release signoff/frivga.toml`, whole, on commit 33909b6, SIGNOFF PASS; (b) `signoff run --release signoff/core.toml` on commit 5f89ed7, whose core is that of 33909b6, SIGNOFF PASS; (c) `make crossings`, doc/crossings.rst; (d) `make mc`, doc/mc.rst. Runs (c) and (d) were made before power-down forced code L0 ahead of the decode. After that change the wakeup and startup benches were run again at every code and corner (`signoff sim signoff/frivga.toml wakeup startup --corner tt,ss_cold,ff_hot`), and the longest wake-up moved from 94.66 to 94.72 ns.
+Runs: (e) `signoff sim signoff/frivga.toml wakeup --corner tt,ss_cold,ff_hot --at code=0,1,2,3,4,5,6,7` on commit 776e5f8, the circuit with the wake-up kick (doc/notes/wakeup_dip.rst); (f) `signoff sim signoff/frivga.toml power --corner ff_hot,tt` on commit e09be5e, the same circuit; (g) `signoff sim signoff/frivga.toml rail --corner ss_cold,tt --at code=0` on commit 387df00, the same circuit (67.1 ns at tt); (a) `signoff run --release signoff/frivga.toml`, whole, on commit 33909b6, SIGNOFF PASS, before the wake-up kick; (b) `signoff run --release signoff/core.toml` on commit 5f89ed7, whose core is that of 33909b6, SIGNOFF PASS; (c) `make crossings`, doc/crossings.rst; (d) `make mc`, doc/mc.rst. Every other row's figure is from (a), before the wake-up kick and before power-down held both Cc selects low; the CI run of each commit judges all of them again. Runs (c) and (d) were made before power-down forced code L0 ahead of the decode, and neither was run again on the circuit with the kick (signoff/pending). After that change the wakeup and startup benches were run again at every code and corner (`signoff sim signoff/frivga.toml wakeup startup --corner tt,ss_cold,ff_hot`), and the longest wake-up moved from 94.66 to 94.72 ns.
 
 | Row | Limit | Worst | Where | Source | Run | Status |
 |---|---|---|---|---|---|---|
@@ -38,7 +38,14 @@ Runs: (a) `signoff run --release signoff/frivga.toml`, whole, on commit 33909b6,
 | bandwidth_18db_hot_low_supply (own row) | at least 40 MHz | 46.65 MHz | ss, wcs, 1.08 V, 85 C, H3 | extracted | (a) | met |
 | phase_margin_dm | at least 55 deg | 60.6 deg | ff_hot, H0 | extracted | (a) | met |
 | phase_margin_cm | at least 50 deg | 59.1 deg | ff_hot, L3 | extracted | (a) | met |
-| wakeup | at most 100 ns | 94.7 ns | ss_cold, L3 | extracted | (a) | met |
+| wakeup | at most 100 ns | 76.5 ns | ss_cold, H codes | extracted | (e) | met |
+| wakeup_60ns (own row) | at most 60 ns | 76.5 ns | ss_cold, H codes | extracted | (e) | missed, pending (56.4 ns at ff_hot, H codes) |
+| wakeup_cm_drop (own row) | at most 0.15 V below the power-down level | 0.236 V | ss_cold, H3 | extracted | (e) | missed, pending |
+| wakeup_cm_max (own row) | at most 0.55 V | 0.514 V | ff_hot, H3 | extracted | (e) | met |
+| wakeup_cm_window_low, wakeup_cm_window_high (own rows) | 0.35 to 0.55 V from the first entry on | 0.064 to 0.514 V | ss_cold, H3; ff_hot, H3 | extracted | (e) | low side missed, pending |
+| wakeup_out_min (own row) | at least 0.1 V | 0.032 V | ss_cold, H0 | extracted | (e) | missed, pending |
+| power_down_current_3ua (own row) | at most 3 uA | 1.61 uA | ff_hot | extracted | (f) | met |
+| rail_start (own row) | at most 1000 ns | 82.5 ns | ss_cold, L0, both outputs started at vdd | extracted | (g) | met |
 | startup | at most 1000 ns | 0.06 ns | ff_hot, L0 | extracted | (a) | met (settled by the end of the supply ramp) |
 | gain_error | within 0.3 dB | 0.074 dB | ss_cold, H3 | extracted | (a) | met |
 | gain_mismatch | sigma at most 0.0666 dB | 0.025 dB | tt, H3, 30 samples | extracted | (a) | met |
