@@ -31,6 +31,8 @@ ff_hot     H3    0.006 / 0.152       0.556 / 0.514       0.005 / 0.102       62.
 
 The longest wake-up fell from 94.7 ns to 76.5 ns, and it now comes from a smooth approach rather than a graze of the band by a slow ring. The overshoot stays under 0.515 V at every code and corner. The dip is 0.13 to 0.19 V deep at tt and ff_hot and 0.16 to 0.24 V at ss_cold, against 0.26 to 0.31 V before.
 
+Under mismatch, 16 samples at ss_cold (``signoff sim signoff/frivga.toml wakeup --corner ss_cold --at code=3,7 --samples 16 --seed 1``, commit 387df00, the same circuit) settle to their own final values in 72.4 to 74.7 ns at L3 and 75.5 to 77.4 ns at H3, with the lowest common mode 0.132 to 0.138 V and 0.061 to 0.068 V. Their final values still miss the 2% check in 9 and 14 of the 16 samples, from the input offset (signoff/pending, final_dm_band_under_mismatch). The 200-sample sweeps of ``make mc MC_SET=wakeup`` have not been run on this circuit.
+
 What is left
 ------------
 
