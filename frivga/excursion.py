@@ -30,13 +30,6 @@ def parser():
     return result
 
 
-def mean(time, values, start, stop):
-    inside = (time > start) & (time < stop)
-    stretch = np.concatenate(([start], time[inside], [stop]))
-    samples = np.concatenate(([np.interp(start, time, values)], values[inside], [np.interp(stop, time, values)]))
-    return np.sum((samples[1:] + samples[:-1]) / 2 * np.diff(stretch)) / (stop - start)
-
-
 def measure(argv):
     arguments = parser().parse_args(argv)
     release, before = arguments.release, arguments.before
@@ -55,7 +48,7 @@ def measure(argv):
         raise MeasurementError(f"{arguments.raw}: the record ends at {time[-1]:.6g} s, before the release")
 
     common = (positive + negative) / 2
-    level = mean(time, common, release - before, release)
+    level = wave.average(time, common, release - before, release)
 
     # the record from the release on, with a sample placed at the release
     after = time > release

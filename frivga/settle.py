@@ -19,12 +19,7 @@ def final_start(time):
 
 
 def final_value(time, values):
-    start = final_start(time)
-    inside = time > start
-    tail_time = np.concatenate(([start], time[inside]))
-    tail = np.concatenate(([np.interp(start, time, values)], values[inside]))
-    area = np.sum((tail[1:] + tail[:-1]) / 2 * np.diff(tail_time))
-    return area / (tail_time[-1] - tail_time[0])
+    return wave.average(time, values, final_start(time), time[-1])
 
 
 def last_entry(time, values, centre, half_width):

@@ -22,6 +22,14 @@ def transient(path):
     return plot
 
 
+def average(time, values, start, stop):
+    """Mean of a sampled signal from start to stop, with samples placed at both ends."""
+    inside = (time > start) & (time < stop)
+    stretch = np.concatenate(([start], time[inside], [stop]))
+    samples = np.concatenate(([np.interp(start, time, values)], values[inside], [np.interp(stop, time, values)]))
+    return np.sum((samples[1:] + samples[:-1]) / 2 * np.diff(stretch)) / (stop - start)
+
+
 def signal(plot, expression):
     terms = _split(expression)
     values = [plot.vector(term) for term in terms]
