@@ -38,7 +38,7 @@ op
 let sat_margin_mv = 1e3
 let sat_listed = 0
 let sat_read = 0
-foreach device xbias.xnc1 xbias.xn1 xbias.xnc2 xbias.xn2
+foreach device xbias.xn1 xbias.xnc2 xbias.xn2
   unlet margin
   let margin = (@n.{$device}.nsg13_lv_nmos[vds] - @n.{$device}.nsg13_lv_nmos[vdss])*1e3
   let sat_listed = sat_listed + 1
