@@ -58,6 +58,7 @@ foreach device xbias.xp1
     set sat_device = $device
   end
 end
+
 * a renamed or removed device must void the run rather than leave the least margin unseen
 if sat_read < sat_listed
   echo error: saturation margin read from $&sat_read of $&sat_listed devices
