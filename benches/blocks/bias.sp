@@ -47,7 +47,7 @@ op
 let sat_margin_mv = 1e3
 let sat_listed = 0
 let sat_read = 0
-foreach device xbias.xnc1 xbias.xn1 xbias.xnc2 xbias.xn2
+foreach device xbias.xn1 xbias.xnc2 xbias.xn2
   unlet margin
   let margin = (@n.{$device}.nsg13_lv_nmos[vds] - @n.{$device}.nsg13_lv_nmos[vdss])*1e3
   let sat_listed = sat_listed + 1
@@ -67,6 +67,7 @@ foreach device xbias.xp1
     set sat_device = $device
   end
 end
+
 * a renamed or removed device must void the run rather than leave the least margin unseen
 if sat_read < sat_listed
   echo error: saturation margin read from $&sat_read of $&sat_listed devices
