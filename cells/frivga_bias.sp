@@ -33,7 +33,7 @@ XSN2 vcn pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd
 * the sink follows vn, so the stop point holds over corners; with the pair off (outputs at the
 * rail) the loads are held near 16 uA, under the ladder's pull-down, and cannot latch the outputs
 XMD k vcmfb vdd vdd sg13_lv_pmos w=9.6u l=0.3u ng=2 as=3.26p ad=1.82p ps=20.56u pd=10.36u
-XMS k vn vss vss sg13_lv_nmos w=0.2u l=1.5u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
+XMS k vn vss vss sg13_lv_nmos w=0.2u l=1u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
 XMK vcmfb k kd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * long, so it leaks little at ff_hot in power-down
 XME kd pd_n vss vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u

@@ -9,14 +9,15 @@ XRS2 outn sense vss rppd w=2u l=309.3u b=0
 XCS1 outp sense cap_cmim w=16u l=16u
 XCS2 outn sense cap_cmim w=16u l=16u
 
-* error amplifier, two tails of 8 bias units with 0.45 kohm between the sources. vocm goes straight
+* error amplifier, two tails of 8 bias units with 2 kohm between the sources. vocm goes straight
 * to a gate, so the pin carries no dc current and the source's own resistance adds no offset.
-* the pair is long and wide, for 64 um2 a side and 0.12 V left across the tails at ss_cold
+* the pair is short and wide, for 64 um2 a side and a low vsg that leaves the tails in saturation
+* at 1.08 V; the 2 kohm takes back its higher gm, which keeps the common-mode loop's margin
 XMTS cs vbp vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8 as=9.1p ad=7.6p ps=53.6u pd=43u
 XMTR cr vbp vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8 as=9.1p ad=7.6p ps=53.6u pd=43u
-XRD cs cr vss rppd w=2u l=3.2u b=0
-XM1 ds sense cs cs sg13_lv_pmos w=64u l=1u ng=8 as=15.2p ad=12.2p ps=85.8u pd=67u
-XM2 dr vocm cr cr sg13_lv_pmos w=64u l=1u ng=8 as=15.2p ad=12.2p ps=85.8u pd=67u
+XRD cs cr vss rppd w=2u l=15.5u b=0
+XM1 ds sense cs cs sg13_lv_pmos w=128u l=0.5u ng=8 as=30.4p ad=24.4p ps=171.6u pd=134u
+XM2 dr vocm cr cr sg13_lv_pmos w=128u l=0.5u ng=8 as=30.4p ad=24.4p ps=171.6u pd=134u
 
 * sense side: nmos mirror sinks from vcmfb; 64 um2 each for a small current offset
 XM3 ds ds vss vss sg13_lv_nmos w=32u l=2u ng=4 as=8.48p ad=6.08p ps=50.1u pd=33.5u
