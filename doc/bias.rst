@@ -10,6 +10,8 @@ The input leg has no cascode device. In a low-voltage cascode input the mirror g
 
 The input switch is a PMOS with its gate on pd. The pin sits at 0.64 to 0.80 V, where an NMOS switch driven from vdd would have little overdrive at ss_cold.
 
+The block also carries the wake-up kick on the core's vcmfb line. From release a 4 um PMOS pulls vcmfb down until a 1/16 copy of one second-stage load, its gate on vcmfb, carries more than the 1 uA that a small mirror of vn sinks from node k. The loads then stand at their threshold when the drivers turn on. In operation the copy holds k at vdd, so the kick is off and the block draws 1 uA more. doc/notes/wakeup_dip.rst gives its figures.
+
 Ports
 -----
 
@@ -22,12 +24,13 @@ ibias   input      10 uA sunk from the receiver's bias generator, stopped in pow
 pd      input      1 powers down, CMOS level on vdd
 pd_n    input      complement of pd
 vbp     output     gate line of the PMOS master, for units of w=5u l=0.5u at 5 uA each
+vcmfb   inout      gate line of the second-stage loads, pulled down by the wake-up kick at release
 ======  =========  ====================================================================
 
 Power-down
 ----------
 
-With pd high the input switch opens the ibias leg, so the receiver's source stops as well. Two NMOS pulls hold vn and vcn at vss and a PMOS pull holds vbp at vdd, so every branch is off. The switches and pulls are minimum-length devices except the input switch, whose 0.5 um length keeps the leakage of the open leg to a few nA.
+With pd high the input switch opens the ibias leg, so the receiver's source stops as well. Two NMOS pulls hold vn and vcn at vss and a PMOS pull holds vbp at vdd, so every branch is off. The kick's series NMOS is off and its node k is held at vss. The switches and pulls are minimum-length devices except the input switch, whose 0.5 um length keeps the leakage of the open leg to a few nA.
 
 On release, the 10 uA charges vn to 90% of its final value in 4.7 to 5.1 ns. The 60 uA of the output leg then pulls vbp down against the gate capacitance of the master, the 96 core units and the wire. The core unit current is within 2% of its final value 21 to 27 ns after release over the corners and crossings below. That band corresponds to vbp within about 1% of its final Vsg.
 
@@ -54,7 +57,7 @@ core unit / master unit        0.980   0.966    0.995
 Testbench
 ---------
 
-benches/blocks/bias.sp feeds ibias from a PMOS mirror (w=8u l=2u) whose diode takes an ideal 10 uA, and drives pd and pd_n through two sg13g2_inv_1. The load on vbp is the core's 80-unit tail and the two 8-unit tails of the common-mode amplifier with their drains held at vdd - 0.35 V, and 50 fF of wire. The transient starts from the operating point with pd high, which is the off state of every node. pd is released at 100 ns and asserted again at 1 us, and the run ends at 2 us. A separate operating point with pd low, the dc value of its source, gives the saturation margin.
+benches/blocks/bias.sp feeds ibias from a PMOS mirror (w=8u l=2u) whose diode takes an ideal 10 uA, and drives pd and pd_n through two sg13g2_inv_1. The load on vbp is the core's 80-unit tail and the two 8-unit tails of the common-mode amplifier with their drains held at vdd - 0.35 V, and 50 fF of wire. One second-stage load (w=153.6u l=0.3u) with its drain at 0.45 V, a 1.7 pF cap_cmim to that drain and a power-down pull stand on vcmfb, so the kick has a copy to stop on; they have their own supply. The transient starts from the operating point with pd high, which is the off state of every node. pd is released at 100 ns and asserted again at 1 us, and the run ends at 2 us. A separate operating point with pd low, the dc value of its source, gives the saturation margin.
 
 =============  ===========================================================================================
 Figure         Definition

@@ -14,22 +14,22 @@ Two changes remove most of the race without a delay that times the release.
 Figures
 -------
 
-Before is the circuit of commit cd2263f and after the circuit of commit 776e5f8, both with the extracted core, from ``signoff sim signoff/frivga.toml wakeup --corner tt,ss_cold,ff_hot --at code=0,1,2,3,4,5,6,7``. Lowest and highest are the output common mode after release, and the power-down level is 0.300 V at tt and ss_cold and 0.285 V at ff_hot.
+Before is the circuit of commit cd2263f and after the circuit of commit 103b2bd, which also carries the bias block with a resistor in its input leg and the short common-mode amplifier pair (doc/bias.rst, design review), both with the extracted core, from ``signoff sim signoff/frivga.toml wakeup --corner tt,ss_cold,ff_hot --at code=0,1,2,3,4,5,6,7``. Lowest and highest are the output common mode after release, and the power-down level is 0.300 V at tt and ss_cold and 0.285 V at ff_hot.
 
 =========  ====  ==================  ==================  ==================  ==================
 Corner     Code  Lowest CM (V)       Highest CM (V)      Lowest output (V)   Wake-up (ns)
                  before / after      before / after      before / after      before / after
 =========  ====  ==================  ==================  ==================  ==================
-tt         L3    0.015 / 0.164       0.539 / 0.482       0.006 / 0.098       87.3 / 65.2
-tt         H3    0.000 / 0.110       0.545 / 0.476       0.000 / 0.073       66.6 / 71.3
-ss_cold    L3    0.011 / 0.136       0.530 / 0.502       0.003 / 0.061       94.7 / 72.9
-ss_cold    H0    -0.009 / 0.066      0.533 / 0.462       -0.019 / 0.032      70.5 / 76.5
-ss_cold    H3    -0.005 / 0.064      0.533 / 0.467       -0.009 / 0.042      70.8 / 76.5
-ff_hot     L3    0.024 / 0.193       0.559 / 0.491       0.011 / 0.125       81.9 / 71.3
-ff_hot     H3    0.006 / 0.152       0.556 / 0.514       0.005 / 0.102       62.9 / 56.4
+tt         L3    0.015 / 0.164       0.539 / 0.490       0.006 / 0.101       87.3 / 63.2
+tt         H3    0.000 / 0.110       0.545 / 0.486       0.000 / 0.073       66.6 / 68.7
+ss_cold    L3    0.011 / 0.136       0.530 / 0.504       0.003 / 0.063       94.7 / 71.6
+ss_cold    H0    -0.009 / 0.068      0.533 / 0.463       -0.019 / 0.032      70.5 / 74.1
+ss_cold    H3    -0.005 / 0.065      0.533 / 0.469       -0.009 / 0.042      70.8 / 73.8
+ff_hot     L3    0.024 / 0.193       0.559 / 0.500       0.011 / 0.127       81.9 / 68.7
+ff_hot     H3    0.006 / 0.150       0.556 / 0.513       0.005 / 0.103       62.9 / 52.5
 =========  ====  ==================  ==================  ==================  ==================
 
-The longest wake-up fell from 94.7 ns to 76.5 ns, and it now comes from a smooth approach rather than a graze of the band by a slow ring. The overshoot stays under 0.515 V at every code and corner. The dip is 0.13 to 0.19 V deep at tt and ff_hot and 0.16 to 0.24 V at ss_cold, against 0.26 to 0.31 V before.
+The longest wake-up fell from 94.7 ns to 74.1 ns, and it now comes from a smooth approach rather than a graze of the band by a slow ring. The overshoot stays under 0.515 V at every code and corner. The dip is 0.13 to 0.19 V deep at tt and ff_hot and 0.16 to 0.24 V at ss_cold, against 0.26 to 0.31 V before. The kick alone, on the circuit of commit 776e5f8, gave within 3 ns of these figures (worst 76.5 ns).
 
 Under mismatch, 16 samples at ss_cold (``signoff sim signoff/frivga.toml wakeup --corner ss_cold --at code=3,7 --samples 16 --seed 1``, commit 387df00, the same circuit) settle to their own final values in 72.4 to 74.7 ns at L3 and 75.5 to 77.4 ns at H3, with the lowest common mode 0.132 to 0.138 V and 0.061 to 0.068 V. Their final values still miss the 2% check in 9 and 14 of the 16 samples, from the input offset (signoff/pending, final_dm_band_under_mismatch). The 200-sample sweeps of ``make mc MC_SET=wakeup`` have not been run on this circuit.
 
@@ -41,7 +41,7 @@ The remaining dip comes when the drivers turn on, about 20 ns after release. The
 Attempts
 --------
 
-Each attempt was simulated in hand-run decks on a scratch copy of the schematic core (not the extracted one), with the wakeup bench's fixture, at tt, ss_cold and ff_hot and at L3 and H3. Figures are the lowest output common mode after release and the wake-up time.
+Each attempt was simulated in hand-run decks on a scratch copy of the schematic core (not the extracted one), with the wakeup bench's fixture, at tt, ss_cold and ff_hot and at L3 and H3. Figures are the lowest output common mode after release and the wake-up time. Steps 1 and 2 were made before the kick, steps 3 to 9 on the circuit of commit cd2263f.
 
 ======  ================================================================  ============================================================
 Step    Change                                                            Result
@@ -63,6 +63,8 @@ Step    Change                                                            Result
 8       stop point of the kick raised to 32 and 64 uA of load current     lowest CM 0.082 and 0.089 V at ss_cold and H3, against 0.073 V
                                                                           for the kept kick on the same copy, and overshoot to 0.546 V
                                                                           at tt and H3 with 64 uA
+9       error amplifier tails twice and four times as wide, beside the    lowest CM 0.099 and 0.107 V at ss_cold and H3, wake-up 83 to
+        kept kick                                                         88 ns there, final common mode 1.3 to 1.9 mV further off vocm
 ======  ================================================================  ============================================================
 
 The kick of 4 um at l=0.13 um with the 16 uA stop point was kept. The mends left are inside the drawn core: a first-stage common mode that does not overshoot (for example a capacitor across each sense resistor, which loads the second pole) or a share of the loads whose gate is held near threshold in the same way as vcmfb. Both change frivga_core's layout and are left for its next layout change.
