@@ -130,10 +130,13 @@ crossings: $(VENV)/ready cells/frivga_ctrl.sp $(CORE_GDS)
 	$(PYTHON) -m frivga.crossings run --jobs $(JOBS) $(CROSSINGS)
 	$(PYTHON) -m frivga.crossings report
 
-# mismatch sweeps with fixed seeds, written to doc/mc.rst; not run by CI
+# mismatch sweeps with fixed seeds, written to doc/mc.rst; a set of benches writes its own record,
+# doc/mc_SET.rst with its histograms in doc/img/mc_SET, so the whole record is not replaced by part of it
+comma := ,
+mc_record = $(if $(MC_SET),--doc doc/mc_$(subst $(comma),_,$(MC_SET)).rst --images doc/img/mc_$(subst $(comma),_,$(MC_SET)))
 mc: $(VENV)/ready cells/frivga_ctrl.sp $(CORE_GDS)
 	$(PYTHON) -m frivga.mc run --seed $(MC_SEED) --cores $(MC_CORES) $(if $(MC_SAMPLES),--samples $(MC_SAMPLES)) $(if $(MC_CORNER),--corner $(MC_CORNER)) $(if $(MC_SET),--set $(MC_SET))
-	$(PYTHON) -m frivga.mc report
+	$(PYTHON) -m frivga.mc report $(mc_record)
 
 .PHONY: model model-params gain-table two-tone
 

@@ -3,6 +3,7 @@
 import argparse
 import json
 import math
+import os
 import re
 import shlex
 import statistics
@@ -420,7 +421,8 @@ def write(result, doc, images, lead):
     pictures = []
     for file_name, bench, figure_name in histograms(result, images):
         names = " and ".join(sweep.name for sweep, samples in result["samples"] if sweep.bench == bench and 7 in samples)
-        pictures.append(f".. figure:: img/{file_name}\n\n   {figure_name} at H3 from {names}.\n")
+        picture = os.path.relpath(Path(images) / file_name, Path(doc).parent)
+        pictures.append(f".. figure:: {picture}\n\n   {figure_name} at H3 from {names}.\n")
     parts.append(section("Histograms", "\n".join(pictures)))
 
     Path(doc).write_text("\n".join(parts))
