@@ -69,9 +69,9 @@ Code   Name   Gain   Tap    Compensation
 Power-down and wake-up
 ----------------------
 
-With pd high every current source is off, the ibias leg is open and the supply current is under 2 uA at ff_hot (1.61 uA). The control logic holds code L0 with both Miller capacitor switches open while pd is asserted, whatever range and step are, so every select line is defined in power-down. After pd is released the selects move to the code of range and step, a kick in the bias block brings the second-stage loads to their threshold, and the outputs settle within 1% of their final values in at most 76.5 ns (H codes at ss_cold), 72.9 ns at L3 at ss_cold and 56.4 to 71.3 ns at tt and ff_hot, on the extracted core (``signoff sim signoff/frivga.toml wakeup``, commit 776e5f8). Range and step are static pins and must be set before pd is released.
+With pd high every current source is off, the ibias leg is open and the supply current is under 2 uA at ff_hot (1.62 uA). The control logic holds code L0 with both Miller capacitor switches open while pd is asserted, whatever range and step are, so every select line is defined in power-down. After pd is released the selects move to the code of range and step, a kick in the bias block brings the second-stage loads to their threshold, and the outputs settle within 1% of their final values in at most 74.1 ns (H0 at ss_cold), 71.6 ns at L3 at ss_cold and 52.4 to 68.7 ns at tt and ff_hot, on the extracted core (``signoff run signoff/frivga.toml``, commit 103b2bd). Range and step are static pins and must be set before pd is released.
 
-In power-down the outputs rest near 0.30 V, the input common mode, through the ladders. While waking they dip when the drivers turn on, about 20 ns after release, to a lowest common mode of 0.064 V and a lowest single output of 0.032 V at ss_cold and the H codes (0.11 V and 0.064 V at tt), and the common mode stays under 0.515 V at every code and corner (doc/notes/wakeup_dip.rst, same run). A receiver must ignore the first 100 ns after release.
+In power-down the outputs rest near 0.30 V, the input common mode, through the ladders. While waking they dip when the drivers turn on, about 20 ns after release, to a lowest common mode of 0.065 V and a lowest single output of 0.032 V at ss_cold and the H codes (0.11 V and 0.064 V at tt), and the common mode stays under 0.515 V at every code and corner (doc/notes/wakeup_dip.rst, same run). A receiver must ignore the first 100 ns after release.
 
 With pd low during a 1 us supply ramp, the outputs stand within 1% of their final values by the end of the ramp at every code and corner.
 
@@ -204,15 +204,11 @@ Every binding row of the specification is met at every corner. These figures are
      - doc/mc.rst, signoff/pending
    * - wake-up to 1%
      - 60 ns
-     - 76.5 ns (ss_cold, H codes)
+     - 74.1 ns (ss_cold, H0)
      - doc/notes/wakeup_dip.rst, signoff/pending
    * - output common mode after release
      - at most 0.15 V below the power-down level, no output below 0.1 V
-     - 0.236 V below, lowest output 0.032 V (ss_cold, H codes)
+     - 0.235 V below, lowest output 0.032 V (ss_cold, H codes)
      - doc/notes/wakeup_dip.rst, signoff/pending
-   * - saturation margin, Vds - Vdsat
-     - 30 mV
-     - -29.9 mV in the bias input mirror (ff, bcs, 1.08 V, 85 C), -7.5 mV in the common-mode amplifier's tail (ss_cold)
-     - signoff/pending
 
 The noise stretch row (15 nV/rtHz at 10 MHz and 18 dB) is met. Its figure comes from .noise.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of frivga was reviewed before design work by reviewers who had only the specification and the plan, and a second reading of the plan added one case. The first circuit as built was reviewed again, which added the findings from the bandwidth at the hot slow crossing on. The built circuit was read once more against its records, and the plan of the next release was reviewed too. This table holds every fault they showed, how the circuit answers it and the row or run that covers it. Unless a line names another command, figures come from ``signoff run signoff/frivga.toml`` with frivga_core extracted from its layout and the bias block, the ladders and the logic as schematics (doc/notes/extraction.rst).
+The plan of frivga was reviewed before design work by reviewers who had only the specification and the plan, and a second reading of the plan added one case. The first circuit as built was reviewed again, which added the findings from the bandwidth at the hot slow crossing on. The built circuit was read once more against its records, and the plan of the next release was reviewed too. This table holds every fault they showed, how the circuit answers it and the row or run that covers it. Unless a line names another command, figures come from ``signoff run signoff/frivga.toml`` (rows of the built circuit's review: commit 103b2bd) with frivga_core extracted from its layout and the bias block, the ladders and the logic as schematics (doc/notes/extraction.rst).
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The plan of frivga was reviewed before design work by reviewers who had only the
      - tt, H0 and L0: pair capacitance with the ladder's Thevenin resistance puts a pole at 80 to 150 MHz, phase margin 39 to 52 deg
      - serious
      - Pair of w=160u l=0.2u. Tap gates with the PMOS half at minimum and a 6 um NMOS half, since a 2 um one left 1.3 kohm at ss_cold and cut the H3 bandwidth to 29 MHz. Lead capacitors Cf_H of 54 fF and Cf_L of 144 fF, switched at the summing node. Cf_H is kept below Cf R_above = C_sum (Rs + R_below) because its pole with R_above sets the H3 bandwidth.
-     - phase_margin_dm: worst 60.6 deg (ff_hot, H0). bandwidth_18db: worst 54.3 MHz (ss_cold). Summing node at L0 132 fF at ss_cold and 135 fF at tt, 138 fF at tt and H0 on the first circuit (``signoff sim signoff/frivga.toml core_op``), with 15.3 fF of drawn wiring on sum_p against the 20 fF estimated
+     - phase_margin_dm: worst 60.6 deg (ff_hot, H0). bandwidth_18db: worst 53.9 MHz (ss_cold). Summing node at L0 132 fF at ss_cold and 135 fF at tt, 138 fF at tt and H0 on the first circuit (``signoff sim signoff/frivga.toml core_op``), with 15.3 fF of drawn wiring on sum_p against the 20 fF estimated
    * - Transmission-gate Cc switches with a dead band
      - ss_cold, H3, 400 mVppd at 10 MHz: 0.15 to 6 kohm over the swing, HD3 of -44 to -49 dBc
      - serious
@@ -36,7 +36,7 @@ The plan of frivga was reviewed before design work by reviewers who had only the
      - ff_hot, pd asserted: 10.3 uA against 5 uA
      - serious
      - The ibias leg opens through a PMOS switch in power-down. The benches hang the ibias source from vdd through a kit PMOS mirror.
-     - power_down_current: 1.68 uA at ff_hot
+     - power_down_current: 1.62 uA at ff_hot
    * - Logic slack rows with no constrained path
      - the combinational logic has no clock, so slack is infinite or a sentinel
      - moderate
@@ -51,7 +51,7 @@ The plan of frivga was reviewed before design work by reviewers who had only the
      - a 10% change of the second-stage current needs 17 mV of common-mode error, 3.7% of vocm
      - serious
      - The error amplifier has a high-impedance output: a PMOS pair (w=64u l=1u) with two tails and 0.45 kohm between them, three mirrors onto vcmfb, and Miller capacitors of 0.86 pF from vcmfb to each output. It compares the outputs' midpoint with vocm directly and can still pull vcmfb to vdd.
-     - output_cm_dc: 0.4490 to 0.4501 V over the eight codes at the three corners. phase_margin_cm: worst 59.1 deg (ff_hot, L3)
+     - output_cm_dc: 0.4490 to 0.4501 V over the eight codes at the three corners. phase_margin_cm: worst 57.7 deg (ff_hot, L3)
    * - Bandwidth at ss, 1.08 V and 85 C under 40 MHz on the schematic (first circuit)
      - 39.3 MHz at H3 with ss transistors and wcs passives, while the differential margin there was 92 to 94 deg
      - serious
@@ -86,27 +86,27 @@ The plan of frivga was reviewed before design work by reviewers who had only the
      - ss_cold and L3: the common mode grazes the 1% band at 192.7 ns, 94.7 ns after release; nine mismatch samples read 93.2 to 99.2 ns
      - serious
      - A kick in frivga_bias pulls vcmfb down at release until a copy of one second-stage load conducts 16 uA, so the loads stand at their threshold when the drivers turn on. Both Cc selects are low in power-down. make mc sweeps wake-up at L3 and H3.
-     - wakeup: worst 76.5 ns (ss_cold, H codes), from a smooth approach (``signoff sim ... wakeup``, commit 776e5f8). Own row wakeup_60ns missed at tt and ss_cold, in signoff/pending with eight attempts. make mc MC_SET=wakeup not yet run on this circuit (signoff/pending)
+     - wakeup: worst 74.1 ns (ss_cold, H0), from a smooth approach. Own row wakeup_60ns missed at tt and ss_cold, in signoff/pending with nine attempts (doc/notes/wakeup_dip.rst). Wake-up at L3 and H3 over 200 samples at ss_cold: doc/mc_wakeup.rst
    * - Wake-up dip deeper than recorded (built circuit)
      - common mode -9 mV at ss_cold and H0, one output 19 mV below vss, overshoot to 0.559 V at ff_hot and L3
      - serious
      - The kick above. The wakeup bench prints the power-down level, the lowest and highest common mode after release, its drop, its range from its first entry into 0.35 to 0.55 V, and the lowest output (frivga/excursion.py).
-     - wakeup_cm_max met (worst 0.514 V, ff_hot, H codes). wakeup_cm_drop (worst 0.236 V), wakeup_cm_window_low (worst 0.064 V) and wakeup_out_min (worst 0.032 V), all at ss_cold and the H codes, stand in signoff/pending
+     - wakeup_cm_max met (worst 0.513 V, ff_hot, H codes). wakeup_cm_drop (worst 0.235 V), wakeup_cm_window_low (worst 0.065 V) and wakeup_out_min (worst 0.032 V), all at ss_cold and the H codes, stand in signoff/pending
    * - Final-value band fails under mismatch at every code (built circuit)
      - nine samples at ss_cold and L3: five outside the 2% check, sigma 5.8 mV, the 1.15 mV input offset times a noise gain of 3.8
      - serious
      - None in this release. The remedy is an offset trim or an auto-zero, not more pair area, which costs the H0 margin.
-     - signoff/pending final_dm_band_under_mismatch, with the codes swept; make mc at L3 and H3 (not yet run on this circuit)
+     - signoff/pending final_dm_band_under_mismatch, with the codes swept; doc/mc_wakeup.rst at L3 and H3
    * - Devices out of saturation at 1.08 V (built circuit)
      - common-mode amplifier tails 7 mV below Vdsat at ss_cold, bias output mirror 8 mV below at the hot slow crossing
      - moderate
-     - core_op and the bias bench print the least Vds - Vdsat over the signal and bias paths and name its device. Not mended in this release.
-     - saturation_margin in signoff/pending: bias input mirror -29.9 mV at ff, bcs, 1.08 V, 85 C; common-mode amplifier tail -7.5 mV at ss_cold
+     - core_op and the bias bench print the least Vds - Vdsat over the signal and bias paths and name its device. The bias block's input leg takes an rppd in place of its cascode (doc/bias.rst), and the common-mode amplifier's pair is short and wide (w=128u l=0.5u) with 2 kohm between the sources, so its tails keep their headroom.
+     - core_op at L0 and H3 (``--schematic``): least margin 43.3 mV at ss_cold (common-mode amplifier tail), 77.6 mV at tt, 47.3 mV at ff_hot, commit 103b2bd; the crossings in doc/crossings.rst. phase_margin_cm worst 57.7 deg (ff_hot, L3)
    * - Crossings at the wrong codes (built circuit)
      - loop_cm at ff, bcs, 1.32 V, -20 C and L3 reads 52.6 deg, lower than any recorded figure
      - moderate
      - make crossings runs loop_dm, loop_cm and wakeup at every code and the rail start at L0.
-     - doc/crossings.rst, not yet run on this circuit (signoff/pending crossings_every_code)
+     - doc/crossings.rst
    * - Model wake-up from the bias block alone (built circuit)
      - the model reaches 1% in about 29 ns against 62 to 95 ns on the transistors
      - moderate

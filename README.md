@@ -1,6 +1,6 @@
 # frivga
 
-frivga is a closed-loop fully differential variable-gain amplifier for the burst-mode receive path of an optical link, built on IHP SG13G2 with sg13_lv MOS, rppd and cap_cmim at 1.2 V. It covers 0 to 18 dB in 3 dB steps over two ranges (L from 0 to 9 dB, H from 9 to 18 dB), reaches 54 MHz of closed-loop bandwidth at 18 dB at the slowest sign-off corner on the extracted core (47 MHz at ss, 1.08 V and 85 C), and wakes from power-down in under 77 ns, so it can be powered down between bursts. A Verilog-A model fitted from block simulations, the control logic's self-checking bench and reset test, and its routed layout come with it.
+frivga is a closed-loop fully differential variable-gain amplifier for the burst-mode receive path of an optical link, built on IHP SG13G2 with sg13_lv MOS, rppd and cap_cmim at 1.2 V. It covers 0 to 18 dB in 3 dB steps over two ranges (L from 0 to 9 dB, H from 9 to 18 dB), reaches 54 MHz of closed-loop bandwidth at 18 dB at the slowest sign-off corner on the extracted core (47 MHz at ss, 1.08 V and 85 C), and wakes from power-down in under 75 ns, so it can be powered down between bursts. A Verilog-A model fitted from block simulations, the control logic's self-checking bench and reset test, and its routed layout come with it.
 
 ```
           50R   ladder P (rppd, taps t0 ... t18)
@@ -29,50 +29,48 @@ The selected tap reaches the OTA input through a transmission gate at the virtua
 
 Every figure below is the worst over the corners its row names: tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C, res and cap wcs) and ff_hot (1.32 V, 85 C, res and cap bcs). "Extracted" means that frivga_core (ota1, ota2 and the common-mode amplifier) is simulated as Magic extracts it from the drawn layout, with the bias block, the ladders and the control logic as schematics (kit transistors, rppd and cap_cmim with junction areas and their own wire estimates, the logic as the kit's cell netlists). signoff prints such rows as "met on the schematic", because the bias and ladder have no layout. "Model" rows compare the Verilog-A model, fitted from block simulations of the same cells at the same corner, with the transistors. The datasheet's table of characteristics (doc/characteristics.rst) gives min, typ and max of every row from run (a).
 
-Runs: (e) `signoff sim signoff/frivga.toml wakeup --corner tt,ss_cold,ff_hot --at code=0,1,2,3,4,5,6,7` on commit 776e5f8, the circuit with the wake-up kick (doc/notes/wakeup_dip.rst); (f) `signoff sim signoff/frivga.toml power --corner ff_hot,tt` on commit e09be5e, the same circuit; (g) `signoff sim signoff/frivga.toml rail --corner ss_cold,tt --at code=0` on commit 387df00, the same circuit (67.1 ns at tt); (a) `signoff run --release signoff/frivga.toml`, whole, on commit 33909b6, SIGNOFF PASS, before the wake-up kick; (b) `signoff run --release signoff/core.toml` on commit 5f89ed7, whose core is that of 33909b6, SIGNOFF PASS; (c) `make crossings`, doc/crossings.rst; (d) `make mc`, doc/mc.rst. Every other row's figure is from (a), before the wake-up kick and before power-down held both Cc selects low; the CI run of each commit judges all of them again. Runs (c) and (d) were made before power-down forced code L0 ahead of the decode, and neither was run again on the circuit with the kick (signoff/pending). After that change the wakeup and startup benches were run again at every code and corner (`signoff sim signoff/frivga.toml wakeup startup --corner tt,ss_cold,ff_hot`), and the longest wake-up moved from 94.66 to 94.72 ns.
+Runs: (a) `signoff run signoff/frivga.toml`, whole, on commit 103b2bd, SIGNOFF OPEN with the four wake-up rows below in signoff/pending and every other row met; (b) `signoff run signoff/core.toml` on commit 4622e2b, whose circuit is that of 103b2bd, SIGNOFF PASS; (c) `make crossings`, doc/crossings.rst; (d) `make mc`, doc/mc.rst for the whole set of sweeps and doc/mc_wakeup.rst for the wake-up sweeps at L3 and H3. Runs (c) and (d) name the commits they ran on.
 
 | Row | Limit | Worst | Where | Source | Run | Status |
 |---|---|---|---|---|---|---|
-| bandwidth_18db | at least 40 MHz | 54.27 MHz | ss_cold, H3 | extracted | (a), (b) | met |
-| bandwidth_18db_stretch | at least 60 MHz | 54.27 MHz | ss_cold, H3 | extracted | (a) | missed (stretch, gates nothing) |
-| bandwidth_18db_hot_low_supply (own row) | at least 40 MHz | 46.65 MHz | ss, wcs, 1.08 V, 85 C, H3 | extracted | (a) | met |
+| bandwidth_18db | at least 40 MHz | 53.89 MHz | ss_cold, H3 | extracted | (a), (b) | met |
+| bandwidth_18db_stretch | at least 60 MHz | 53.89 MHz | ss_cold, H3 | extracted | (a) | missed (stretch, gates nothing) |
+| bandwidth_18db_hot_low_supply (own row) | at least 40 MHz | 46.78 MHz | ss, wcs, 1.08 V, 85 C, H3 | extracted | (a) | met |
 | phase_margin_dm | at least 55 deg | 60.6 deg | ff_hot, H0 | extracted | (a) | met |
-| phase_margin_cm | at least 50 deg | 59.1 deg | ff_hot, L3 | extracted | (a) | met |
-| wakeup | at most 100 ns | 76.5 ns | ss_cold, H codes | extracted | (e) | met |
-| wakeup_60ns (own row) | at most 60 ns | 76.5 ns | ss_cold, H codes | extracted | (e) | missed, pending (56.4 ns at ff_hot, H codes) |
-| wakeup_cm_drop (own row) | at most 0.15 V below the power-down level | 0.236 V | ss_cold, H3 | extracted | (e) | missed, pending |
-| wakeup_cm_max (own row) | at most 0.55 V | 0.514 V | ff_hot, H3 | extracted | (e) | met |
-| wakeup_cm_window_low, wakeup_cm_window_high (own rows) | 0.35 to 0.55 V from the first entry on | 0.064 to 0.514 V | ss_cold, H3; ff_hot, H3 | extracted | (e) | low side missed, pending |
-| wakeup_out_min (own row) | at least 0.1 V | 0.032 V | ss_cold, H0 | extracted | (e) | missed, pending |
-| power_down_current_3ua (own row) | at most 3 uA | 1.61 uA | ff_hot | extracted | (f) | met |
-| rail_start (own row) | at most 1000 ns | 82.5 ns | ss_cold, L0, both outputs started at vdd | extracted | (g) | met |
-| startup | at most 1000 ns | 0.06 ns | ff_hot, L0 | extracted | (a) | met (settled by the end of the supply ramp) |
-| gain_error | within 0.3 dB | 0.074 dB | ss_cold, H3 | extracted | (a) | met |
-| gain_mismatch | sigma at most 0.0666 dB | 0.025 dB | tt, H3, 30 samples | extracted | (a) | met |
+| phase_margin_cm | at least 50 deg | 57.7 deg | ff_hot, L3 | extracted | (a) | met |
+| wakeup | at most 100 ns | 74.1 ns | ss_cold, H0 | extracted | (a) | met |
+| wakeup_60ns (own row) | at most 60 ns | 74.1 ns | ss_cold, H0 | extracted | (a) | missed, pending (52.4 ns at ff_hot, H codes) |
+| wakeup_cm_drop (own row) | at most 0.15 V below the power-down level | 0.235 V | ss_cold, H3 | extracted | (a) | missed, pending |
+| wakeup_cm_max (own row) | at most 0.55 V | 0.513 V | ff_hot, H3 | extracted | (a) | met |
+| wakeup_cm_window_low, wakeup_cm_window_high (own rows) | 0.35 to 0.55 V from the first entry on | 0.065 to 0.513 V | ss_cold, H3; ff_hot, H3 | extracted | (a) | low side missed, pending |
+| wakeup_out_min (own row) | at least 0.1 V | 0.032 V | ss_cold, H0 | extracted | (a) | missed, pending |
+| rail_start (own row) | at most 1000 ns | 84.0 ns | ss_cold, L0, both outputs started at vdd | extracted | (a) | met |
+| startup | at most 1000 ns | 0.43 ns | ff_hot, L0 | extracted | (a) | met (settled by the end of the supply ramp) |
+| gain_error | within 0.3 dB | 0.075 dB | ss_cold, H3 | extracted | (a) | met |
+| gain_mismatch | sigma at most 0.0666 dB | 0.023 dB | tt, H3, 30 samples | extracted | (a) | met |
 | hd3 | at most -50 dBc | -76.0 dBc | ss_cold, H3 | extracted | (a) | met |
-| power_active | at most 4 mW | 2.62 mW | tt | extracted | (a) | met |
-| power_down_current | at most 5 uA | 1.68 uA | ff_hot | extracted | (a) | met |
-| noise_stretch | at most 15 nV/rtHz | 10.45 nV/rtHz | ff_hot, H3 | extracted | (a) | met (stretch), from .noise |
+| power_active | at most 4 mW | 2.64 mW | tt | extracted | (a) | met |
+| power_down_current | at most 5 uA | 1.62 uA | ff_hot | extracted | (a) | met |
+| power_down_current_3ua (own row) | at most 3 uA | 1.62 uA | ff_hot | extracted | (a) | met |
+| noise_stretch | at most 15 nV/rtHz | 10.43 nV/rtHz | ff_hot, H3 | extracted | (a) | met (stretch), from .noise |
 | function_typical | within 0.3 dB | 0.019 dB | tt | extracted | (a) | met |
 | function_corners | within 0.3 dB | 0.073 dB | ss_cold, H3 | extracted | (a) | met |
 | output_cm_dc (own row) | 0.4455 to 0.4545 V | 0.4490 V | ss_cold, H3 | extracted | (a) | met (read from the wakeup runs) |
-| model_bandwidth | within 10% | -0.91% | tt, H3 | model against extracted | (a) | met (-0.49% at ss_cold, -0.81% at ff_hot) |
-| model_bw (own row) | at least 40 MHz | 54.01 MHz | ss_cold, H3 | model | (a) | met |
+| model_bandwidth | within 10% | -0.90% | tt, H3 | model against extracted | (a) | met (-0.46% to -0.90% over the corners) |
+| model_bw (own row) | at least 40 MHz | 53.64 MHz | ss_cold, H3 | model | (a) | met |
 | logic_bench | 0 failures | 0 of 32 checks | | RTL around the model | (a) | met |
 | logic_reset | 0 unknown outputs | 0 of 40 | | RTL and mapped netlist in Icarus | (a) | met |
-| logic_setup_slack | at least 0 ns | 4.48 ns | slow Liberty, pd to cc_high | routed logic | (a) | met |
-| logic_hold_slack | at least 0 ns | 4.16 ns | fast Liberty, pd to power_down | routed logic | (a) | met |
+| logic_setup_slack | at least 0 ns | 4.52 ns | slow Liberty | routed logic | (a) | met |
+| logic_hold_slack | at least 0 ns | 4.16 ns | fast Liberty | routed logic | (a) | met |
 | logic_route | 0 violations | 0 | | routed logic | (a) | met |
-| drc, lvs, pex of frivga_core | clean, match | 0 errors, match; 32162 um2 | | layout | (b) | passed |
+| drc, lvs, pex of frivga_core | clean, match | 0 errors, match; 33250 um2 | | layout | (b) | passed |
 | planted faults | each caught | 3 of 3 in (a), 1 of 1 in (b) | | | (a), (b) | passed |
 
-The planted faults are patches that the sign-off applies to a copy: the H2 and H3 tap switches exchanged in the ladder (caught by gain_error, 3.07 dB), Cc_H drawn and netlisted with the size of Cc_L (caught by model_bw, 23.0 to 27.2 MHz), the two step bits exchanged in the RTL (caught by logic_bench, 8 failures), and a Miller plate of the common-mode amplifier on the wrong output in the layout (caught by lvs in (b)).
+The planted faults are patches that the sign-off applies to a copy: the H2 and H3 tap switches exchanged in the ladder (caught by gain_error, 3.07 dB), Cc_H drawn and netlisted with the size of Cc_L (caught by model_bw, 22.8 to 27.5 MHz), the two step bits exchanged in the RTL (caught by logic_bench, 8 failures), and a Miller plate of the common-mode amplifier on the wrong output in the layout (caught by lvs in (b)).
 
-The extracted figures against the schematic ones, corner by corner, are in doc/notes/extraction.rst. Figures that the sign-off's three corners do not show, and that stay unmet after three recorded attempts, stand in signoff/pending with their best figures: the start-up band at H3 at one crossing and its spread over the corners (doc/notes/startup_h3.rst), the final differential output under mismatch (doc/notes/common_mode_mismatch.rst, doc/mc.rst), the final common mode of one mismatch sample (doc/mc.rst), and the wake-up dip (doc/notes/wakeup_dip.rst).
+The extracted figures against the schematic ones, corner by corner, are in doc/notes/extraction.rst (runs of the circuit before the wake-up kick). Figures that stay unmet stand in signoff/pending with their best figures and attempts: the wake-up rows (doc/notes/wakeup_dip.rst), the start-up band at H3 at one crossing and its spread over the corners (doc/notes/startup_h3.rst), the final differential output under mismatch (doc/notes/common_mode_mismatch.rst, doc/mc.rst, doc/mc_wakeup.rst) and the final common mode of one mismatch sample (doc/mc.rst).
 
-Run (a) took 14.5 min on 8 cores (spec 784 s, faults 87 s), with the machine to itself. Run (c) took 764 s in 8 single-core jobs with the machine to itself. Run (d) took 8731 s on 8 cores; for about 4 minutes of it a fresh-clone `make test` and `make sim` ran beside it at the lowest priority.
-
-Under mismatch, run (d) on the extracted core: gain_mismatch reads 0.0207 dB at tt and 0.0208 dB at ss_cold at H3 over 200 samples; the final differential output at H3 has a sigma of 10.2 mV (1.15 mV at the input) and the final common mode 1.48 to 1.50 mV; the wake-up, timed to within 1% of each sample's own final values, takes 63.9 to 74.5 ns; the differential margin at H0 at ss_cold is 71.1 to 73.0 deg over 50 samples. 165 and 175 of the 200 start-up samples and 134 and 138 of the 200 wake-up samples at tt and ss_cold end outside their final-value band, and one sample ends outside output_cm_dc (signoff/pending). In run (c) the lowest bandwidth at H3 is 46.65 MHz, at ss transistors with wcs passives, 1.08 V and 85 C, and the only missed figure is the start-up at H3 at ff transistors with bcs passives, 1.08 V and 85 C.
+Run (a) took 15 min on 8 cores (spec 806 s, faults 92 s), with the machine to itself. doc/mc.rst holds the sweeps of gain, start-up, the differential loop and HD3 of commit 7ec1b29, made before the wake-up kick; its wake-up sweeps at H3 are superseded by doc/mc_wakeup.rst.
 
 The model's records: doc/model_gain_table.rst compares the model's bandwidth with the transistors' at every code and corner (within 3.5%), and doc/model_two_tone.rst holds its two-tone record at every code and its third harmonic at H3 against the transistors'. At 10 MHz the model's third harmonic reads 7 to 14 dB below the transistors', so its two-tone figures are optimistic there.
 
