@@ -9,7 +9,7 @@ frivga_core (ota1, ota2 and the common-mode amplifier, flattened) is drawn by la
 Floorplan
 ---------
 
-The core is a single column of device rows, 136 x 236.5 um, with a wiring channel between every two rows. The stages follow the signal from top to bottom, so the summing nodes, the first-stage outputs and the outputs each lie in one channel between the rows they join. The differential halves are mirrored about the vertical axis.
+The core is a single column of device rows, 136 x 244.5 um, with a wiring channel between every two rows. The stages follow the signal from top to bottom, so the summing nodes, the first-stage outputs and the outputs each lie in one channel between the rows they join. The differential halves are mirrored about the vertical axis.
 
 .. list-table::
    :header-rows: 1
@@ -81,7 +81,7 @@ The parts of a device are parallel copies, and the bars of a resistor are in ser
 Results
 -------
 
-From ``signoff run signoff/core.toml``, which passed on the final sizes:
+From ``signoff run signoff/core.toml`` on commit 4622e2b, which passed with the common-mode amplifier's pair at w=128u l=0.5u and its 2 kohm degeneration bar:
 
 .. list-table::
    :header-rows: 1
@@ -93,19 +93,19 @@ From ``signoff run signoff/core.toml``, which passed on the final sizes:
    * - lvs
      - match
    * - frivga_core.area_um2
-     - 32162
+     - 33250
    * - frivga_core.wiring_fF
-     - 1185.5
+     - 1201.7
    * - bandwidth_18db at tt
-     - 63.25 MHz
+     - 63.48 MHz
    * - bandwidth_18db at ss_cold
-     - 54.27 MHz (limit 40 MHz)
+     - 53.89 MHz (limit 40 MHz)
    * - bandwidth_18db at ff_hot
-     - 70.68 MHz
+     - 71.51 MHz
 
-The same bench on the schematic cells, which have no wire estimates (``signoff sim signoff/core.toml ac --corner tt,ss_cold,ff_hot --schematic``), gives 64.26, 55.01 and 72.02 MHz, so the drawn wiring costs 1.3 to 1.9% of bandwidth. The comparison of every loop and the wake-up is in extraction.rst.
+On the layout of commit 6271621, with the earlier pair, the same bench on the schematic cells, which have no wire estimates (``signoff sim signoff/core.toml ac --corner tt,ss_cold,ff_hot --schematic``), gave 64.26, 55.01 and 72.02 MHz against 63.25, 54.27 and 70.68 MHz extracted, so the drawn wiring cost 1.3 to 1.9% of bandwidth. The comparison of every loop and the wake-up is in extraction.rst.
 
-Wiring capacitance of the signal nets, each net's total to every other net, read from the netlist that the run above extracted (build/signoff/core/netlists/frivga_core.spice):
+Wiring capacitance of the signal nets, each net's total to every other net, read from the netlist that ``signoff run signoff/core.toml`` extracted on commit 6271621 (build/signoff/core/netlists/frivga_core.spice). The wider pair changed the common-mode amplifier's pair row and not the signal nets' tracks, and these figures were not read again:
 
 .. list-table::
    :header-rows: 1
