@@ -113,11 +113,12 @@ signoff: $(VENV)/ready $(CORE_GDS)
 signoff-core: $(VENV)/ready $(CORE_GDS)
 	signoff run signoff/core.toml
 
-# datasheet curves at tt, drawn from the runs made here
+# datasheet curves at tt, drawn from the runs made here. signoff sim exits 1 when a row is missed,
+# which a curve still shows; a run that left no raw file stops frivga.plots
 plots: $(VENV)/ready cells/frivga_ctrl.sp $(CORE_GDS) layout-image
-	signoff sim signoff/frivga.toml ac --corner tt --at code=0,1,2,3,4,5,6,7
-	signoff sim signoff/frivga.toml wakeup --corner tt --at code=7
-	signoff sim signoff/frivga.toml loop_dm --corner tt --at code=4,7
+	signoff sim signoff/frivga.toml ac --corner tt --at code=0,1,2,3,4,5,6,7 || test $$? -eq 1
+	signoff sim signoff/frivga.toml wakeup --corner tt --at code=7 || test $$? -eq 1
+	signoff sim signoff/frivga.toml loop_dm --corner tt --at code=4,7 || test $$? -eq 1
 	$(PYTHON) -m frivga.plots --out doc/img
 
 # table of electrical characteristics from the last signoff run of frivga.toml; RUN names that run

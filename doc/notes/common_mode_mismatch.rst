@@ -3,7 +3,7 @@ Output common mode under mismatch
 
 Over 24 mismatch samples at ss_cold and H3 the final common mode spread from 0.427 to 0.461 V, a sigma of 7.2 mV against the start-up band of 4.5 mV (``signoff sim signoff/frivga.toml wakeup startup --corner ss_cold --at code=7 --samples 24 --seed 11`` on the cells before the change). The error amplifier compared a 0.6 divider of the outputs with the same divider of vocm, through 2.5 kohm of degeneration and three mirrors of 16, 16 and 2.55 um2. A current offset of the mirrors needed about 3.7 mV at the divided inputs, or 6 mV at the outputs. The reference network also drew 4.1 to 4.9 uA from vocm through the receiver's 1 kohm.
 
-The amplifier now compares the outputs with vocm directly. The sense is two 40 kohm bars with their bypass capacitors, and vocm goes to a pair gate, so the pin carries no current and the divider's gain of 0.6 is gone. The pair is w=64u l=1u, long enough for a low threshold, which leaves 0.12 V across the tails at ss_cold (``signoff sim signoff/frivga.toml core_op --corner ss_cold --at code=7``). The NMOS mirrors are 64 um2 each, and the degeneration is 0.45 kohm. The reference network and its eleven bars are gone.
+The amplifier now compares the outputs with vocm directly. The sense is two 40 kohm bars with their bypass capacitors, and vocm goes to a pair gate, so the pin carries no current and the divider's gain of 0.6 is gone. The pair was w=64u l=1u with 0.45 kohm of degeneration through the steps below, which left the tails 7 mV out of saturation at ss_cold. Since commit 103b2bd it is w=128u l=0.5u, the same 64 um2 a side with a lower Vsg, and 2 kohm between the sources takes back its higher gm, so the tails keep 43 mV at ss_cold (``signoff sim signoff/frivga.toml core_op --corner ss_cold --at code=0,7 --schematic``) and phase_margin_cm stays at 57.7 deg or more. The common-mode sigma over 200 wake-up samples at H3 rose from 1.48 to 1.62 mV at tt and from 1.50 to 1.68 mV at ss_cold (doc/mc.rst, commit 7ec1b29, against doc/mc_wakeup.rst, commit e7c70c6). The NMOS mirrors are 64 um2 each. The reference network and its eleven bars are gone.
 
 Each step below was run with ``signoff sim signoff/frivga.toml wakeup --corner ss_cold --at code=7 --samples 24 --seed 11`` (the sigma) and with ``loop_cm`` and ``wakeup`` at tt, ss_cold and ff_hot, codes L3 and H3, on the cells of the step.
 

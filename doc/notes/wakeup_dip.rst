@@ -31,7 +31,7 @@ ff_hot     H3    0.006 / 0.150       0.556 / 0.513       0.005 / 0.103       62.
 
 The longest wake-up fell from 94.7 ns to 74.1 ns, and it now comes from a smooth approach rather than a graze of the band by a slow ring. The overshoot stays under 0.515 V at every code and corner. The dip is 0.13 to 0.19 V deep at tt and ff_hot and 0.16 to 0.24 V at ss_cold, against 0.26 to 0.31 V before. The kick alone, on the circuit of commit 776e5f8, gave within 3 ns of these figures (worst 76.5 ns).
 
-Under mismatch, 16 samples at ss_cold (``signoff sim signoff/frivga.toml wakeup --corner ss_cold --at code=3,7 --samples 16 --seed 1``, commit 387df00, the same circuit) settle to their own final values in 72.4 to 74.7 ns at L3 and 75.5 to 77.4 ns at H3, with the lowest common mode 0.132 to 0.138 V and 0.061 to 0.068 V. Their final values still miss the 2% check in 9 and 14 of the 16 samples, from the input offset (signoff/pending, final_dm_band_under_mismatch). The 200-sample sweeps of ``make mc MC_SET=wakeup`` have not been run on this circuit.
+Under mismatch (``make mc MC_SET=wakeup``, commit e7c70c6, doc/mc_wakeup.rst), 200 samples settle to their own final values in 66.9 to 70.0 ns at tt and H3, 68.9 to 74.5 ns at ss_cold and L3 and 72.4 to 75.7 ns at ss_cold and H3, and every sample settles. The lowest common mode spreads by a sigma of 3 to 5 mV about the nominal figures above (0.057 to 0.075 V at ss_cold and H3). The final values miss the 2% check in 75 to 141 of the 200 samples, from the input offset (signoff/pending, final_dm_band_under_mismatch).
 
 What is left
 ------------
