@@ -81,25 +81,25 @@ and likewise with ``--corner ss_cold`` and ``--corner ff_hot``.
 Results
 -------
 
-Schematic with junction areas and estimated wire loads, from the command above.
+Schematic with junction areas and estimated wire loads, from the command above on commit b47e3ac, with the wake-up kick and its stand-in load on vcmfb. The kick's copy adds about 1 uA to supply_ua.
 
 =============  =====  =======  ======  ========================
 Figure         tt     ss_cold  ff_hot  Target
 =============  =====  =======  ======  ========================
 sat_margin_mv  78.2   101.5    47.5    30 at least
 unit_ua        4.96   4.68     5.20    5 within about 10%
-supply_ua      70.7   67.9     72.8    150 at most
+supply_ua      72.0   68.8     74.6    150 at most
 ibias_ua       9.94   9.73     10.06
 settle_ns      23.5   25.6     21.2    45 at most
-pd_ua          0.001  0.0003   0.050   well under 1
+pd_ua          0.001  0.0003   0.054   well under 1
 =============  =====  =======  ======  ========================
 
-The least margin is that of the output mirror device at tt and ss_cold and of the input mirror device at ff_hot. Scaled to an ibias of exactly 10 uA, the unit current is 0.2% low at tt, 3.8% low at ss_cold and 3.5% high at ff_hot. In power-down at ff_hot most of the 50 nA flows from vdd through the vbp pull and the off output leg. The load's own leakage (0.11 uA at ff_hot) belongs to the core and is not counted.
+The least margin is that of the output mirror device at tt and ss_cold and of the input mirror device at ff_hot. Scaled to an ibias of exactly 10 uA, the unit current is 0.2% low at tt, 3.8% low at ss_cold and 3.5% high at ff_hot. In power-down at ff_hot most of the 54 nA flows from vdd through the vbp pull and the off output leg. The load's own leakage (0.11 uA at ff_hot) belongs to the core and is not counted.
 
 Crossings and mismatch
 ----------------------
 
-The testbench was also run at the two low-supply hot crossings of crossings/crossings.toml::
+The testbench was also run at the two low-supply hot crossings of crossings/crossings.toml, on the bias block of commit dd881f6 before the wake-up kick joined it (doc/crossings.rst has every crossing on the current block)::
 
     signoff sim crossings/crossings.toml bias --corner ss_wcs_1v08_85c,ff_bcs_1v08_85c -j 2
 
