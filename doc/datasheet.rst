@@ -71,7 +71,7 @@ Power-down and wake-up
 
 With pd high every current source is off, the ibias leg is open and the supply current is under 2 uA at ff_hot (1.62 uA). The control logic holds code L0 with both Miller capacitor switches open while pd is asserted, whatever range and step are, so every select line is defined in power-down. After pd is released the selects move to the code of range and step, a kick in the bias block brings the second-stage loads to their threshold, and the outputs settle within 1% of their final values in at most 74.1 ns (H0 at ss_cold), 71.6 ns at L3 at ss_cold and 52.4 to 68.7 ns at tt and ff_hot, on the extracted core (``signoff run signoff/frivga.toml``, commit 103b2bd). Range and step are static pins and must be set before pd is released.
 
-In power-down the outputs rest near 0.30 V, the input common mode, through the ladders. While waking they dip when the drivers turn on, about 20 ns after release, to a lowest common mode of 0.065 V and a lowest single output of 0.032 V at ss_cold and the H codes (0.11 V and 0.064 V at tt), and the common mode stays under 0.515 V at every code and corner (doc/notes/wakeup_dip.rst, same run). A receiver must ignore the first 100 ns after release.
+In power-down the outputs rest near 0.30 V, the input common mode, through the ladders. While waking they dip when the drivers turn on, about 20 ns after release, to a lowest common mode of 0.065 V and a lowest single output of 0.032 V at ss_cold and the H codes (0.11 V and 0.064 V at tt), and the common mode stays under 0.515 V at every code and corner (doc/notes/wakeup_dip.rst, same run). A receiver must ignore the first 100 ns after release. Over 200 mismatch samples at ss_cold the wake-up to each sample's own final values takes 68.9 to 75.7 ns at L3 and H3 (doc/mc_wakeup.rst).
 
 With pd low during a 1 us supply ramp, the outputs stand within 1% of their final values by the end of the ramp at every code and corner.
 
