@@ -101,7 +101,7 @@ The plan of frivga was reviewed before design work by reviewers who had only the
      - common-mode amplifier tails 7 mV below Vdsat at ss_cold, bias output mirror 8 mV below at the hot slow crossing
      - moderate
      - core_op and the bias bench print the least Vds - Vdsat over the signal and bias paths and name its device. The bias block's input leg takes an rppd in place of its cascode (doc/bias.rst), and the common-mode amplifier's pair is short and wide (w=128u l=0.5u) with 2 kohm between the sources, so its tails keep their headroom.
-     - core_op at L0 and H3 (``--schematic``): least margin 43.3 mV at ss_cold (common-mode amplifier tail), 77.6 mV at tt, 47.3 mV at ff_hot, commit 103b2bd; the crossings in doc/crossings.rst. phase_margin_cm worst 57.7 deg (ff_hot, L3)
+     - core_op at L0 and H3 (``--schematic``): least margin 43.3 mV at ss_cold (common-mode amplifier tail), 77.6 mV at tt, 47.3 mV at ff_hot, commit 103b2bd. At the crossings of doc/crossings.rst (commit 4622e2b) the least is 64.3 mV at ss, wcs, 1.08 V, 85 C and 37.3 mV at ff, bcs, 1.08 V, 85 C; the bias input mirror keeps only 26.0 mV at ff, wcs, 1.32 V, 85 C, a crossing outside the target's conditions. phase_margin_cm worst 57.7 deg (ff_hot, L3), 52.9 deg at the crossings (ff, bcs, 1.32 V, -20 C, L3)
    * - Crossings at the wrong codes (built circuit)
      - loop_cm at ff, bcs, 1.32 V, -20 C and L3 reads 52.6 deg, lower than any recorded figure
      - moderate

@@ -72,6 +72,8 @@ The extracted figures against the schematic ones, corner by corner, are in doc/n
 
 Run (a) took 15 min on 8 cores (spec 806 s, faults 92 s), with the machine to itself. doc/mc.rst holds the sweeps of gain, start-up, the differential loop and HD3 of commit 7ec1b29, made before the wake-up kick; its wake-up sweeps at H3 are superseded by doc/mc_wakeup.rst.
 
+In run (c) (`make crossings JOBS=3` on commit 4622e2b, every block bench at the nine crossings, the loops and the wake-up at every code) the lowest bandwidth at H3 is 46.78 MHz (ss, wcs, 1.08 V, 85 C), the lowest margins are 60.5 deg differential and 52.9 deg common mode, the wake-up takes 55.2 to 81.5 ns, its lowest single output is 0.032 V and its highest common mode 0.535 V, the rail start settles in 57 to 88 ns, and every device keeps at least 26 mV of saturation margin (37 mV at both 1.08 V, 85 C crossings). The start-up at H3 at ff, bcs, 1.08 V and 85 C still ends 1.13% low (signoff/pending).
+
 Under mismatch, on the circuit with the wake-up kick (doc/mc_wakeup.rst, `make mc MC_SET=wakeup` on commit e7c70c6, 4395 s on 8 cores): 200 samples at tt and H3 and at ss_cold and L3 and H3 settle to their own final values in 66.9 to 75.7 ns, and every sample settles. The final common mode has a sigma of 1.62 mV at tt and 1.68 mV at ss_cold, and three of the 200 seeds end below output_cm_dc. The final differential output misses the 2% check in 75 to 141 of the 200 samples, the OTA's input offset times the noise gain (signoff/pending).
 
 The model's records: doc/model_gain_table.rst compares the model's bandwidth with the transistors' at every code and corner (within 3.5%), and doc/model_two_tone.rst holds its two-tone record at every code and its third harmonic at H3 against the transistors'. At 10 MHz the model's third harmonic reads 7 to 14 dB below the transistors', so its two-tone figures are optimistic there.
