@@ -5,9 +5,11 @@
 XRS1 outp sense vss rppd w=2u l=309.3u b=0
 XRS2 outn sense vss rppd w=2u l=309.3u b=0
 
-* bypass, so the pair's gate does not slow the sense pole
-XCS1 outp sense cap_cmim w=16u l=16u
-XCS2 outn sense cap_cmim w=16u l=16u
+* bypass, so the pair's gate does not slow the sense pole. the tail node rises about 0.6 V at release
+* and couples into sense through the pair's gate, which the bypass holds for 20 kohm times its own
+* capacitance, so the bypass is kept small: 16 um a side took the wake-up tail to 90 ns at ss_cold
+XCS1 outp sense cap_cmim w=11.3u l=11.3u
+XCS2 outn sense cap_cmim w=11.3u l=11.3u
 
 * error amplifier, two tails of 8 bias units with 2 kohm between the sources. vocm goes straight
 * to a gate, so the pin carries no dc current and the source's own resistance adds no offset.
@@ -16,26 +18,41 @@ XCS2 outn sense cap_cmim w=16u l=16u
 XMTS cs vbp vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8 as=9.1p ad=7.6p ps=53.6u pd=43u
 XMTR cr vbp vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8 as=9.1p ad=7.6p ps=53.6u pd=43u
 XRD cs cr vss rppd w=2u l=15.5u b=0
-XM1 ds sense cs cs sg13_lv_pmos w=128u l=0.5u ng=8 as=30.4p ad=24.4p ps=171.6u pd=134u
-XM2 dr vocm cr cr sg13_lv_pmos w=128u l=0.5u ng=8 as=30.4p ad=24.4p ps=171.6u pd=134u
+XM1 dt sense cs cs sg13_lv_pmos w=128u l=0.5u ng=8 as=30.4p ad=24.4p ps=171.6u pd=134u
+XM2 drt vocm cr cr sg13_lv_pmos w=128u l=0.5u ng=8 as=30.4p ad=24.4p ps=171.6u pd=134u
 
-* sense side: nmos mirror sinks from vcmfb; 64 um2 each for a small current offset
-XM3 ds ds vss vss sg13_lv_nmos w=32u l=2u ng=4 as=8.48p ad=6.08p ps=50.1u pd=33.5u
-XM4 vcmfb ds vss vss sg13_lv_nmos w=32u l=2u ng=4 as=8.48p ad=6.08p ps=50.1u pd=33.5u
+* sense side: cascoded nmos mirror sinks from vcmfb; 64 um2 each for a small current offset.
+* 7 kohm lifts the cascode gates 0.2 V over the mirror's, for 30 mV of margin on XM4 at 85 C
+XRT dt ds vss rppd w=1u l=27u b=0
+XMC3 ds dt dc vss sg13_lv_nmos w=32u l=2u ng=4 as=8.48p ad=6.08p ps=50.1u pd=33.5u
+XM3 dc ds vss vss sg13_lv_nmos w=32u l=2u ng=4 as=8.48p ad=6.08p ps=50.1u pd=33.5u
+XM4 s ds vss vss sg13_lv_nmos w=32u l=2u ng=4 as=8.48p ad=6.08p ps=50.1u pd=33.5u
+XMC vcmfb dt s vss sg13_lv_nmos w=32u l=2u ng=4 as=8.48p ad=6.08p ps=50.1u pd=33.5u
 
-* reference side: folded through a pmos mirror to source into vcmfb
-XM5 dr dr vss vss sg13_lv_nmos w=32u l=2u ng=4 as=8.48p ad=6.08p ps=50.1u pd=33.5u
-XM6 pg dr vss vss sg13_lv_nmos w=32u l=2u ng=4 as=8.48p ad=6.08p ps=50.1u pd=33.5u
+* reference side: folded through a pmos mirror to source into vcmfb. cascoded as the sense side, so
+* both nmos outputs sit at the same vds and the output common mode stays within 0.3 mV of vocm at
+* the three corners; a cascode on one side alone put it 6 to 17 mV low
+XRT2 drt dr vss rppd w=1u l=27u b=0
+XMC5 dr drt dc5 vss sg13_lv_nmos w=32u l=2u ng=4 as=8.48p ad=6.08p ps=50.1u pd=33.5u
+XM5 dc5 dr vss vss sg13_lv_nmos w=32u l=2u ng=4 as=8.48p ad=6.08p ps=50.1u pd=33.5u
+XM6 s6 dr vss vss sg13_lv_nmos w=32u l=2u ng=4 as=8.48p ad=6.08p ps=50.1u pd=33.5u
+XMC6 pg drt s6 vss sg13_lv_nmos w=32u l=2u ng=4 as=8.48p ad=6.08p ps=50.1u pd=33.5u
 XM7 pg pg vdd vdd sg13_lv_pmos w=16u l=0.6u ng=2 as=4.24p ad=3.04p ps=25.1u pd=16.8u
 XM8 vcmfb pg vdd vdd sg13_lv_pmos w=16u l=0.6u ng=2 as=4.24p ad=3.04p ps=25.1u pd=16.8u
 
-* miller compensation across the loads; differential currents cancel at vcmfb
-XCM1 vcmfb outp cap_cmim w=24u l=24u
-XCM2 vcmfb outn cap_cmim w=24u l=24u
+* miller compensation across the loads; differential currents cancel at vcmfb. half of it returns
+* through the cascode source s, which rests at vss in power-down and at about 0.2 V in operation, so
+* its charge barely changes at release and the kick's edge draws only the other half from the outputs.
+* the half on vcmfb stays as the brake that holds the outputs before the error amplifier is up
+XCM1 vcmfb outp cap_cmim w=17u l=17u
+XCM2 vcmfb outn cap_cmim w=17u l=17u
+XCM3 s outp cap_cmim w=17u l=17u
+XCM4 s outn cap_cmim w=17u l=17u
 
 * power-down: loads and mirrors off
 XMP1 vcmfb pd_n vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMP2 pg pd_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMP3 ds pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMP4 dr pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMP5 s pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends frivga_cmfb

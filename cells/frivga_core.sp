@@ -2,7 +2,7 @@
 * vcmfb (the error amplifier's output) and vload (the second-stage load gates) are joined one level up,
 * so the common-mode loop can be opened between them
 .subckt frivga_core vdd vss sum_p sum_n outp outn vocm vbp pd pd_n cc_high cc_low vcmfb vload
-Xota1 vdd vss sum_p sum_n o1p o1n vbp frivga_ota1
-Xota2 vdd vss o1p o1n outp outn vload cc_high cc_low frivga_ota2
+Xota1 vdd vss sum_p sum_n o1p o1n vbp pd frivga_ota1
+Xota2 vdd vss o1p o1n outp outn vload cc_high cc_low pd frivga_ota2
 Xcmfb vdd vss outp outn vocm vbp vcmfb pd pd_n frivga_cmfb
 .ends frivga_core
