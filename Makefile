@@ -7,8 +7,10 @@ MC_SAMPLES ?=
 MC_CORNER ?=
 MC_SEED ?= 1
 MC_CORES ?= 8
-# empty MC_SET runs every sweep; MC_SET=wakeup (benches with commas) runs those and keeps the others' runs
+# empty MC_SET runs every sweep; MC_SET=wakeup (sets with commas) runs those and keeps the others' runs,
+# and MC_BENCHES=wakeup limits the sets to those benches
 MC_SET ?=
+MC_BENCHES ?=
 # corner crossings: empty CROSSINGS runs every one in crossings/crossings.toml; JOBS runs of one core side by side
 CROSSINGS ?=
 JOBS ?= 8
@@ -131,12 +133,12 @@ crossings: $(VENV)/ready cells/frivga_ctrl.sp $(CORE_GDS)
 	$(PYTHON) -m frivga.crossings run --jobs $(JOBS) $(CROSSINGS)
 	$(PYTHON) -m frivga.crossings report
 
-# mismatch sweeps with fixed seeds, written to doc/mc.rst; a set of benches writes its own record,
+# mismatch sweeps with fixed seeds, written to doc/mc.rst; a set writes its own record of its own sweeps,
 # doc/mc_SET.rst with its histograms in doc/img/mc_SET, so the whole record is not replaced by part of it
 comma := ,
-mc_record = $(if $(MC_SET),--doc doc/mc_$(subst $(comma),_,$(MC_SET)).rst --images doc/img/mc_$(subst $(comma),_,$(MC_SET)))
+mc_record = $(if $(MC_SET),--set $(MC_SET) --doc doc/mc_$(subst $(comma),_,$(MC_SET)).rst --images doc/img/mc_$(subst $(comma),_,$(MC_SET)))
 mc: $(VENV)/ready cells/frivga_ctrl.sp $(CORE_GDS)
-	$(PYTHON) -m frivga.mc run --seed $(MC_SEED) --cores $(MC_CORES) $(if $(MC_SAMPLES),--samples $(MC_SAMPLES)) $(if $(MC_CORNER),--corner $(MC_CORNER)) $(if $(MC_SET),--set $(MC_SET))
+	$(PYTHON) -m frivga.mc run --seed $(MC_SEED) --cores $(MC_CORES) $(if $(MC_SAMPLES),--samples $(MC_SAMPLES)) $(if $(MC_CORNER),--corner $(MC_CORNER)) $(if $(MC_SET),--set $(MC_SET)) $(if $(MC_BENCHES),--benches $(MC_BENCHES))
 	$(PYTHON) -m frivga.mc report $(mc_record)
 
 .PHONY: model model-params gain-table two-tone

@@ -7,6 +7,7 @@ import pytest
 from conftest import ROOT
 from frivga import mc
 from frivga.records import RecordError
+from frivga.rst import section, table
 
 GAIN_ERRORS = [0.01, 0.02, 0.03, 0.04, 0.35]
 WAKEUP = {
@@ -31,14 +32,14 @@ def sweep_record(out, sweep, values, runs, log):
                                                                "exit": 0, "cores": 2, "commit": "abc1234"}))
 
 
-def records(out):
-    gain = mc.Sweep("gain", "tt", (7,), len(GAIN_ERRORS))
+def records(out, errors=GAIN_ERRORS):
+    gain = mc.Sweep("gain", "tt", (7,), len(errors))
     wakeup = mc.Sweep("wakeup", "tt", (7,), len(WAKEUP))
     gain_seeds = mc.seeds(SEED, gain.samples)
-    sigma = statistics.stdev(GAIN_ERRORS)
+    sigma = statistics.stdev(value for value in errors if math.isfinite(value))
     runs = {"tt_code_7.0": {"gain_1mhz": 18.02, "error_db": 0.02}}
     runs |= {f"tt_code_7.0_sample_{seed}": {"gain_1mhz": 18 + error, "error_db": error}
-             for seed, error in zip(gain_seeds, GAIN_ERRORS)}
+             for seed, error in zip(gain_seeds, errors)}
     sweep_record(out, gain, ["gain_error,tt code=7.0,0.02,dB,schematic",
                              f'gain_mismatch,"tt code=7.0, sigma of 5 samples",{sigma!r},dB,schematic'], runs, "run.log")
     runs = {"tt_code_7.0": WAKEUP["good"]}
@@ -52,7 +53,19 @@ def records(out):
 
 
 def figure(result, bench, name):
-    return next(entry for entry in result["figures"] if entry[0].bench == bench and entry[2] == name)
+    return next(entry for entry in result["figures"] if entry.sweep.bench == bench and entry.name == name)
+
+
+def judged(result, bench, row):
+    return next(entry for entry in result["judged"] if entry.sweep.bench == bench and entry.row.name == row)
+
+
+def report(tmp_path, monkeypatch, *options):
+    monkeypatch.chdir(ROOT)
+    doc = tmp_path / "mc.rst"
+    assert mc.main(["report", "--out", str(tmp_path), "--doc", str(doc), "--images", str(tmp_path / "img"),
+                    *options]) == 0
+    return doc.read_text()
 
 
 def test_seeds_follow_the_seed_option():
@@ -62,59 +75,124 @@ def test_seeds_follow_the_seed_option():
 
 def test_full_and_small_plans():
     full = mc.plan()
-    assert [(sweep.name, sweep.samples) for sweep in full] == [
-        ("gain_tt", 200), ("gain_ss_cold", 200), ("startup_tt", 200), ("startup_ss_cold", 200),
-        ("wakeup_tt", 200), ("wakeup_ss_cold", 200), ("loop_dm_ss_cold", 50), ("hd3_ss_cold", 50)]
-    assert next(sweep for sweep in full if sweep.name == "wakeup_ss_cold").codes == (3, 7)
+    assert [(sweep.name, sweep.codes, sweep.samples) for sweep in full] == [
+        ("gain_tt", mc.ALL_CODES, 200), ("gain_ss_cold", mc.ALL_CODES, 200), ("startup_tt", (7,), 200),
+        ("startup_ss_cold", (7,), 200), ("wakeup_ss_cold", (3, 7), 100), ("burst_ss_cold", (7,), 100),
+        ("loop_dm_ss_cold", (4,), 50), ("hd3_ss_cold", (7,), 50)]
     small = mc.plan(4, "tt")
-    assert [sweep.name for sweep in small] == ["gain_tt", "startup_tt", "wakeup_tt", "loop_dm_tt", "hd3_tt"]
+    assert [sweep.name for sweep in small] == ["gain_tt", "startup_tt", "wakeup_tt", "burst_tt", "loop_dm_tt",
+                                               "hd3_tt"]
     assert {sweep.samples for sweep in small} == {4}
-    assert next(sweep for sweep in small if sweep.name == "wakeup_tt").codes == (3, 7)
+
+
+def test_wakeup_set_plans_wakeup_and_burst():
+    chosen = mc.plan(None, None, mc.bench_set("wakeup"))
+    assert [(sweep.name, sweep.codes, sweep.samples) for sweep in chosen] == [
+        ("wakeup_ss_cold", (3, 7), 100), ("burst_ss_cold", (7,), 100)]
+    alone = mc.plan(2, None, mc.bench_set("wakeup"), mc.bench_list("wakeup"))
+    assert [(sweep.name, sweep.samples) for sweep in alone] == [("wakeup_ss_cold", 2)]
+    for wrong in ("", "wakeup,nothing", "sim", "burst"):
+        with pytest.raises(Exception):
+            mc.bench_set(wrong)
+    with pytest.raises(Exception):
+        mc.bench_list("sim")
 
 
 def test_mean_sigma_and_worst(tmp_path):
     gain_seeds = records(tmp_path)
     result = mc.collect(tmp_path, ROOT)
-    sweep, code, name, nominal, count, (mean, sigma, least, greatest, empty), worst = figure(result, "gain", "error_db")
-    assert (code, nominal, count, empty) == (7, 0.02, 5, 0)
-    assert mean == pytest.approx(0.09)
-    assert sigma == pytest.approx(statistics.stdev(GAIN_ERRORS))
-    assert (least, greatest) == (0.01, 0.35)
-    assert worst[0] == 0.35 and worst[1] == gain_seeds[-1] and worst[2].name == "gain_error"
+    entry = figure(result, "gain", "error_db")
+    assert (entry.code, entry.nominal, entry.run, entry.valued) == (7, 0.02, 5, 5)
+    assert entry.mean == pytest.approx(0.09)
+    assert entry.sigma == pytest.approx(statistics.stdev(GAIN_ERRORS))
+    assert (entry.least, entry.greatest) == (0.01, 0.35)
 
-    failing = [(entry[1].seed, entry[2], entry[4].name) for entry in result["failing"] if entry[0].bench == "gain"]
-    assert failing == [(gain_seeds[-1], "error_db", "gain_error")]
+    row = judged(result, "gain", "gain_error")
+    assert row.failing == 1
+    assert [(value, seed) for value, seed, _ in row.worst] == [
+        (0.35, gain_seeds[4]), (0.04, gain_seeds[3]), (0.03, gain_seeds[2]), (0.02, gain_seeds[1]),
+        (0.01, gain_seeds[0])]
 
     (_, _, row, sigma, quoted), = result["sigma"]
     assert row.name == "gain_mismatch"
     assert sigma == pytest.approx(quoted)
 
 
+ERRORS = [0.01, 0.35, -0.2, 0.05, 0.25, -0.29, math.nan, 0.1]
+WORST_ERRORS = [0.35, -0.29, 0.25, -0.2]
+
+
+@pytest.mark.parametrize("errors", [ERRORS, ERRORS[::-1]])
+def test_five_worst_in_either_order(tmp_path, errors):
+    gain_seeds = records(tmp_path, errors)
+    result = mc.collect(tmp_path, ROOT)
+    row = judged(result, "gain", "gain_error")
+    assert len(row.worst) == 5
+    assert math.isnan(row.worst[0][0]) and row.worst[0][1] == gain_seeds[errors.index(next(
+        value for value in errors if math.isnan(value)))]
+    assert [value for value, _, _ in row.worst[1:]] == WORST_ERRORS
+    assert [seed for _, seed, _ in row.worst[1:]] == [gain_seeds[errors.index(value)] for value in WORST_ERRORS]
+    assert row.failing == 2
+
+    entry = figure(result, "gain", "error_db")
+    assert (entry.run, entry.valued, entry.least, entry.greatest) == (8, 7, -0.29, 0.35)
+
+
 def test_wakeup_samples_are_told_apart(tmp_path):
     records(tmp_path)
     result = mc.collect(tmp_path, ROOT)
     seeds = dict(zip(WAKEUP, mc.seeds(SEED, len(WAKEUP))))
-    assert [sample.seed for _, sample in result["off_band"]] == [seeds["offset"]]
-    assert [sample.seed for _, sample in result["unsettled"]] == [seeds["ringing"]]
-    causes = {entry[1].seed: entry[5] for entry in result["failing"] if entry[2] == "settle_ns"}
-    assert causes == {seeds["offset"]: "final value off band", seeds["ringing"]: "never settles", seeds["slow"]: "",
-                      seeds["good"]: ""}
-    mean, sigma = figure(result, "wakeup", "settle_ns")[5][:2]
-    assert mean == pytest.approx(100) and sigma == pytest.approx(statistics.stdev([80, 120]))
-    assert figure(result, "wakeup", "settle_ns")[5][4] == 2
+    (settling,) = result["settling"]
+    assert (settling.run, settling.off_band, settling.unsettled) == (4, 1, 1)
+    row = judged(result, "wakeup", "wakeup")
+    assert row.failing == 3
+    assert [(seed, cause) for _, seed, cause in row.worst] == [
+        (seeds["offset"], "final value off band"), (seeds["ringing"], "never settles"), (seeds["slow"], ""),
+        (seeds["good"], "")]
+    entry = figure(result, "wakeup", "settle_ns")
+    assert entry.mean == pytest.approx(100) and entry.sigma == pytest.approx(statistics.stdev([80, 120]))
+    assert (entry.run, entry.valued) == (4, 2)
 
 
-def test_report_writes_every_failing_sample(tmp_path, monkeypatch):
+def test_row_whose_figure_no_sample_prints_fails_every_sample(tmp_path):
+    records(tmp_path)
+    result = mc.collect(tmp_path, ROOT)
+    row = judged(result, "wakeup", "wakeup_cm_drop")
+    assert row.failing == len(WAKEUP)
+    assert figure(result, "wakeup", "cm_drop").valued == 0
+
+
+def test_report_gives_counts_worst_and_one_line_a_sample(tmp_path, monkeypatch):
     gain_seeds = records(tmp_path)
-    monkeypatch.chdir(ROOT)
-    doc = tmp_path / "mc.rst"
-    code = mc.main(["report", "--out", str(tmp_path), "--doc", str(doc), "--images", str(tmp_path / "img")])
-    assert code == 0
-    text = doc.read_text()
+    text = report(tmp_path, monkeypatch)
     assert text.startswith(".. Generated by make mc")
-    assert f"seed {gain_seeds[-1]}" in text
+    assert "     - abc1234\n" in text
+    assert "a sample that misses a row leaves its exit code at 0" in text
+    rows = text[text.index("\nRows\n"):text.index("\nSigma rows\n")]
+    assert (f"     - gain_error (locked)\n     - error_db\n     - -0.3 to 0.3 dB\n     - 1 of 5\n"
+            f"     - 0.35 (seed {gain_seeds[4]}), 0.04 (seed {gain_seeds[3]}),") in rows
+
+    samples = text[text.index("\nSamples\n"):text.index("\nHistograms\n")]
+    good = mc.seeds(SEED, len(WAKEUP))[0]
+    assert f"\n   wakeup_tt, H3, {good}, 80, 80, 0.201, 0.448, no value, 0.312, 0.538, no value, " in samples
+    assert samples.count("\n   wakeup_tt, ") == len(WAKEUP)
     for name in ("mc_gain_error_h3.png", "mc_wakeup_final_dm.png", "mc_wakeup_final_cm.png"):
         assert (tmp_path / "img" / name).stat().st_size > 1000
+
+
+def test_set_report_holds_its_own_sweeps(tmp_path, monkeypatch):
+    records(tmp_path)
+    text = report(tmp_path, monkeypatch, "--set", "wakeup")
+    assert "   * - wakeup_tt\n" in text and "   * - gain_tt\n" not in text
+    assert not (tmp_path / "img" / "mc_gain_error_h3.png").exists()
+
+
+def test_histogram_marks_the_row_or_else_the_band():
+    rows = mc.spec_rows(mc.CONFIG, ROOT)
+    assert mc.histogram_limits(rows, "gain", "error_db", ["tt"]) == [("gain_error limits", -0.3, 0.3)]
+    assert mc.histogram_limits(rows, "wakeup", "final_cm", ["ss_cold"]) == [("output_cm_dc limits", 0.4455, 0.4545)]
+    (name, low, high), = mc.histogram_limits(rows, "wakeup", "final_dm", ["ss_cold"])
+    assert (low, high) == (pytest.approx(0.196), pytest.approx(0.204))
 
 
 # records that must fail
@@ -158,28 +236,11 @@ def test_unfinished_sweep_fails(tmp_path):
     assert not (tmp_path / "mc.rst").exists()
 
 
-def test_wakeup_set_plans_the_wakeup_sweeps_only():
-    chosen = mc.plan(2, None, mc.bench_set("wakeup"))
-    assert [(sweep.name, sweep.codes, sweep.samples) for sweep in chosen] == [
-        ("wakeup_tt", (7,), 2), ("wakeup_ss_cold", (3, 7), 2)]
-    for wrong in ("", "wakeup,nothing", "sim"):
-        with pytest.raises(Exception):
-            mc.bench_set(wrong)
-
-
-def test_report_names_the_commit_and_every_wakeup_sample(tmp_path, monkeypatch):
+def test_garbled_plan_fails(tmp_path):
     records(tmp_path)
-    monkeypatch.chdir(ROOT)
-    doc = tmp_path / "mc.rst"
-    assert mc.main(["report", "--out", str(tmp_path), "--doc", str(doc), "--images", str(tmp_path / "img")]) == 0
-    text = doc.read_text()
-    assert "     - abc1234\n" in text
-    assert "a sample that misses a row leaves its exit code at 0" in text
-    samples = text[text.index("Wake-up samples"):text.index("Histograms")]
-    good = mc.seeds(SEED, len(WAKEUP))[0]
-    assert (f"   * - wakeup_tt\n     - H3\n     - seed {good}\n     - 80\n     - 80\n     - 0.201\n     - 0.448\n"
-            f"     - no value\n     - 0.312\n     - 0.538\n") in samples
-    assert samples.count("   * - wakeup_tt") == len(WAKEUP)
+    (tmp_path / "plan.json").write_text('{"seed": 3, "sweeps": [{"bench": "gain"}]}')
+    with pytest.raises(RecordError, match="garbled"):
+        mc.collect(tmp_path, ROOT)
 
 
 def test_record_without_commit_fails(tmp_path):
@@ -190,8 +251,18 @@ def test_record_without_commit_fails(tmp_path):
         mc.collect(tmp_path, ROOT)
 
 
-def test_set_run_keeps_the_other_sweeps(tmp_path, monkeypatch):
+def test_oversized_record_is_not_written(tmp_path, monkeypatch):
     records(tmp_path)
+    monkeypatch.chdir(ROOT)
+    monkeypatch.setattr(mc, "RECORD_LIMIT", 2000)
+    doc = tmp_path / "mc.rst"
+    assert mc.main(["report", "--out", str(tmp_path), "--doc", str(doc), "--images", str(tmp_path / "img")]) == 1
+    assert not doc.exists()
+
+
+# running
+
+def fake_runs(monkeypatch):
     ran = []
 
     class Done:
@@ -204,12 +275,166 @@ def test_set_run_keeps_the_other_sweeps(tmp_path, monkeypatch):
         return Done()
 
     monkeypatch.setattr(mc.subprocess, "run", fake)
+    return ran
+
+
+def test_set_run_keeps_the_other_sweeps(tmp_path, monkeypatch):
+    records(tmp_path)
+    ran = fake_runs(monkeypatch)
+    monkeypatch.setattr(mc, "configured_benches", lambda: {"gain", "wakeup", "burst"})
     assert mc.main(["run", "--set", "wakeup", "--samples", "2", "--seed", "5", "--cores", "2",
                     "--out", str(tmp_path)]) == 0
-    assert [argv[argv.index("--out") + 1] for argv in ran] == [str(tmp_path / "wakeup_tt"),
-                                                              str(tmp_path / "wakeup_ss_cold")]
+    assert [argv[argv.index("--out") + 1] for argv in ran] == [str(tmp_path / "wakeup_ss_cold"),
+                                                              str(tmp_path / "burst_ss_cold")]
     plan = json.loads((tmp_path / "plan.json").read_text())
     assert [(entry["bench"], entry["corner"], entry["seed"]) for entry in plan["sweeps"]] == [
-        ("gain", "tt", SEED), ("wakeup", "tt", 5), ("wakeup", "ss_cold", 5)]
+        ("gain", "tt", SEED), ("wakeup", "tt", SEED), ("wakeup", "ss_cold", 5), ("burst", "ss_cold", 5)]
     assert json.loads((tmp_path / "gain_tt.record.json").read_text())["commit"] == "abc1234"
-    assert json.loads((tmp_path / "wakeup_tt.record.json").read_text())["commit"] == "def5678"
+    assert json.loads((tmp_path / "wakeup_ss_cold.record.json").read_text())["commit"] == "def5678"
+
+
+def test_bench_missing_from_the_configuration_stops_the_run(tmp_path, monkeypatch, capsys):
+    ran = fake_runs(monkeypatch)
+    monkeypatch.setattr(mc, "configured_benches", lambda: {"gain", "wakeup"})
+    assert mc.main(["run", "--set", "wakeup", "--samples", "2", "--cores", "2", "--out", str(tmp_path)]) == 1
+    assert ran == []
+    assert "holds no bench burst" in capsys.readouterr().err
+    assert not (tmp_path / "plan.json").exists()
+
+    assert mc.main(["run", "--set", "wakeup", "--benches", "wakeup", "--samples", "2", "--cores", "2",
+                    "--out", str(tmp_path)]) == 0
+    assert [argv[3] for argv in ran] == ["wakeup"]
+
+
+def test_configured_benches_follow_includes(tmp_path):
+    (tmp_path / "main.toml").write_text('include = "more.toml"\n[[bench]]\nname = "wakeup"\n')
+    (tmp_path / "more.toml").write_text('[[bench]]\nname = "burst"\n')
+    assert mc.configured_benches("main.toml", tmp_path) == {"wakeup", "burst"}
+    assert {"gain", "wakeup", "startup"} <= mc.configured_benches(root=ROOT)
+    (tmp_path / "more.toml").write_text("[[bench]\n")
+    with pytest.raises(RecordError):
+        mc.configured_benches("main.toml", tmp_path)
+
+
+# records of the earlier format, read back
+
+def earlier_record(failing=None, figures=None):
+    command = ("``signoff sim signoff/frivga.toml {} --corner tt --samples 200 --seed 1 --at code=7 -j 8 "
+               "--out build/mc/{}_tt``")
+    sweeps = [[name + "_tt", command.format(name, name), "200", "10001 to 10200", "500 s", "8", "0"]
+              for name in ("gain", "startup")]
+    figures = figures or [
+        ["gain_tt", "H3", "error_db", "0.02", "200 of 200", "0.03", "0.01", "-0.05", "0.12",
+         "0.12 (seed 10007, gain_error)"],
+        ["gain_tt", "H3", "gain_1mhz", "18.02", "200 of 200", "18.03", "0.01", "17.95", "18.12", "no row"],
+        ["startup_tt", "H3", "settle_ns", "300", "196 of 200", "310", "12", "290", "340",
+         "no value (seed 10004, startup)"]]
+    failing = failing if failing is not None else [
+        ["startup_tt", "H3", f"seed {seed}", "settle_ns", "no value", "startup (locked)", "at most 1000 ns", cause]
+        for seed, cause in ((10004, "final value off band"), (10009, "final value off band"),
+                            (10010, "never settles"), (10150, "final value off band"))]
+    off_band = [["startup_tt", "H3", f"seed {seed}", "209", "+4.5%", "450", "+0.0%", "70"]
+                for seed in (10004, 10009, 10150)]
+    unsettled = [["startup_tt", "H3", "seed 10010", "200", "450", "no value", "no value"]]
+    return "\n".join([
+        ".. Generated by make mc\n", "Mismatch sweeps\n===============\n", "An earlier plan.\n",
+        section("Sweeps", table(["Sweep", "Command", "Samples", "Seeds", "Wall time", "Cores", "Exit code"], sweeps)),
+        section("Figures", "Over the samples.\n\n" + table(["Sweep", "Code", "Figure", "Nominal", "Samples", "Mean",
+                                                              "Sigma", "Least", "Greatest", "Worst"], figures)),
+        section("Sigma rows", table(["Sweep", "Code", "Row", "Limit", "Sigma", "In values.csv", "Status"],
+                                    [["gain_tt", "H3", "gain_mismatch", "at most 0.0666 dB", "0.01", "0.01", "met"]])),
+        section("Failing samples", table(["Sweep", "Code", "Sample", "Figure", "Value", "Row", "Limit", "Cause"],
+                                         failing) if failing else "No sample misses the limit of a row.\n"),
+        section("Final values off their band", table(["Sweep", "Code", "Sample", "final_dm (mV)", "Off 200 mV",
+                                                      "final_cm (mV)", "Off vocm", "settle_own_ns"], off_band)),
+        section("Samples that never settle", table(["Sweep", "Code", "Sample", "final_dm (mV)", "final_cm (mV)",
+                                                    "settle_ns", "settle_own_ns"], unsettled)),
+        section("Histograms", ".. figure:: img/mc_gain_error_h3.png\n\n   error_db at H3 from gain_tt.\n")])
+
+
+def test_earlier_record_is_read_back():
+    result, pictures = mc.read_record(earlier_record(), "7ec1b29", ROOT)
+    assert [(sweep.name, sweep.codes, record["commit"], record["seed"], record["seconds"])
+            for sweep, record in result["sweeps"]] == [("gain_tt", (7,), "7ec1b29", 1, 500),
+                                                      ("startup_tt", (7,), "7ec1b29", 1, 500)]
+    settle = figure(result, "startup", "settle_ns")
+    assert (settle.run, settle.valued, settle.mean, settle.sigma, settle.least, settle.greatest) == (
+        200, 196, 310, 12, 290, 340)
+
+    startup = judged(result, "startup", "startup")
+    assert startup.failing == 4
+    assert [(seed, cause) for _, seed, cause in startup.worst] == [
+        (10004, "final value off band"), (10009, "final value off band"), (10010, "never settles"),
+        (10150, "final value off band")]
+    gain = judged(result, "gain", "gain_error")
+    assert (gain.failing, gain.worst) == (0, [(0.12, 10007, "")])
+    assert [(sweep.name, code, row.name, sigma) for sweep, code, row, sigma, _ in result["sigma"]] == [
+        ("gain_tt", 7, "gain_mismatch", 0.01)]
+    (settling,) = result["settling"]
+    assert (settling.sweep.name, settling.run, settling.off_band, settling.unsettled) == ("startup_tt", 200, 3, 1)
+    assert pictures == [("img/mc_gain_error_h3.png", "error_db at H3 from gain_tt.")]
+
+
+def test_read_back_keeps_the_five_worst_in_either_order():
+    lines = [["gain_tt", "H3", f"seed {seed}", "error_db", value, "gain_error (locked)", "-0.3 to 0.3 dB",
+              "outside the limit"]
+             for seed, value in ((10001, "0.31"), (10002, "-0.45"), (10003, "0.5"), (10004, "-0.32"),
+                                 (10005, "0.4"), (10006, "-0.35"), (10007, "no value"))]
+    figures = [["gain_tt", "H3", "error_db", "0.02", "199 of 200", "0.03", "0.1", "-0.45", "0.5",
+                "no value (seed 10007, gain_error)"]]
+    for order in (lines, lines[::-1]):
+        result, _ = mc.read_record(earlier_record(order, figures), "7ec1b29", ROOT)
+        row = judged(result, "gain", "gain_error")
+        assert row.failing == 7
+        assert [seed for _, seed, _ in row.worst] == [10007, 10003, 10002, 10005, 10006]
+
+
+def test_earlier_record_is_converted(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    source = tmp_path / "earlier.rst"
+    source.write_text(earlier_record())
+    (tmp_path / "img").mkdir()
+    (tmp_path / "img" / "mc_gain_error_h3.png").write_bytes(b"png")
+    doc = tmp_path / "mc.rst"
+    assert mc.main(["convert", "--commit", "7ec1b29", "--record", str(source), "--doc", str(doc),
+                    "--lead", "doc/src/mc_7ec1b29_lead.rst"]) == 0
+    text = doc.read_text()
+    assert text.startswith(".. Generated by python -m frivga.mc convert --commit 7ec1b29")
+    assert "     - 7ec1b29\n" in text
+    assert "     - 4 of 200\n     - no value (seed 10004, final value off band), " in text
+    assert "error_db at H3 from gain_tt. Drawn by make mc on commit 7ec1b29." in text
+
+    (tmp_path / "img" / "mc_gain_error_h3.png").unlink()
+    assert mc.main(["convert", "--commit", "7ec1b29", "--record", str(source), "--doc", str(doc),
+                    "--lead", "doc/src/mc_7ec1b29_lead.rst"]) == 1
+
+
+@pytest.mark.parametrize("change", [
+    lambda text: text.replace("Failing samples\n---------------", "Failing\n-------"),
+    lambda text: text.replace("     - at most 1000 ns\n", "     - at most 900 ns\n", 1),
+    lambda text: text.replace("startup (locked)", "startup_gone", 1),
+    lambda text: text.replace("     - 196 of 200\n", "     - 196\n"),
+    lambda text: text.replace("     - 310\n", "     - fast\n"),
+    lambda text: text.replace("     - 310\n", ""),
+    lambda text: text.replace("seed 10009", "10009"),
+    lambda text: text.replace("10001 to 10200", "10001 to 10300", 1),
+    lambda text: text.replace("   * - startup_tt\n     - H3\n     - settle_ns", "   * - startup_tt\n     - H3\n"
+                                                                                "     - settle_own_ns"),
+])
+def test_garbled_earlier_record_fails(change):
+    with pytest.raises(RecordError):
+        mc.read_record(change(earlier_record()), "7ec1b29", ROOT)
+
+
+def test_new_record_is_not_read_as_an_earlier_one(tmp_path, monkeypatch):
+    records(tmp_path)
+    text = report(tmp_path, monkeypatch)
+    with pytest.raises(RecordError):
+        mc.read_record(text, "abc1234", ROOT)
+
+
+def test_missing_earlier_record_fails(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    assert mc.main(["convert", "--commit", "7ec1b29", "--record", str(tmp_path / "none.rst"), "--doc",
+                    str(tmp_path / "mc.rst"), "--lead", "doc/src/mc_7ec1b29_lead.rst"]) == 1
+    assert not (tmp_path / "mc.rst").exists()
