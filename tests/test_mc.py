@@ -187,6 +187,26 @@ def test_set_report_holds_its_own_sweeps(tmp_path, monkeypatch):
     assert not (tmp_path / "img" / "mc_gain_error_h3.png").exists()
 
 
+def test_burst_is_judged_as_the_wakeup(tmp_path, monkeypatch):
+    records(tmp_path)
+    burst = mc.Sweep("burst", "tt", (7,), len(WAKEUP))
+    runs = {"tt_code_7.0": WAKEUP["good"]}
+    runs |= {f"tt_code_7.0_sample_{seed}": figures for seed, figures in zip(mc.seeds(SEED, burst.samples),
+                                                                           WAKEUP.values())}
+    sweep_record(tmp_path, burst, ["output_cm_dc,tt code=7.0,0.448,V,schematic"], runs, "post.log")
+    plan = json.loads((tmp_path / "plan.json").read_text())
+    plan["sweeps"].append({"bench": "burst", "corner": "tt", "codes": [7], "samples": burst.samples})
+    (tmp_path / "plan.json").write_text(json.dumps(plan))
+
+    result = mc.collect(tmp_path, ROOT, ["wakeup"])
+    assert [sweep.name for sweep, _ in result["sweeps"]] == ["wakeup_tt", "burst_tt"]
+    settling = [(entry.sweep.bench, entry.off_band, entry.unsettled) for entry in result["settling"]]
+    assert settling == [("wakeup", 1, 1), ("burst", 1, 1)]
+    text = report(tmp_path, monkeypatch, "--set", "wakeup")
+    assert text.count("\n   burst_tt, H3, ") == len(WAKEUP)
+    assert (tmp_path / "img" / "mc_burst_final_dm.png").stat().st_size > 1000
+
+
 def test_histogram_marks_the_row_or_else_the_band():
     rows = mc.spec_rows(mc.CONFIG, ROOT)
     assert mc.histogram_limits(rows, "gain", "error_db", ["tt"]) == [("gain_error limits", -0.3, 0.3)]
