@@ -13,11 +13,15 @@ import numpy as np
 
 from . import excursion, gain, settle, spectrum, wave
 from .cli import MeasurementError, figure, run
+from .raw import RawError
 
 VOCM = 0.45
 OUTPUT_DC = 0.2
 RELEASE = 100e-9
+WAKEUP_STOP = 500e-9
 POWER_DOWN_STRETCH = 5e-9
+# the wakeup bench's final read starts 375 ns after its release, and no burst record may start it earlier
+SETTLED_READ = (1 - settle.FINAL_SHARE) * WAKEUP_STOP - RELEASE
 CM_WINDOW = "0.35:0.55"
 RAMP = 1e-6
 SIM_FIRST = 0.3e-6
@@ -38,6 +42,43 @@ def wakeup(folder, code):
     levels = excursion.measure([path, "--release", repr(RELEASE), "--before", repr(POWER_DOWN_STRETCH),
                                 "--window", CM_WINDOW])
     return settle.measure([path, "--start", repr(RELEASE), "--vocm", repr(VOCM), "--expect-dm", repr(OUTPUT_DC),
+                           "--mode", "wakeup"]) + levels
+
+
+def release(plot):
+    """The last falling crossing of pd through half its high level, after a rising one."""
+    time = plot.scale
+    try:
+        pd = wave.signal(plot, "pd")
+    except RawError as error:
+        raise MeasurementError(str(error)) from None
+    high = pd.max()
+    rising, falling = wave.edges(time, pd, high / 2) if high > 0 else ([], [])
+    if not len(rising):
+        raise MeasurementError(f"{plot.source}: pd never rises")
+    last = rising[-1]
+    falling = falling[falling > last]
+    if not falling.size:
+        raise MeasurementError(f"{plot.source}: pd never falls after it rises at {last:.6g} s")
+    moment = falling[-1]
+
+    if moment - last < POWER_DOWN_STRETCH:
+        raise MeasurementError(
+            f"{plot.source}: pd is high for {(moment - last) * 1e9:.4g} ns before the release at {moment:.6g} s, "
+            f"less than the {POWER_DOWN_STRETCH * 1e9:.4g} ns power-down stretch")
+    if settle.final_start(time) - moment < SETTLED_READ:
+        raise MeasurementError(
+            f"{plot.source}: the final read starts {(settle.final_start(time) - moment) * 1e9:.4g} ns after the "
+            f"release at {moment:.6g} s, earlier than the wakeup bench's {SETTLED_READ * 1e9:.4g} ns")
+    return float(moment)
+
+
+def burst(folder, code):
+    path = folder / "burst.raw"
+    moment = repr(release(wave.transient(path)))
+    levels = excursion.measure([str(path), "--release", moment, "--before", repr(POWER_DOWN_STRETCH),
+                                "--window", CM_WINDOW])
+    return settle.measure([str(path), "--start", moment, "--vocm", repr(VOCM), "--expect-dm", repr(OUTPUT_DC),
                            "--mode", "wakeup"]) + levels
 
 
@@ -131,7 +172,7 @@ def sim_wakeup(plot):
     return [figure("wakeup_ns", wakeup_ns)] + lines
 
 
-BENCHES = {"wakeup": wakeup, "startup": startup, "rail": rail, "hd3": hd3, "tran": tran, "sim": sim}
+BENCHES = {"wakeup": wakeup, "burst": burst, "startup": startup, "rail": rail, "hd3": hd3, "tran": tran, "sim": sim}
 
 
 def measure(argv):

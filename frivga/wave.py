@@ -52,6 +52,17 @@ def _split(expression):
     return terms
 
 
+def edges(time, values, level):
+    """Rising and falling crossings of a level, each placed between its two samples."""
+    above = values >= level
+    found = []
+    for start, stop in ((False, True), (True, False)):
+        index = np.nonzero((above[:-1] == start) & (above[1:] == stop))[0]
+        fraction = (level - values[index]) / (values[index + 1] - values[index])
+        found.append(time[index] + fraction * (time[index + 1] - time[index]))
+    return found
+
+
 def window(plot, start, stop):
     time = plot.scale
     slack = 1e-9 * (time[-1] - time[0])
