@@ -25,6 +25,7 @@ BENCHES = [
     ("loop_dm", tuple(range(8))),
     ("loop_cm", tuple(range(8))),
     ("wakeup", tuple(range(8))),
+    ("burst", (3, 7)),
     ("startup", (7, 0)),
     ("rail", (0,)),
     ("gain", tuple(range(8))),
@@ -33,11 +34,14 @@ BENCHES = [
     ("power", ()),
 ]
 CODES = dict(BENCHES)
+# the burst bench runs once for each power-down gap, each in a folder of its own
+GAPS = {"burst": ("0.05u", "0.2u", "1u", "5u")}
 # block benches that probe nets inside frivga_core by their schematic names, which the flat extracted
 # netlist does not keep; they run on the schematic cells
 SCHEMATIC = {"core_op"}
 # wake-up figures set side by side, one line for each crossing and code
 WAKEUP_FIGURES = ("settle_ns", "cm_min", "cm_max", "out_min")
+SIDE_BY_SIDE = {"wakeup", "burst"}
 
 
 def corners(config=CONFIG):
@@ -52,13 +56,28 @@ def corners(config=CONFIG):
     return found
 
 
-def command(crossing, bench, out=OUT):
+def runs():
+    """(bench, gap) of every run at one crossing, with gap None for a bench that has none."""
+    return [(bench, gap) for bench, _ in BENCHES for gap in GAPS.get(bench, (None,))]
+
+
+def run_name(bench, gap):
+    return bench if gap is None else f"{bench}_gap_{gap}"
+
+
+def gap_text(gap):
+    return gap.replace("u", " us")
+
+
+def command(crossing, bench, out=OUT, gap=None):
     # Every run takes one core and a folder of its own, because runs of one bench at two corners would
     # otherwise share build/signoff/crossings.sim.BENCH, which signoff empties at the start and locks.
     argv = ["signoff", "sim", CONFIG, bench, "--corner", crossing, "--samples", "0", "-j", "1",
-            "--out", str(out / crossing / bench)]
+            "--out", str(out / crossing / run_name(bench, gap))]
     if CODES[bench]:
         argv += ["--at", "code=" + ",".join(map(str, CODES[bench]))]
+    if gap is not None:
+        argv += ["--at", f"gap={gap}"]
     if bench in SCHEMATIC:
         argv.append("--schematic")
     return argv
@@ -70,15 +89,16 @@ def code_name(code):
 
 # running
 
-def run_one(out, crossing, bench):
-    argv = command(crossing, bench, out)
+def run_one(out, crossing, bench, gap=None):
+    argv = command(crossing, bench, out, gap)
+    name = run_name(bench, gap)
     start = time.monotonic()
     (out / crossing).mkdir(parents=True, exist_ok=True)
-    with open(out / crossing / f"{bench}.log", "w") as log:
+    with open(out / crossing / f"{name}.log", "w") as log:
         done = subprocess.run(argv, stdout=log, stderr=subprocess.STDOUT)
     record = {"command": shlex.join(argv), "seconds": round(time.monotonic() - start, 1), "exit": done.returncode}
-    (out / crossing / f"{bench}.record.json").write_text(json.dumps(record, indent=1))
-    print(f"{crossing} {bench}: exit code {done.returncode} after {record['seconds']:.0f} s", flush=True)
+    (out / crossing / f"{name}.record.json").write_text(json.dumps(record, indent=1))
+    print(f"{crossing} {name}: exit code {done.returncode} after {record['seconds']:.0f} s", flush=True)
     return done.returncode
 
 
@@ -95,8 +115,8 @@ def run(arguments):
     (out / "plan.json").write_text(json.dumps({"crossings": chosen, "jobs": arguments.jobs}, indent=1))
     start = time.monotonic()
     with ThreadPoolExecutor(arguments.jobs) as pool:
-        codes = list(pool.map(lambda pair: run_one(out, *pair),
-                              [(crossing, bench) for crossing in chosen for bench, _ in BENCHES]))
+        codes = list(pool.map(lambda job: run_one(out, *job),
+                              [(crossing, bench, gap) for crossing in chosen for bench, gap in runs()]))
     plan = json.loads((out / "plan.json").read_text())
     (out / "plan.json").write_text(json.dumps(plan | {"seconds": round(time.monotonic() - start, 1)}, indent=1))
     # Exit code 1 is a missed row, which the record shows. Any other code means that signoff sim could not run.
@@ -126,23 +146,24 @@ def collect(out):
     if not chosen or "seconds" not in plan:
         raise RecordError(f"{out / 'plan.json'}: no crossings or no wall time, so the run did not end")
     result = {"crossings": chosen, "jobs": plan.get("jobs"), "seconds": plan["seconds"], "benches": []}
-    for bench, codes in BENCHES:
+    for bench, gap in runs():
+        codes, name = CODES[bench], run_name(bench, gap)
         values, records = {}, {}
         for crossing in chosen:
-            records[crossing] = load_json(out / crossing / f"{bench}.record.json")
-            runs = [run for run in read_runs(out / crossing / bench, bench)
-                    if run.corner == crossing and run.seed is None and not run.moved]
-            found = {run.code: run for run in runs}
+            records[crossing] = load_json(out / crossing / f"{name}.record.json")
+            found = [run for run in read_runs(out / crossing / name, bench)
+                     if run.corner == crossing and run.seed is None and not run.moved and run.gap == gap]
+            found = {run.code: run for run in found}
             wanted = codes or list(found)
             if not wanted or any(code not in found for code in wanted):
-                raise RecordError(f"{out / crossing / bench}: no run of {bench} at {crossing} "
+                raise RecordError(f"{out / crossing / name}: no run of {bench} at {crossing} "
                                   f"for every code of {', '.join(map(str, codes)) or 'its rows'}")
             for code in wanted:
                 if not found[code].figures:
                     raise RecordError(f"{found[code].folder}: no figure printed")
                 for name, value in found[code].figures.items():
                     values.setdefault((code, name), {})[crossing] = value
-        result["benches"].append((bench, values, records))
+        result["benches"].append((bench, gap, values, records))
     return result
 
 
@@ -165,26 +186,27 @@ def write(result, doc, lead):
 
     missed = []
 
-    def judge(bench, code, name, crossing, value):
+    def judge(bench, gap, code, name, crossing, value):
         judged = [row for row in rows if row.bench == bench and row.quantity == name
                   and row.statistic == "worst" and row.applies(code, crossing)]
         failed = [row for row in judged if not row.holds(value)]
-        missed.extend((crossing, bench, code, name, value, row) for row in failed)
+        label = bench if gap is None else f"{bench} at gap {gap_text(gap)}"
+        missed.extend((crossing, label, code, name, value, row) for row in failed)
         return number(value) + " (missed)" * bool(failed)
 
-    for bench, values, records in result["benches"]:
-        template = shlex.join(command("CROSSING", bench)).replace("CROSSING", "*CROSSING*")
+    for bench, gap, values, records in result["benches"]:
+        template = shlex.join(command("CROSSING", bench, gap=gap)).replace("CROSSING", "*CROSSING*")
         exits = sorted({record["exit"] for record in records.values()})
         body = (f"Every figure is from ``{template}``, with *CROSSING* the figure's crossing "
                 f"(exit codes {', '.join(map(str, exits))}).\n\n")
-        side = WAKEUP_FIGURES if bench == "wakeup" else ()
+        side = WAKEUP_FIGURES if bench in SIDE_BY_SIDE else ()
 
         # wake-up time and output levels side by side
         if side:
             codes = list(dict.fromkeys(code for code, _ in values))
             lines = [[crossing, code_name(code),
-                      *(judge(bench, code, name, crossing, values.get((code, name), {}).get(crossing, float("nan")))
-                        for name in side)]
+                      *(judge(bench, gap, code, name, crossing,
+                              values.get((code, name), {}).get(crossing, float("nan"))) for name in side)]
                      for crossing in chosen for code in codes]
             body += ("The wake-up time and the output levels after release:\n\n"
                      + table(["Crossing", "Code", *side], lines)
@@ -195,10 +217,10 @@ def write(result, doc, lead):
             if name in side:
                 continue
             line = [code_name(code)] * coded + [name]
-            line += [judge(bench, code, name, crossing, found.get(crossing, float("nan"))) for crossing in chosen]
+            line += [judge(bench, gap, code, name, crossing, found.get(crossing, float("nan"))) for crossing in chosen]
             lines.append(line)
         body += table(["Code"] * coded + ["Figure", *chosen], lines)
-        parts.append(section(f"Bench {bench}", body))
+        parts.append(section(f"Bench {bench}" + ("" if gap is None else f" at gap {gap_text(gap)}"), body))
 
     if missed:
         lines = [[crossing, bench, code_name(code), name, number(value), row.name, row.limit]

@@ -10,8 +10,8 @@ from pathlib import Path
 LOGS = ("run.log", "post.log", "command.log")
 LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
-POINT = re.compile(r"(?P<corner>\w+?)(?:_code_(?P<code>\d+)(?:\.0+)?)?(?P<moved>(?:_(?:temp|vdd)_-?[\d.]+)*)"
-                   r"(?:_sample_(?P<seed>\d+))?")
+POINT = re.compile(r"(?P<corner>\w+?)(?:_code_(?P<code>\d+)(?:\.0+)?)?(?:_gap_(?P<gap>[\d.]+[munp]?))?"
+                   r"(?P<moved>(?:_(?:temp|vdd)_-?[\d.]+)*)(?:_sample_(?P<seed>\d+))?")
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 
 
@@ -27,6 +27,7 @@ class Run:
     folder: Path
     figures: dict
     moved: str = ""
+    gap: str | None = None
 
 
 @dataclass
@@ -83,7 +84,8 @@ def read_runs(out, bench):
     for place in sorted(path for path in folder.iterdir() if path.is_dir()):
         match = POINT.fullmatch(place.name)
         if not match:
-            raise RecordError(f"{place}: run folder name is not CORNER[_code_N][_temp_T][_vdd_V][_sample_SEED]")
+            raise RecordError(
+                f"{place}: run folder name is not CORNER[_code_N][_gap_G][_temp_T][_vdd_V][_sample_SEED]")
         logs = [place / name for name in LOGS if (place / name).is_file()]
         if not logs:
             raise RecordError(f"{place}: no run.log, post.log or command.log")
@@ -92,7 +94,7 @@ def read_runs(out, bench):
             found |= figures(log.read_text(errors="replace"))
         code = int(match["code"]) if match["code"] else None
         seed = int(match["seed"]) if match["seed"] else None
-        runs.append(Run(match["corner"], code, seed, place, found, match["moved"]))
+        runs.append(Run(match["corner"], code, seed, place, found, match["moved"], match["gap"]))
     if not runs:
         raise RecordError(f"{folder}: no run folders of bench {bench}")
     return runs

@@ -78,17 +78,24 @@ def test_run_moved_off_its_corner_is_read_apart(tmp_path):
     assert runs["_temp_85_vdd_1.08"].figures["bw_mhz"] == 39.0 and runs["_temp_85_vdd_1.08"].corner == "ss_cold"
 
 
-def fake_crossing(out, crossing, wakeup):
+def fake_crossing(out, crossing, wakeup, burst=None):
     (out / "plan.json").write_text(json.dumps({"crossings": [crossing], "jobs": 2, "seconds": 10.0}))
-    for bench, codes in crossings.BENCHES:
-        (out / crossing / f"{bench}.record.json").parent.mkdir(parents=True, exist_ok=True)
-        (out / crossing / f"{bench}.record.json").write_text(json.dumps({"command": "signoff sim", "seconds": 1.0,
-                                                                         "exit": 0}))
-        for code in codes or (None,):
+    for bench, gap in crossings.runs():
+        run = crossings.run_name(bench, gap)
+        (out / crossing / f"{run}.record.json").parent.mkdir(parents=True, exist_ok=True)
+        (out / crossing / f"{run}.record.json").write_text(json.dumps({"command": "signoff sim", "seconds": 1.0,
+                                                                       "exit": 0}))
+        for code in crossings.CODES[bench] or (None,):
             name = crossing if code is None else f"{crossing}_code_{code}.0"
-            place = out / crossing / bench / "spec" / bench / name
+            name += "" if gap is None else f"_gap_{gap}"
+            place = out / crossing / run / "spec" / bench / name
             place.mkdir(parents=True)
-            text = wakeup(code) if bench == "wakeup" else "figure_x = 1.5\n"
+            if bench == "wakeup":
+                text = wakeup(code)
+            elif bench == "burst" and burst:
+                text = burst(code, gap)
+            else:
+                text = "figure_x = 1.5\n"
             (place / "run.log").write_text(text)
 
 
@@ -115,7 +122,7 @@ def test_wakeup_levels_stand_beside_the_wakeup_time(tmp_path, monkeypatch):
     assert "final_cm" in section[section.index("The other figures"):]
     assert {(row.name, code, value) for _, bench, code, name, value, row in missed if bench == "wakeup"} >= {
         ("wakeup_out_min", 5, 0.05), ("wakeup_60ns", 7, 64.0)}
-    assert not any(name == "out_min" and code != 5 for _, _, code, name, _, _ in missed)
+    assert not any(bench == "wakeup" and name == "out_min" and code != 5 for _, bench, code, name, _, _ in missed)
 
 
 def test_wakeup_and_loops_run_at_every_code_and_the_rail_at_l0():
@@ -124,3 +131,49 @@ def test_wakeup_and_loops_run_at_every_code_and_the_rail_at_l0():
         assert argv[argv.index("--at") + 1] == "code=0,1,2,3,4,5,6,7"
     rail = crossings.command("one", "rail")
     assert rail[rail.index("--at") + 1] == "code=0"
+
+
+def test_burst_runs_at_each_gap_in_a_folder_of_its_own():
+    found = [(bench, gap) for bench, gap in crossings.runs() if bench == "burst"]
+    assert [gap for _, gap in found] == ["0.05u", "0.2u", "1u", "5u"]
+    commands = [crossings.command("one", bench, gap=gap) for bench, gap in found]
+    assert len({argv[argv.index("--out") + 1] for argv in commands}) == 4
+    for argv, (_, gap) in zip(commands, found):
+        sets = [argv[index + 1] for index, item in enumerate(argv) if item == "--at"]
+        assert sets == ["code=3,7", f"gap={gap}"]
+    assert "gap=" not in " ".join(crossings.command("one", "wakeup"))
+
+
+def test_burst_figures_stand_with_their_gap(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    crossing = "ss_wcs_1v08_85c"
+
+    # only the 5 us gap at H3 takes longer than 100 ns; only the 0.05 us gap at L3 dips below 0.1 V
+    def burst(code, gap):
+        settle = 120 if (gap, code) == ("5u", 7) else 60
+        out_min = 0.04 if (gap, code) == ("0.05u", 3) else 0.2
+        return f"settle_ns = {settle}\ncm_min = 0.4\ncm_max = 0.5\nout_min = {out_min}\ncm_drop = 0.05\n"
+
+    fake_crossing(tmp_path, crossing, lambda code: "settle_ns = 50\nout_min = 0.2\n", burst)
+    doc = tmp_path / "crossings.rst"
+    missed = crossings.write(crossings.collect(tmp_path), doc, crossings.LEAD)
+    text = doc.read_text()
+    for gap in ("0.05 us", "0.2 us", "1 us", "5 us"):
+        assert f"Bench burst at gap {gap}" in text
+    late = text[text.index("Bench burst at gap 5 us"):text.index("Bench startup")]
+    assert "--at gap=5u" in late
+    assert f"   * - {crossing}\n     - H3\n     - 120 (missed)\n" in late
+    assert f"   * - {crossing}\n     - L3\n     - 60\n" in late
+    burst_missed = {(bench, code, name, row.name) for _, bench, code, name, _, row in missed if bench.startswith("burst")}
+    assert burst_missed == {("burst at gap 5 us", 7, "settle_ns", "burst_100ns"),
+                            ("burst at gap 0.05 us", 3, "out_min", "burst_out_min")}
+
+
+def test_burst_run_without_its_gap_fails(tmp_path):
+    crossing = "ss_wcs_1v08_85c"
+    fake_crossing(tmp_path, crossing, lambda code: "settle_ns = 50\n")
+    place = tmp_path / crossing / "burst_gap_1u" / "spec" / "burst"
+    for code in (3, 7):
+        (place / f"{crossing}_code_{code}.0_gap_1u").rename(place / f"{crossing}_code_{code}.0")
+    with pytest.raises(RecordError, match="burst_gap_1u: no run of burst"):
+        crossings.collect(tmp_path)
