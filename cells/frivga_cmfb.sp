@@ -21,20 +21,19 @@ XRD cs cr vss rppd w=2u l=15.5u b=0
 XM1 dt sense cs cs sg13_lv_pmos w=128u l=0.5u ng=8 as=30.4p ad=24.4p ps=171.6u pd=134u
 XM2 drt vocm cr cr sg13_lv_pmos w=128u l=0.5u ng=8 as=30.4p ad=24.4p ps=171.6u pd=134u
 
-* sense side: cascoded nmos mirror sinks from vcmfb; 64 um2 each for a small current offset.
-* 7 kohm lifts the cascode gates 0.2 V over the mirror's, for 30 mV of margin on XM4 at 85 C
+* sense side: nmos mirror with a cascode on its output sinks from vcmfb; 64 um2 each for a small
+* current offset. 7 kohm lifts the cascode gate 0.25 V over the mirror's, for 30 mV of margin on XM4
+* at 85 C
 XRT dt ds vss rppd w=1u l=27u b=0
-XMC3 ds dt dc vss sg13_lv_nmos w=32u l=2u ng=4 as=8.48p ad=6.08p ps=50.1u pd=33.5u
-XM3 dc ds vss vss sg13_lv_nmos w=32u l=2u ng=4 as=8.48p ad=6.08p ps=50.1u pd=33.5u
+XM3 ds ds vss vss sg13_lv_nmos w=32u l=2u ng=4 as=8.48p ad=6.08p ps=50.1u pd=33.5u
 XM4 s ds vss vss sg13_lv_nmos w=32u l=2u ng=4 as=8.48p ad=6.08p ps=50.1u pd=33.5u
 XMC vcmfb dt s vss sg13_lv_nmos w=32u l=2u ng=4 as=8.48p ad=6.08p ps=50.1u pd=33.5u
 
-* reference side: folded through a pmos mirror to source into vcmfb. cascoded as the sense side, so
-* both nmos outputs sit at the same vds and the output common mode stays within 0.3 mV of vocm at
-* the three corners; a cascode on one side alone put it 6 to 17 mV low
+* reference side: folded through a pmos mirror to source into vcmfb. its nmos output is cascoded as
+* the sense side's, so both mirrors lose the same share to their lower vds and the output common mode
+* stays within 0.3 mV of vocm at the three corners; a cascode on one side alone put it 6 to 17 mV low
 XRT2 drt dr vss rppd w=1u l=27u b=0
-XMC5 dr drt dc5 vss sg13_lv_nmos w=32u l=2u ng=4 as=8.48p ad=6.08p ps=50.1u pd=33.5u
-XM5 dc5 dr vss vss sg13_lv_nmos w=32u l=2u ng=4 as=8.48p ad=6.08p ps=50.1u pd=33.5u
+XM5 dr dr vss vss sg13_lv_nmos w=32u l=2u ng=4 as=8.48p ad=6.08p ps=50.1u pd=33.5u
 XM6 s6 dr vss vss sg13_lv_nmos w=32u l=2u ng=4 as=8.48p ad=6.08p ps=50.1u pd=33.5u
 XMC6 pg drt s6 vss sg13_lv_nmos w=32u l=2u ng=4 as=8.48p ad=6.08p ps=50.1u pd=33.5u
 XM7 pg pg vdd vdd sg13_lv_pmos w=16u l=0.6u ng=2 as=4.24p ad=3.04p ps=25.1u pd=16.8u

@@ -39,7 +39,7 @@ print vcmfb_v tail_vds_mv sum_v out_p out_n vocm_pin sense_v tail_cm_vds_mv r_sw
 let sat_margin_mv = 1e3
 let sat_listed = 0
 let sat_read = 0
-foreach device xbias.xn1 xbias.xnc2 xbias.xn2 xcore.xota1.xm3 xcore.xota1.xm4 xcore.xota2.xm5 xcore.xota2.xm6 xcore.xcmfb.xm3 xcore.xcmfb.xm4 xcore.xcmfb.xm5 xcore.xcmfb.xm6
+foreach device xbias.xn1 xbias.xnc2 xbias.xn2 xcore.xota1.xm3 xcore.xota1.xm4 xcore.xota2.xm5 xcore.xota2.xm6 xcore.xcmfb.xm3 xcore.xcmfb.xm4 xcore.xcmfb.xm5 xcore.xcmfb.xm6 xcore.xcmfb.xmc xcore.xcmfb.xmc6
   unlet margin
   let margin = (@n.xdut.{$device}.nsg13_lv_nmos[vds] - @n.xdut.{$device}.nsg13_lv_nmos[vdss])*1e3
   let sat_listed = sat_listed + 1
