@@ -8,6 +8,8 @@ SIZES = {
     "ota1.pair": dict(kind="pmos", w=160, l=0.2, ng=16, units=4),
     "ota1.load": dict(kind="nmos", w=24, l=0.5, ng=4, units=2),
     "ota1.sense": dict(kind="rppd", w=2, l=309.3, bars=12),
+    "ota1.bridge": dict(kind="cmim", w=12, l=12),
+    "ota1.pd_pull": dict(kind="nmos", w=1, l=0.13, ng=1, units=1),
     "ota2.driver": dict(kind="nmos", w=86.4, l=0.5, ng=12, units=6),
     "ota2.load": dict(kind="pmos", w=153.6, l=0.3, ng=16, units=4),
     "ota2.zero_high": dict(kind="rppd", w=2, l=12.5, bars=1),
@@ -15,14 +17,17 @@ SIZES = {
     "ota2.switch": dict(kind="nmos", w=80, l=1, ng=8, units=1),
     "ota2.cc_high": dict(kind="cmim", w=20.6, l=20.6),
     "ota2.cc_low": dict(kind="cmim", w=32.7, l=32.7),
+    "ota2.pd_tie": dict(kind="nmos", w=1, l=0.13, ng=1, units=1),
     "cmfb.sense": dict(kind="rppd", w=2, l=309.3, bars=12),
-    "cmfb.bypass": dict(kind="cmim", w=16, l=16),
+    "cmfb.bypass": dict(kind="cmim", w=11.3, l=11.3),
     "cmfb.tail": dict(kind="pmos", w=40, l=0.5, ng=8, units=2),
     "cmfb.degeneration": dict(kind="rppd", w=2, l=15.5, bars=1),
     "cmfb.pair": dict(kind="pmos", w=128, l=0.5, ng=8, units=2),
     "cmfb.nmirror": dict(kind="nmos", w=32, l=2, ng=4, units=2),
+    "cmfb.ncascode": dict(kind="nmos", w=32, l=2, ng=4, units=2),
+    "cmfb.cascode_bias": dict(kind="rppd", w=1, l=27, bars=2),
     "cmfb.pmirror": dict(kind="pmos", w=16, l=0.6, ng=2, units=2),
-    "cmfb.miller": dict(kind="cmim", w=24, l=24),
+    "cmfb.miller": dict(kind="cmim", w=17, l=17),
     "cmfb.pd_load": dict(kind="pmos", w=4, l=0.13, ng=1, units=1),
     "cmfb.pd_mirror": dict(kind="pmos", w=1, l=0.13, ng=1, units=1),
     "cmfb.pd_sink": dict(kind="nmos", w=1, l=0.13, ng=1, units=1),
@@ -378,15 +383,17 @@ def label(net, channel):
 
 class Chain:
     # rppd bars in series, joined on metal1 at alternate ends; both ends come out on top
-    PITCH = 2.9
+    CLEARANCE = 0.9
 
     def __init__(self, size, start, end, resistors=1):
         spec = SIZES[size]
         self.length = spec["l"] / spec["bars"]
         self.count = spec["bars"] * resistors
         self.start, self.end = start, end
+        self.centre = spec["w"] / 2
+        self.pitch = spec["w"] + self.CLEARANCE
         self.cell = pcell("rppd", w=spec["w"], l=self.length, b=0)
-        self.slot = self.count * self.PITCH
+        self.slot = self.count * self.pitch
 
     def top_extent(self):
         return self.length + 0.45
@@ -395,19 +402,19 @@ class Chain:
         return -0.45
 
     def draw(self, left, y):
-        xs = [left + 0.45 + i * self.PITCH for i in range(self.count)]
+        xs = [left + 0.45 + i * self.pitch + self.centre for i in range(self.count)]
         for x in xs:
-            place(self.cell, x, y)
+            place(self.cell, x - self.centre, y)
         names = [self.start] + ["%s_%s_%d" % (self.start, self.end, i) for i in range(1, self.count)] + [self.end]
         for i in range(self.count - 1):
             ye = y - 0.43 if i % 2 == 0 else y + self.length + 0.13
-            rect("metal1", xs[i] + 1.0, ye, xs[i + 1] + 1.0, ye + 0.3, names[i + 1])
+            rect("metal1", xs[i], ye, xs[i + 1], ye + 0.3, names[i + 1])
         terminals = []
         for x, net in ((xs[0], self.start), (xs[-1], self.end)):
             ye = y + self.length + 0.28
-            square("via1", x + 1.0, ye, VIA)
-            rect("metal2", x + 0.5, ye - 0.15, x + 1.5, ye + 0.15, net)
-            terminals.append((net, x + 1.0, ye, True))
+            square("via1", x, ye, VIA)
+            rect("metal2", x - 0.5, ye - 0.15, x + 0.5, ye + 0.15, net)
+            terminals.append((net, x, ye, True))
         return terminals
 
 
@@ -465,11 +472,27 @@ r_second = Row("second", [Tap("ptap1", "vss", up=False)] + [second[k]() for k in
 c2 = Channel("c2", ["vss", "outp", "outn", None, "vload"])
 r_loads = Row("loads", [Tap("ntap1", "vdd", up=False)] + [loads[k]() for k in "ABBAABBA"]
               + [Tap("ntap1", "vdd", up=False)], wells=True)
-c3 = Channel("c3", ["vdd", None, "outp", "outn", "cc_high", "cc_low", "o1p", "o1n"])
-r_switch = Row("switch", [Tap("ptap1", "vss", up=False), zero("ota2.zero_low", "zlp", "o1p"), switch("cc_low", "clp", "outp"),
-                          zero("ota2.zero_high", "zhp", "o1p"), switch("cc_high", "chp", "outp"), Tap("ptap1", "vss", up=False),
-                          switch("cc_high", "chn", "outn"), zero("ota2.zero_high", "zhn", "o1n"),
-                          switch("cc_low", "cln", "outn"), zero("ota2.zero_low", "zln", "o1n"), Tap("ptap1", "vss", up=False)], gap=GAPS["switch"])
+c3 = Channel("c3", ["vdd", None, "outp", "outn", "cc_high", "cc_low", "o1p", "o1n", "pd", "mid"])
+
+
+def pd_tie(plate, output):
+    return Mos("ota2.pd_tie", dict(g="pd", d=plate, s=output), up=("g", "s"))
+
+
+def pd_pull(node):
+    return Mos("ota1.pd_pull", dict(g="pd", d=node, s="vss"), up=("g", "d"))
+
+
+# the bridge capacitors sit in the middle between their own ties, the pulls beside their nodes
+r_switch = Row("switch", [Tap("ptap1", "vss", up=False), pd_pull("o1p"), zero("ota2.zero_low", "zlp", "o1p"),
+                          pd_tie("clp", "outp"), switch("cc_low", "clp", "outp"), Tap("ptap1", "vss", up=False),
+                          pd_tie("chp", "outp"), zero("ota2.zero_high", "zhp", "o1p"), switch("cc_high", "chp", "outp"),
+                          Tap("ptap1", "vss", up=False), Capacitor("ota1.bridge", "o1p", "mid"),
+                          Capacitor("ota1.bridge", "o1n", "mid"), Tap("ptap1", "vss", up=False),
+                          switch("cc_high", "chn", "outn"), zero("ota2.zero_high", "zhn", "o1n"), pd_tie("chn", "outn"),
+                          Tap("ptap1", "vss", up=False), switch("cc_low", "cln", "outn"), pd_tie("cln", "outn"),
+                          zero("ota2.zero_low", "zln", "o1n"), pd_pull("o1n"), Tap("ptap1", "vss", up=False)],
+               gap=GAPS["switch"])
 c4 = Channel("c4", ["vss", "clp", "chp", "chn", "cln", "zlp", "zhp", "zhn", "zln"])
 r_miller = Row("miller", [Capacitor("ota2.cc_low", "zlp", "clp"), Capacitor("ota2.cc_high", "zhp", "chp"),
                           Capacitor("ota2.cc_high", "zhn", "chn"), Capacitor("ota2.cc_low", "zln", "cln")], gap=0.6)
@@ -491,31 +514,49 @@ r_cmfb_top = Row("cmfb_top", [Tap("ntap1", "vdd"),
                     Tap("ntap1", "vdd")], wells=True)
 c6 = Channel("c6", ["vcmfb", "ccs", "ccr", "sense", "vocm"])
 cmfb_pair = {
-    "A": lambda: Mos("cmfb.pair", dict(g="sense", d="ds", s="ccs"), up=("g", "s")),
-    "B": lambda: Mos("cmfb.pair", dict(g="vocm", d="dr", s="ccr"), up=("g", "s")),
+    "A": lambda: Mos("cmfb.pair", dict(g="sense", d="dt", s="ccs"), up=("g", "s")),
+    "B": lambda: Mos("cmfb.pair", dict(g="vocm", d="drt", s="ccr"), up=("g", "s")),
 }
 r_cmfb_pair = Row("cmfb_pair", [Tap("ntap1", "ccs"), cmfb_pair["A"](), Spacer(1.6),
                                 cmfb_pair["B"](), Tap("ntap1", "ccr"), cmfb_pair["B"](), Spacer(1.6),
                                 cmfb_pair["A"](), Tap("ntap1", "ccs"), Spacer(1.0),
                                 Resistor("cmfb.degeneration", ("ccs", "ccr"), flat=True)],
                   wells=[(0, 1), (3, 5), (7, 8)], gap=GAPS["cmfb_pair"])
-c7 = Channel("c7", ["dr", "ds", "vcmfb", "pg", "pd"])
+c7 = Channel("c7", ["dt", "drt", "ds", "dr", "vcmfb", "pg", "pd"])
+
+# each output cascode stands beside the mirror output it sits on
 mirror = {
     "3": lambda: Mos("cmfb.nmirror", dict(g="ds", d="ds", s="vss"), up=("g", "d")),
-    "4": lambda: Mos("cmfb.nmirror", dict(g="ds", d="vcmfb", s="vss"), up=("g", "d")),
+    "4": lambda: Mos("cmfb.nmirror", dict(g="ds", d="s", s="vss"), up=("g",)),
     "5": lambda: Mos("cmfb.nmirror", dict(g="dr", d="dr", s="vss"), up=("g", "d")),
-    "6": lambda: Mos("cmfb.nmirror", dict(g="dr", d="pg", s="vss"), up=("g", "d")),
+    "6": lambda: Mos("cmfb.nmirror", dict(g="dr", d="s6", s="vss"), up=("g",)),
+    "c4": lambda: Mos("cmfb.ncascode", dict(g="dt", d="vcmfb", s="s"), up=("g", "d")),
+    "c6": lambda: Mos("cmfb.ncascode", dict(g="drt", d="pg", s="s6"), up=("g", "d")),
 }
+
+
+def mirror_half(keys):
+    return [mirror[key]() for key in keys]
+
+
 r_cmfb_mirror = Row("cmfb_mirror", [Tap("ptap1", "vss", up=False),
-                                    Mos("cmfb.pd_sink", dict(g="pd", d="ds", s="vss"), up=("g", "d"))]
-                    + [mirror[k]() for k in "3443"] + [Tap("ptap1", "vss", up=False)] + [mirror[k]() for k in "5665"]
-                    + [Mos("cmfb.pd_sink", dict(g="pd", d="dr", s="vss"), up=("g", "d")),
+                                    Mos("cmfb.pd_sink", dict(g="pd", d="ds", s="vss"), up=("g", "d")),
+                                    Mos("cmfb.pd_sink", dict(g="pd", d="s", s="vss"), up=("g",)),
+                                    Chain("cmfb.cascode_bias", "dt", "ds")]
+                    + mirror_half(["3", "4", "c4"]) + [Tap("ptap1", "vss", up=False)]
+                    + mirror_half(["c4", "4", "3"]) + [Tap("ptap1", "vss", up=False)]
+                    + mirror_half(["5", "6", "c6"]) + [Tap("ptap1", "vss", up=False)]
+                    + mirror_half(["c6", "6", "5"])
+                    + [Chain("cmfb.cascode_bias", "dr", "drt"),
+                       Mos("cmfb.pd_sink", dict(g="pd", d="dr", s="vss"), up=("g", "d")),
                        Tap("ptap1", "vss", up=False)])
-c8 = Channel("c8", ["vss", "sense", None, "outp", "outn", None, "vcmfb"])
-r_cmfb_caps = Row("cmfb_caps", [Capacitor("cmfb.miller", "vcmfb", "outp"),
+c8 = Channel("c8", ["vss", "s6", "s", "sense", None, "outp", "outn", None, "vcmfb"])
+r_cmfb_caps = Row("cmfb_caps", [Capacitor("cmfb.miller", "s", "outp"),
+                                Capacitor("cmfb.miller", "vcmfb", "outp"),
                                 Capacitor("cmfb.bypass", "outp", "sense"),
                                 Capacitor("cmfb.bypass", "outn", "sense"),
-                                Capacitor("cmfb.miller", "vcmfb", "outn")], gap=0.6)
+                                Capacitor("cmfb.miller", "vcmfb", "outn"),
+                                Capacitor("cmfb.miller", "s", "outn")], gap=0.6)
 c9 = Channel("c9", ["sense", None, "outp", "outn"])
 # output sense resistors, 12 bars of 25.775 um a side, outp on the left and outn on the right
 r_sense = Row("sense", [Chain("cmfb.sense", "outp", "sense"), Spacer(2.0), Chain("cmfb.sense", "sense", "outn")])
@@ -547,7 +588,9 @@ trunk("outn", edge, [c2, c3, c8, c9])
 trunk("vss", edge + 1.2, [c2, c4, c8])
 trunk("vcmfb", -edge + 9, [c6, c7, c8])
 trunk("pg", edge - 9, [c5, c7])
-trunk("sense", -edge + 12, [c6, c8, c9])
+trunk("sense", -edge + 7, [c6, c8, c9])
+trunk("mid", 0.0, [c1, c3])
+trunk("pd", edge - 1.2, [c3, c7])
 
 for part in stack_order:
     if isinstance(part, Channel):
