@@ -168,7 +168,7 @@ Layout
 
 .. image:: img/frivga_core_layout.png
 
-frivga_core is drawn by layout/frivga_core.py with klayout.db and the kit's PCells (``make layout``), on 136 um by 244.5 um (33250 um2). The input pair is a common-centroid array with dummies, the second-stage halves are interdigitated, and Cc_H and Cc_L sit symmetrically between the stages (doc/notes/layout.rst). signoff run signoff/core.toml checks it for DRC and LVS and simulates its extracted netlist. The ladders, the bias block and the control logic are not drawn.
+frivga_core is drawn by layout/frivga_core.py with klayout.db and the kit's PCells (``make layout``), on 136 um by 250.5 um (34066 um2). The input pair is a common-centroid array with dummies, the second-stage halves are interdigitated, and Cc_H and Cc_L sit symmetrically between the stages (doc/notes/layout.rst). signoff run signoff/core.toml checks it for DRC and LVS and simulates its extracted netlist. The ladders, the bias block and the control logic are not drawn.
 
 Unmet and stretch figures
 -------------------------

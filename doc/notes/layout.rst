@@ -9,7 +9,7 @@ frivga_core (ota1, ota2 and the common-mode amplifier, flattened) is drawn by la
 Floorplan
 ---------
 
-The core is a single column of device rows, 136 x 244.5 um, with a wiring channel between every two rows. The stages follow the signal from top to bottom, so the summing nodes, the first-stage outputs and the outputs each lie in one channel between the rows they join. The differential halves are mirrored about the vertical axis.
+The core is a single column of device rows, 136 x 250.5 um (34066 um2), with a wiring channel between every two rows. The stages follow the signal from top to bottom, so the summing nodes, the first-stage outputs and the outputs each lie in one channel between the rows they join. The differential halves are mirrored about the vertical axis.
 
 .. list-table::
    :header-rows: 1
@@ -30,24 +30,24 @@ The core is a single column of device rows, 136 x 244.5 um, with a wiring channe
      - ota2 loads XM7/XM8
      - share the outp/outn channel with the drivers' drains
    * - switch
-     - range switches XS*, zero resistors XRZ*
-     - sit between the outputs and the Miller capacitors
+     - range switches XS*, zero resistors XRZ*, power-down ties XPH*/XPL* beside their switches, first-stage pulls XP1/XP2 at the ends, bridge capacitors XCB1/XCB2 in the middle, substrate ties at the ends, between the switches and on both sides of the bridge
+     - sit between the outputs and the Miller capacitors, and reach o1p, o1n, mid and pd in the channel above
    * - miller
      - Cc_L, Cc_H, Cc_H, Cc_L (XCLP, XCHP, XCHN, XCLN)
      - below the switches, mirrored about the axis
    * - cmfb_top, cmfb_pair, cmfb_mirror
-     - common-mode amplifier: tails, PMOS mirror and power-down devices, pair in three n-wells with the degeneration bar, NMOS mirrors with a substrate tie in the middle
+     - common-mode amplifier: tails, PMOS mirror and power-down devices, pair in three n-wells with the degeneration bar, NMOS mirrors with their output cascodes, the cascode bias bars XRT/XRT2 and the power-down sinks XMP3 to XMP5
      - out of the signal path, under the caps
    * - cmfb_caps
-     - XCM1, XCS1, XCS2, XCM2
-     - outp parts on the left and outn parts on the right
+     - XCM3, XCM1, XCS1, XCS2, XCM2, XCM4
+     - outp parts on the left and outn parts on the right, the cascode source s on both outer capacitors
    * - sense
      - output sense resistors XRS1 and XRS2, 12 bars of 25.775 um each
      - at the bottom, outp's chain on the left and outn's on the right, joined at sense in the middle
 
 The ota1 common-mode sense resistors XR1 and XR2 (12 bars of 25.775 um each) stand on both sides of the second-stage rows, so mid and o1p/o1n reach them in the channel below the pair.
 
-Wiring follows one scheme throughout. Every device brings its gate, drain and source out as Metal2 bars across its slot (gate bar above the device, drain bar over its middle, source bar below). A Metal3 stub runs from each bar to its net's Metal2 track in the channel above or below the row, and Metal4 columns join tracks of one net in different channels: o1p and o1n beside the second stage, and the supplies, vbp, outp and outn along the two edges. A MIM capacitor's bottom plate leaves on Metal5 to the left and its top plate on TopMetal1 upwards through a TopVia1, and both come down to Metal2 through a via stack. Every port is labelled on a Metal2 pin on its track. vcmfb and vload are separate nets here and are joined in cells/frivga.sp. Before it writes the GDS, the script checks that no two nets it drew touch or lie closer than the metal spacing, and it stops without a GDS if they do.
+Wiring follows one scheme throughout. Every device brings its gate, drain and source out as Metal2 bars across its slot (gate bar above the device, drain bar over its middle, source bar below). A Metal3 stub runs from each bar to its net's Metal2 track in the channel above or below the row, and Metal4 columns join tracks of one net in different channels: o1p and o1n beside the second stage, mid on the axis, and the supplies, vbp, pd, outp and outn along the two edges. A MIM capacitor's bottom plate leaves on Metal5 to the left and its top plate on TopMetal1 upwards through a TopVia1, and both come down to Metal2 through a via stack. Every port is labelled on a Metal2 pin on its track. vcmfb and vload are separate nets here and are joined in cells/frivga.sp. Before it writes the GDS, the script checks that no two nets it drew touch or lie closer than the metal spacing, and it stops without a GDS if they do.
 
 Matching
 --------
@@ -69,19 +69,23 @@ Matching
      - A B B A in three n-wells (A, B B, A), because each half has its own well on its source; parts of 4 fingers
    * - cmfb tails XMTS (S), XMTR (R), PMOS mirror XM7 (7), XM8 (8)
      - S R 7 8 8 7 R S, the mirror halves split in two parts each
-   * - cmfb NMOS mirrors XM3 to XM6
-     - 3 4 4 3, tie, 5 6 6 5, parts of 2 fingers
+   * - cmfb NMOS mirrors XM3 to XM6 with the output cascodes XMC (C) and XMC6 (D)
+     - 3 4 C, tie, C 4 3, tie, 5 6 D, tie, D 6 5, parts of 2 fingers, each cascode part beside the mirror part it sits on
+   * - cmfb Miller and bypass capacitors
+     - XCM3 XCM1 XCS1 XCS2 XCM2 XCM4, mirrored about the axis
+   * - ota1 bridge XCB1, XCB2
+     - side by side on the axis between two substrate ties
    * - output sense XRS1, XRS2
      - 12 bars each, all of one length and orientation, side by side in one row
 
-Every NMOS row has substrate ties (ptap1) at both ends and, in the second, switch and mirror rows, in the middle as well. The middle ties of the second and mirror rows came with the final sizes, whose wider rows left N+ up to 26 um from a tie (make rules and the kit's LU.b). Every n-well has 1 um ntap1 ties, the tail row five of them, so that every active area lies within 20 um of a tie of its own well or of the substrate (LU.a, LU.b).
+Every NMOS row has substrate ties (ptap1) at both ends and, in the second, switch and mirror rows, inside the row as well: two in the second row, four in the switch row and three in the mirror row. The wider rows would otherwise leave N+ more than 20 um from a tie (make rules and the kit's LU.b). Every n-well has 1 um ntap1 ties, the tail row five of them, so that every active area lies within 20 um of a tie of its own well or of the substrate (LU.a, LU.b).
 
-The parts of a device are parallel copies, and the bars of a resistor are in series, so LVS merges them back into the schematic's devices. The cell files keep the schematic's devices unchanged, and only the cparasitic wire estimates were removed from frivga_ota1, frivga_ota2 and frivga_cmfb.
+The parts of a device are parallel copies, and the bars of a resistor are in series, so LVS merges them back into the schematic's devices. The cascode bias resistors XRT and XRT2 (w=1u l=27u) are drawn as two bars of 13.5 um, so that they fit the mirror row. The extracted netlist keeps the two bars, whose extra pair of heads adds 70 ohm (1%) to the 7 kohm. Every capacitor is drawn at its schematic size, the 11.3 um bypass included. The cell files keep the schematic's devices unchanged, and only the cparasitic wire estimates were removed from frivga_ota1, frivga_ota2 and frivga_cmfb.
 
 Results
 -------
 
-From ``signoff run signoff/core.toml`` on commit 4622e2b, which passed with the common-mode amplifier's pair at w=128u l=0.5u and its 2 kohm degeneration bar:
+From ``signoff run signoff/core.toml -j 2`` on commit 4425bf4, which passed:
 
 .. list-table::
    :header-rows: 1
@@ -91,51 +95,92 @@ From ``signoff run signoff/core.toml`` on commit 4622e2b, which passed with the 
    * - drc (kit KLayout deck)
      - 0 errors
    * - lvs
-     - match
+     - 59 devices and 14 ports match
    * - frivga_core.area_um2
-     - 33250
+     - 34066
    * - frivga_core.wiring_fF
-     - 1201.7
+     - 1357.3
    * - bandwidth_18db at tt
-     - 63.48 MHz
+     - 64.89 MHz
    * - bandwidth_18db at ss_cold
-     - 53.89 MHz (limit 40 MHz)
+     - 54.81 MHz (limit 40 MHz)
    * - bandwidth_18db at ff_hot
-     - 71.51 MHz
+     - 73.21 MHz
 
-On the layout of commit 6271621, with the earlier pair, the same bench on the schematic cells, which have no wire estimates (``signoff sim signoff/core.toml ac --corner tt,ss_cold,ff_hot --schematic``), gave 64.26, 55.01 and 72.02 MHz against 63.25, 54.27 and 70.68 MHz extracted, so the drawn wiring cost 1.3 to 1.9% of bandwidth. The comparison of every loop and the wake-up is in extraction.rst.
-
-Wiring capacitance of the signal nets, each net's total to every other net, read from the netlist that ``signoff run signoff/core.toml`` extracted on commit 6271621 (build/signoff/core/netlists/frivga_core.spice). The wider pair changed the common-mode amplifier's pair row and not the signal nets' tracks, and these figures were not read again:
+Wiring capacitance of the signal nets, each net's total to every other net, read from the netlist that the same run extracted. The earlier figures are from the drawing of commit 94a8ba8, extracted with ``signoff extract signoff/core.toml frivga_core``:
 
 .. list-table::
    :header-rows: 1
 
    * - Net
      - Wiring (fF)
-     - Net
-     - Wiring (fF)
+     - Before (fF)
    * - sum_p
      - 15.3
-     - sum_n
+     - 15.3
+   * - sum_n
+     - 13.0
      - 13.0
    * - o1p
+     - 66.3
      - 53.4
-     - o1n
+   * - o1n
+     - 67.4
      - 54.6
    * - outp
-     - 101.5
-     - outn
-     - 96.1
+     - 108.8
+     - 102.0
+   * - outn
+     - 107.1
+     - 96.8
    * - vcmfb
-     - 45.9
-     - vload
+     - 43.1
+     - 46.5
+   * - vload
+     - 27.9
      - 27.7
    * - cs1 (ota1 tail)
      - 98.5
-     - sense (cmfb)
-     - 49.2
+     - 98.5
+   * - sense (cmfb)
+     - 47.9
+     - 48.8
+   * - mid (ota1)
+     - 30.7
+     - 17.8
+   * - s (cmfb cascode source)
+     - 32.0
+     - (new)
+   * - pd
+     - 57.6
+     - 10.0
 
-sum_p lies 2.3 fF above sum_n because its track sits next to the tail row's source bars, while sum_n's sits next to the pair's gate bars. This is under 2% of the summing node's capacitance.
+The rows above the first-stage outputs were not moved, so the summing nodes keep their wiring. sum_p lies 2.3 fF above sum_n because its track sits next to the tail row's source bars, while sum_n's sits next to the pair's gate bars. This is under 2% of the summing node's capacitance. o1p, o1n and mid grew with the bridge and the pulls in the switch row. outp and outn grew with the power-down ties and the two added Miller capacitors, and now differ by 1.7 fF instead of 5.1 fF.
+
+Changes for the cascoded error amplifier
+----------------------------------------
+
+The schematic gained output cascodes on both NMOS mirrors of the common-mode amplifier, a second pair of its Miller capacitors on the cascode source, a first-stage bridge and power-down pulls in ota1 and ota2. The drawing followed as listed here:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Drawn
+   * - XMC, XMC6 and XRT, XRT2
+     - in the mirror row beside XM4 and XM6, the bars at the row's ends next to the power-down sinks, with two more ties in the row
+   * - XMP5
+     - beside XMP3 at the left end of the mirror row, its drain on s in the channel below
+   * - XCM1, XCM2 (17 um), XCM3, XCM4 (17 um), XCS1, XCS2 (11.3 um)
+     - one row, XCM3 and XCM4 outermost, mirrored about the axis
+   * - XCB1, XCB2 (12 um)
+     - in the middle of the switch row, with the central tie split into two on their sides
+   * - XP1, XP2, XPHP, XPHN, XPLP, XPLN
+     - in the switch row, XP1 and XP2 beside the Cc_L zero resistors on o1p and o1n, the Cc_L plate ties beside their switches and the Cc_H ones beside their zero resistors
+   * - pd
+     - a track in the channel above the switch row, joined to the cmfb's pd track by a Metal4 column on the right edge
+
+The Metal4 column of the cmfb's sense moved 5 um outwards to stay clear of XCM3. The Cc_H power-down tie stands on the outer side of its zero resistor, because the planted fault's larger Cc_H puts a bottom-plate stub on the resistor's own line in the channel below.
 
 Configuration
 -------------
@@ -147,9 +192,11 @@ The extracted netlist is flat, so the block bench benches/blocks/core_op.sp, whi
 Own rule measurement
 --------------------
 
-``make rules`` runs layout/rules.py on the drawn core. On the final drawing it reads 30 N+ areas and 10 substrate ties, lu_b_violations = 0 with the farthest N+ point 18.83 um from a tie (limit 20 um), and wide_space_violations = 0. The first drawing at the final sizes read 6 LU.b violations with a worst of 26.29 um, in the middle of the second-stage and mirror rows, which the kit's deck also flagged in the mirror row; the middle ties above mended both. CI runs ``make rules`` after ``make layout``.
+``make rules`` runs layout/rules.py on the drawn core. On the current drawing it reads 41 N+ areas and 15 substrate ties, lu_b_violations = 0 with the farthest N+ point 15.11 um from a tie (limit 20 um), and wide_space_violations = 0. An earlier drawing at the first final sizes read 6 LU.b violations with a worst of 26.29 um, in the middle of the second-stage and mirror rows, which the kit's deck also flagged in the mirror row, and the ties inside those rows mended both. CI runs ``make rules`` after ``make layout``.
 
-Planted fault
--------------
+Planted faults
+--------------
 
-tests/faults/miller_plate_on_wrong_output.patch is a deliberate test bug for the [[fault]] of signoff/core.toml: it draws the bottom plate of XCM2 on outp instead of outn, as a slip in copying the line of XCM1 would. The script's own clash check passes it, because the plate reaches a track of a real net. ``signoff run signoff/core.toml --only faults`` reports it caught by lvs: 7 MIM capacitors in the layout against 8 in the schematic, outn lacking a bottom plate and vcmfb a top plate.
+tests/faults/miller_plate_on_wrong_output.patch is a deliberate test bug for the [[fault]] of signoff/core.toml: it draws the bottom plate of XCM2 on outp instead of outn, as a slip in copying the line of XCM1 would. The script's own clash check passes it, because the plate reaches a track of a real net. ``signoff run signoff/core.toml -j 2`` reports it caught by lvs: 11 MIM capacitors in the layout against 12 in the schematic (parallel ones as one), outn lacking a bottom plate and vcmfb a top plate.
+
+tests/faults/cc_high_from_range_low.patch, the fault of signoff/frivga.toml that draws and netlists Cc_H at the size of Cc_L, applies to the current tree (``git apply --check``). With it applied, ``make layout`` draws the core without clashes (145.2 x 250.5 um) and ``signoff extract signoff/core.toml frivga_core`` matches. That fault's own row was not run.

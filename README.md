@@ -63,7 +63,7 @@ Runs: (a) `signoff run signoff/frivga.toml`, whole, on commit 103b2bd, SIGNOFF O
 | logic_setup_slack | at least 0 ns | 4.52 ns | slow Liberty | routed logic | (a) | met |
 | logic_hold_slack | at least 0 ns | 4.16 ns | fast Liberty | routed logic | (a) | met |
 | logic_route | 0 violations | 0 | | routed logic | (a) | met |
-| drc, lvs, pex of frivga_core | clean, match | 0 errors, match; 33250 um2 | | layout | (b) | passed |
+| drc, lvs, pex of frivga_core | clean, match | 0 errors, match; 34066 um2 | | layout | (b) | passed |
 | planted faults | each caught | 3 of 3 in (a), 1 of 1 in (b) | | | (a), (b) | passed |
 
 The planted faults are patches that the sign-off applies to a copy: the H2 and H3 tap switches exchanged in the ladder (caught by gain_error, 3.07 dB), Cc_H drawn and netlisted with the size of Cc_L (caught by model_bw, 22.8 to 27.5 MHz), the two step bits exchanged in the RTL (caught by logic_bench, 8 failures), and a Miller plate of the common-mode amplifier on the wrong output in the layout (caught by lvs in (b)).
