@@ -18,6 +18,11 @@ XCS2 outn sense cap_cmim w=11.3u l=11.3u
 XMTS cs vbp vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8 as=9.1p ad=7.6p ps=53.6u pd=43u
 XMTR cr vbp vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8 as=9.1p ad=7.6p ps=53.6u pd=43u
 XRD cs cr vss rppd w=2u l=15.5u b=0
+* keep-alive of the tails in power-down, 0.1 to 0.4 uA each, so the sources rest near 0.4 V and rise
+* 0.5 V less at release. the tail node couples into sense through the pair's gate, and that kick,
+* 0.18 V at 25 ns at ss_cold and h3, decayed through the sense resistors and set the wake-up time
+XKS cs pd_n vdd vdd sg13_lv_pmos w=0.3u l=40u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XKR cr pd_n vdd vdd sg13_lv_pmos w=0.3u l=40u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XM1 dt sense cs cs sg13_lv_pmos w=128u l=0.5u ng=8 as=30.4p ad=24.4p ps=171.6u pd=134u
 XM2 drt vocm cr cr sg13_lv_pmos w=128u l=0.5u ng=8 as=30.4p ad=24.4p ps=171.6u pd=134u
 

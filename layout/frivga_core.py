@@ -29,6 +29,7 @@ SIZES = {
     "cmfb.pmirror": dict(kind="pmos", w=16, l=0.6, ng=2, units=2),
     "cmfb.miller": dict(kind="cmim", w=17, l=17),
     "cmfb.pd_load": dict(kind="pmos", w=4, l=0.13, ng=1, units=1),
+    "cmfb.keep": dict(kind="pmos", w=0.3, l=40, ng=1, units=1),
     "cmfb.pd_mirror": dict(kind="pmos", w=1, l=0.13, ng=1, units=1),
     "cmfb.pd_sink": dict(kind="nmos", w=1, l=0.13, ng=1, units=1),
 }
@@ -184,9 +185,11 @@ class Mos:
         self.strips = sorted({(b[0], b[2]) for b in boxes(self.cell, "metal1")})
         self.gates = sorted({(b[0], b[2]) for b in boxes(self.cell, "gatpoly")})
         self.slot = max(self.width + 0.6, 2.3)
+        # a narrow device's gate bar is lifted clear of its drain bar
+        self.lift = snap(max(0.0, 0.45 - self.height))
 
     def top_extent(self):
-        return self.height + 0.6
+        return self.height + 0.6 + self.lift
 
     def bottom_extent(self):
         return -0.95
@@ -204,15 +207,19 @@ class Mos:
         # gate bar
         poly_left = x + self.gates[0][0] - 0.1
         poly_right = x + self.gates[-1][1] + 0.1
-        rect("gatpoly", poly_left, y + h + 0.18, poly_right, y + h + 0.56)
+        top = y + h + self.lift
+        if self.lift:
+            for a, b in self.gates:
+                rect("gatpoly", x + a, y + h, x + b, top + 0.18)
+        rect("gatpoly", poly_left, top + 0.18, poly_right, top + 0.56)
         centres = [x + (a + b) / 2 for a, b in self.gates]
         m1_left = min(centres[0] - 0.13, (centres[0] + centres[-1]) / 2 - 0.3)
         m1_right = max(centres[-1] + 0.13, (centres[0] + centres[-1]) / 2 + 0.3)
-        rect("metal1", m1_left, y + h + 0.23, m1_right, y + h + 0.53, g)
+        rect("metal1", m1_left, top + 0.23, m1_right, top + 0.53, g)
         for c in centres:
-            square("cont", c, y + h + 0.38, 0.16)
-            square("via1", c, y + h + 0.38, VIA)
-        rect("metal2", bar_left, y + h + 0.23, bar_right, y + h + 0.53, g)
+            square("cont", c, top + 0.38, 0.16)
+            square("via1", c, top + 0.38, VIA)
+        rect("metal2", bar_left, top + 0.23, bar_right, top + 0.53, g)
 
         # drain bar across the middle
         ym = y + snap(h / 2)
@@ -230,7 +237,7 @@ class Mos:
         rect("metal2", bar_left, y - 0.9, bar_right, y - 0.6, s)
 
         return [
-            (g, left + 0.5, y + h + 0.38, "g" in self.up),
+            (g, left + 0.5, y + h + self.lift + 0.38, "g" in self.up),
             (d, left + self.slot / 2, ym, "d" in self.up),
             (s, left + self.slot - 0.5, y - 0.75, "s" in self.up),
         ]
@@ -508,9 +515,11 @@ pmirror = {
     "8": lambda: Mos("cmfb.pmirror", dict(g="pg", d="vcmfb", s="vdd"), up=("g", "s")),
 }
 r_cmfb_top = Row("cmfb_top", [Tap("ntap1", "vdd"),
+                              Mos("cmfb.keep", dict(g="pd_n", d="ccs", s="vdd"), up=("g", "s")),
                               Mos("cmfb.pd_mirror", dict(g="pd_n", d="pg", s="vdd"))]
                  + [cmfb_tail[k]() for k in "SR"] + [pmirror[k]() for k in "7887"] + [cmfb_tail[k]() for k in "RS"]
                  + [Mos("cmfb.pd_load", dict(g="pd_n", d="vcmfb", s="vdd"), up=("g", "s")),
+                    Mos("cmfb.keep", dict(g="pd_n", d="ccr", s="vdd"), up=("g", "s")),
                     Tap("ntap1", "vdd")], wells=True)
 c6 = Channel("c6", ["vcmfb", "ccs", "ccr", "sense", "vocm"])
 cmfb_pair = {
@@ -587,7 +596,7 @@ trunk("outp", -edge, [c2, c3, c8, c9])
 trunk("outn", edge, [c2, c3, c8, c9])
 trunk("vss", edge + 1.2, [c2, c4, c8])
 trunk("vcmfb", -edge + 9, [c6, c7, c8])
-trunk("pg", edge - 9, [c5, c7])
+trunk("pg", edge - 11, [c5, c7])
 trunk("sense", -edge + 7, [c6, c8, c9])
 trunk("mid", 0.0, [c1, c3])
 trunk("pd", edge - 1.2, [c3, c7])
