@@ -28,16 +28,32 @@ XSN1 vn pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=
 XSN2 vcn pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * wake-up kick on vcmfb
-* at release the kick pulls vcmfb down from vdd until a 1/16 copy of one second-stage load
-* outruns the 1 uA sink on k, so the loads stand at their threshold before the drivers come on.
-* the sink follows vn, so the stop point holds over corners; with the pair off (outputs at the
-* rail) the loads are held near 16 uA, under the ladder's pull-down, and cannot latch the outputs
+* a copy of one second-stage load (XMD) and a replica diode (XMR) share the sink on g, so k sits on the
+* replica until the copy carries the whole sink. the follower XMK hangs from k through XMG, so it eases
+* off as the loads near 16 uA and stops there, whatever vn's start or the kick's own slew
+* opens the replica in power-down, so k and g rest low with no path from vdd
+XSW rs pd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* a quarter of the copy, at the loads' length so that its threshold follows theirs
+XMR k k rs vdd sg13_lv_pmos w=2.4u l=0.3u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
+* 1/16 of one load, so it carries the 1 uA sink when each load carries 16 uA
 XMD k vcmfb vdd vdd sg13_lv_pmos w=9.6u l=0.3u ng=2 as=3.26p ad=1.82p ps=20.56u pd=10.36u
-XMS k vn vss vss sg13_lv_nmos w=0.2u l=1u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
-XMK vcmfb k kd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* long, so it leaks little at ff_hot in power-down
-XME kd pd_n vss vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XSK k pd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* a tenth of the follower, each in its own well, so g sits one follower threshold under k
+XMG g g k k sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* 1 uA, a tenth of the input mirror
+XMT g vn vss vss sg13_lv_nmos w=0.2u l=1u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
+
+* power-down pulls
+* a pmos on k, since its gate lifts k at release where an nmos gate would pull k below vss
+XSK vss pd_n k vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XSG g pd vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
+* follower and enable
+* minimum length keeps g light. with the copy four times the replica, the pull near the stop is about
+* 1 mS per volt of vcmfb, a 3 ns approach on its 2.5 pF
+XMK kd g vcmfb vcmfb sg13_lv_pmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+* 0.6 um wide, so the first edge is held to about 130 uA at tt and vcmfb falls over several ns, which
+* spreads the charge that the common-mode miller capacitors draw from the outputs
+XME kd pd_n vss vss sg13_lv_nmos w=0.6u l=0.5u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 * wire estimates
 XW1 vn vss cparasitic c=5f

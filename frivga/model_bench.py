@@ -29,6 +29,8 @@ AC_DECK = ROOT / "benches" / "ac.sp"
 AMPLIFIER = ROOT / "benches" / "include" / "amplifier.inc"
 CELL_INCLUDE = re.compile(r"^\.include\s+\S*cells/\S+\s*$", re.MULTILINE)
 SUPPLY = re.compile(r"^\.param\s+vdd\s*=.*$", re.MULTILINE)
+SUBCKT = re.compile(r"^\.subckt\s+(\S+)", re.MULTILINE | re.IGNORECASE)
+BIAS_NETWORK = ("frivga_cmfb", "frivga_ota2")
 PRINTED = r"^\s*{name}\s*=\s*(\S+)\s*$"
 
 
@@ -49,6 +51,17 @@ def compose(deck, header, cells, params=None):
     head, tail = body.split(".control", 1)
     lines = [title, f".include {header}"] + [f".include {path}" for path in cells]
     return "\n".join(lines) + "\n" + head + settings + ".control" + tail
+
+
+def network_cells(cells, names=BIAS_NETWORK):
+    """The project's cell files for the subcircuits that the netlists lack, as an extracted core holds its blocks flat."""
+    defined = set()
+    for path in cells:
+        try:
+            defined.update(name.lower() for name in SUBCKT.findall(Path(path).read_text(errors="replace")))
+        except OSError as error:
+            raise RunError(f"cannot read the netlist {path}: {error}") from None
+    return [ROOT / "cells" / f"{name}.sp" for name in names if name not in defined]
 
 
 def simulate(deck, folder, header, cells, params=None):
@@ -103,7 +116,7 @@ def fit(folder, header, cells, corner):
     for name, code in model_fit.RANGES.items():
         simulate(CORE_DECK, folder / f"core_{name}", header, cells + [ROOT / "cells" / "frivga_ctrl.sp", stdcells], {"code": code})
     simulate(CORE_DC_DECK, folder / "core_dc", header, cells + [ROOT / "cells" / "frivga_ctrl.sp", stdcells], {"code": model_fit.RANGES["h"]})
-    bias_log = simulate(BIAS_DECK, folder / "bias", header, cells + [stdcells])
+    bias_log = simulate(BIAS_DECK, folder / "bias", header, cells + network_cells(cells) + [stdcells])
     if not re.search(r"settle_ns\s*=", bias_log):
         raise MeasurementError(f"{folder / 'bias'}: the bias bench printed no settle_ns")
 

@@ -36,6 +36,22 @@ def test_compose_fails_without_a_control_block(tmp_path):
         model_bench.compose(deck, "header.spice", [], {})
 
 
+def test_network_cells_adds_only_what_the_netlist_lacks(tmp_path):
+    extracted = tmp_path / "extracted.spice"
+    extracted.write_text(".subckt frivga_core vdd vss\n.ends frivga_core\n")
+    schematic = tmp_path / "schematic.spice"
+    schematic.write_text(".SUBCKT frivga_cmfb vdd vss\n.ends\n.subckt frivga_ota2 vdd vss\n.ends\n")
+    cells = model_bench.ROOT / "cells"
+    assert model_bench.network_cells([extracted]) == [cells / "frivga_cmfb.sp", cells / "frivga_ota2.sp"]
+    assert model_bench.network_cells([extracted, schematic]) == []
+    assert all(path.is_file() for path in model_bench.network_cells([extracted]))
+
+
+def test_network_cells_fails_on_a_missing_netlist(tmp_path):
+    with pytest.raises(RunError):
+        model_bench.network_cells([tmp_path / "none.spice"])
+
+
 def test_model_card_refuses_an_unknown_parameter(tmp_path):
     params = tmp_path / "frivga.params"
     params.write_text("* test\n.param a0_h=200\n.param gain_h=3\n")

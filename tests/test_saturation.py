@@ -17,6 +17,9 @@ KIT_SPICEINIT = "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
 SATURATED = 0.8
 TRIODE = 0.02
 
+NMOS = ("xn1", "xnc2", "xn2", "xmt")
+PMOS = ("xp1", "xmg")
+
 
 def margin_block(deck):
     text = deck.read_text()
@@ -41,7 +44,7 @@ def pdk_root():
 
 
 def run_block(tmp_path, drains, leave_out=()):
-    """The bias deck's margin block on a stand-in cell whose devices have the given drain voltages (vsd for xp1)."""
+    """The bias deck's margin block on a stand-in cell whose devices have the given drain voltages (vsd for the pmos)."""
     root = pdk_root()
     ngspice = shutil.which("ngspice")
     if not ngspice:
@@ -49,17 +52,20 @@ def run_block(tmp_path, drains, leave_out=()):
     (tmp_path / ".spiceinit").write_text((root / KIT_SPICEINIT).read_text() + "\nset num_threads=1\n")
 
     lines = ["* saturation margin block on a stand-in cell", f".lib {root / KIT_MODELS} mos_tt",
-             ".subckt cell vdd"]
-    for name in ("xn1", "xnc2", "xn2"):
+             ".subckt cell vdd", "Vg g 0 0.7", "Vgp gp 0 0.5"]
+    for name in NMOS:
         if name not in leave_out:
             lines += [f"V{name} d{name} 0 {drains[name]}",
                       f"{name} d{name} g 0 0 sg13_lv_nmos w=2u l=1u ng=1"]
-    lines += ["Vg g 0 0.7", f"Vxp1 dxp1 0 {1.2 - drains['xp1']}", "Vgp gp 0 0.5",
-              "xp1 dxp1 gp vdd vdd sg13_lv_pmos w=4u l=1u ng=1", ".ends cell",
-              "Vdd vdd 0 1.2", "Xbias vdd cell", ".control", "op"]
+    for name in PMOS:
+        if name not in leave_out:
+            lines += [f"V{name} d{name} 0 {1.2 - drains[name]}",
+                      f"{name} d{name} gp vdd vdd sg13_lv_pmos w=4u l=1u ng=1"]
+    lines += [".ends cell", "Vdd vdd 0 1.2", "Xbias vdd cell", ".control", "op"]
     lines += [margin_block(BIAS_DECK)]
-    lines += [f"print @n.xbias.{name}.nsg13_lv_nmos[vdss]" for name in ("xn1", "xnc2", "xn2") if name not in leave_out]
-    lines += ["print @n.xbias.xp1.nsg13_lv_pmos[vdss]", ".endc", ".end"]
+    lines += [f"print @n.xbias.{name}.nsg13_lv_nmos[vdss]" for name in NMOS if name not in leave_out]
+    lines += [f"print @n.xbias.{name}.nsg13_lv_pmos[vdss]" for name in PMOS if name not in leave_out]
+    lines += [".endc", ".end"]
     deck = tmp_path / "margin.sp"
     deck.write_text("\n".join(lines) + "\n")
 
@@ -76,7 +82,7 @@ def run_block(tmp_path, drains, leave_out=()):
 
 
 def drains_with(triode):
-    drains = dict.fromkeys(("xn1", "xnc2", "xn2", "xp1"), SATURATED)
+    drains = dict.fromkeys(NMOS + PMOS, SATURATED)
     drains[triode] = TRIODE
     return drains
 
@@ -85,10 +91,10 @@ def test_core_op_reads_the_margin_as_the_bias_bench():
     assert normalized(margin_block(CORE_DECK)) == normalized(margin_block(BIAS_DECK))
 
 
-@pytest.mark.parametrize("triode", ["xn1", "xn2", "xp1"])
+@pytest.mark.parametrize("triode", ["xn1", "xn2", "xmt", "xp1", "xmg"])
 def test_device_in_triode_is_named_with_its_margin(tmp_path, triode):
     _, figures, device = run_block(tmp_path, drains_with(triode))
-    kind = "pmos" if triode == "xp1" else "nmos"
+    kind = "pmos" if triode in PMOS else "nmos"
     vdsat = float(figures[f"@n.xbias.{triode}.nsg13_lv_{kind}[vdss]"])
     assert device == f"xbias.{triode}"
     assert float(figures["sat_margin_mv"]) == pytest.approx((TRIODE - vdsat) * 1e3, abs=0.5)
@@ -96,7 +102,7 @@ def test_device_in_triode_is_named_with_its_margin(tmp_path, triode):
 
 
 def test_saturated_devices_read_positive(tmp_path):
-    _, figures, device = run_block(tmp_path, dict.fromkeys(("xn1", "xnc2", "xn2", "xp1"), SATURATED))
+    _, figures, device = run_block(tmp_path, dict.fromkeys(NMOS + PMOS, SATURATED))
     assert device is not None
     assert 300 < float(figures["sat_margin_mv"]) < SATURATED * 1e3
 
@@ -104,4 +110,4 @@ def test_saturated_devices_read_positive(tmp_path):
 def test_missing_device_voids_the_figure(tmp_path):
     log, figures, device = run_block(tmp_path, drains_with("xn1"), leave_out=("xnc2",))
     assert "sat_margin_mv" not in figures and device is None
-    assert re.search(r"(?m)^error: saturation margin read from 3 of 4 devices$", log)
+    assert re.search(r"(?m)^error: saturation margin read from 5 of 6 devices$", log)

@@ -2,7 +2,9 @@ frivga_bias block bench
 
 .param vdd=1.2
 .param trelease=100n tassert=1u
-.csparam trelease=trelease tassert=tassert
+.csparam trelease=trelease tassert=tassert supply=vdd
+.include ../../cells/frivga_cmfb.sp
+.include ../../cells/frivga_ota2.sp
 
 * ibias from a pmos mirror on vdd
 Vref vref 0 {vdd}
@@ -12,8 +14,8 @@ Vsrc vsrc 0 {vdd}
 XPS ibias rdiode vsrc vsrc sg13_lv_pmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 
 * power-down drivers
-* pd starts high, so the transient's operating point is the off state, and is asserted again after the
-* release. the dc value of 0 is the released state, which the op analysis alone reads
+* pd is asserted from the start and again after the release. the dc value of 0 is the released state,
+* which the op analysis alone reads; the transient's operating point is moved to pd high below
 Vlogic vlogic 0 {vdd}
 Vpd pd_in 0 dc 0 pwl(0 {vdd} {trelease} {vdd} {trelease+0.2n} 0 {tassert} 0 {tassert+0.2n} {vdd})
 Xdrv1 pd_n pd_in vlogic 0 sg13g2_inv_1
@@ -22,32 +24,36 @@ Xdrv2 pd pd_n vlogic 0 sg13g2_inv_1
 Vdd vdd 0 {vdd}
 Xbias vdd 0 ibias pd pd_n vbp vcmfb frivga_bias
 
-* core load, 80 and 16 units with their drains at vdd - 0.35 V
+* core load, 80 units with their drains at vdd - 0.35 V
 XW1 vbp 0 cparasitic c=50f
 Vcore vcore 0 {vdd}
 XT1 tail1 vbp vcore vcore sg13_lv_pmos w=400u l=0.5u ng=80 as=77.5p ad=76p ps=441u pd=430.4u
-XT2 tail2 vbp vcore vcore sg13_lv_pmos w=80u l=0.5u ng=16 as=16.7p ad=15.2p ps=96.7u pd=86.1u
 Vtail1 tail1 0 {vdd-0.35}
-Vtail2 tail2 0 {vdd-0.35}
 
-* one second-stage load on vcmfb with the common-mode miller capacitors and power-down pull-up, output
-* held at vocm, so the wake-up kick has its copy to stop on; its own supply keeps its current out of the
-* block's
-Vload vload 0 {vdd}
-Vout out 0 0.45
-XL out vcmfb vload vload sg13_lv_pmos w=153.6u l=0.3u ng=16 as=32.0p ad=29.2p ps=180u pd=160u
-XCM vcmfb out cap_cmim w=34u l=34u
-XPU vcmfb pd_n vload vload sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* common-mode network on vcmfb: the error amplifier on vbp and the second stage with its drivers off.
+* each output is held at the power-down level of 0.30 V through 208 ohm, so the common-mode loop closes
+* and lifts it to vocm with the drivers' 720 uA. the network has its own supply
+Vnet vnet 0 {vdd}
+Vlow low 0 0.3
+Rlowp outp low 208
+Rlown outn low 208
+Vvocm vocm_in 0 0.45
+Rvocm vocm_in vocm 1k
+Vo1 o1 0 0
+Vcc cc 0 0
+Xcmfb vnet 0 outp outn vocm vbp vcmfb pd pd_n frivga_cmfb
+Xota2 vnet 0 o1 o1 outp outn vcmfb cc cc frivga_ota2
 
 .control
-* saturation margin of the mirrors and master, released. psp gives vds and vdss with the pmos signs
-* turned, so vds - vdss is vsd - |vdsat| there. left out: the input switch and power-down pulls, and the
-* core load, which stands in for the core
+* saturation margin of the mirrors, the master and the kick's replica leg, released. psp gives vds and
+* vdss with the pmos signs turned, so vds - vdss is vsd - |vdsat| there. left out: the input switch and
+* power-down pulls, the kick's switch and copy, which its sink holds in triode in operation, its replica
+* and follower, which are off there, and the core load, which stands in for the core
 op
 let sat_margin_mv = 1e3
 let sat_listed = 0
 let sat_read = 0
-foreach device xbias.xn1 xbias.xnc2 xbias.xn2
+foreach device xbias.xn1 xbias.xnc2 xbias.xn2 xbias.xmt
   unlet margin
   let margin = (@n.{$device}.nsg13_lv_nmos[vds] - @n.{$device}.nsg13_lv_nmos[vdss])*1e3
   let sat_listed = sat_listed + 1
@@ -57,7 +63,7 @@ foreach device xbias.xn1 xbias.xnc2 xbias.xn2
     set sat_device = $device
   end
 end
-foreach device xbias.xp1
+foreach device xbias.xp1 xbias.xmg
   unlet margin
   let margin = (@n.{$device}.nsg13_lv_pmos[vds] - @n.{$device}.nsg13_lv_pmos[vdss])*1e3
   let sat_listed = sat_listed + 1
@@ -76,16 +82,26 @@ else
   print sat_margin_mv
 end
 
-save v(vdd) v(vbp) v(pd) v(pd_n) v(ibias) i(vdd) i(vsrc) i(vtail1) i(vtail2)
+* the transient's operating point takes a source's dc value when one is given, so pd is set high there
+alter vpd dc = $&supply
+
+save v(vdd) v(pd) v(pd_n) i(vdd) i(vsrc) i(vtail1) v(xbias.k)
+save @n.xbias.xmk.nsg13_lv_pmos[ids] @n.xota2.xm7.nsg13_lv_pmos[ids]
 tran 20p 2u
 
-let unit = (i(vtail1) + i(vtail2))/96
+let unit = i(vtail1)/80
 let ibias_in = -i(vsrc)
 let supply = -i(vdd) + ibias_in
 let half = v(vdd)[0]/2
 let final_from = tassert - 100n
 let off_from = tassert + 800n
 let off_to = tassert + 1u
+
+* a failed meas keeps its old value, so each starts from one that no run gives
+set measured = ( trel unit_final supply_final ibias_final tsettle off_final )
+foreach name $measured
+  let $name = -1e30
+end
 
 * release and final values
 meas tran trel when v(pd_n)=$&half rise=1
@@ -100,12 +116,48 @@ meas tran tsettle when error=0.02 cross=last from=$&trel to=$&final_from
 * power-down, 800 ns after the second assertion
 meas tran off_final avg supply from=$&off_from to=$&off_to
 
-let unit_ua = unit_final*1e6
-let supply_ua = supply_final*1e6
-let ibias_ua = ibias_final*1e6
-let settle_ns = (tsettle - trel)*1e9
-let pd_ua = off_final*1e6
-print unit_ua supply_ua ibias_ua settle_ns pd_ua
+let failures = 0
+foreach name $measured
+  if $name = -1e30
+    echo error: no value from meas $name
+    let failures = failures + 1
+  end
+end
+if failures = 0
+  let unit_ua = unit_final*1e6
+  let supply_ua = supply_final*1e6
+  let ibias_ua = ibias_final*1e6
+  let settle_ns = (tsettle - trel)*1e9
+  let pd_ua = off_final*1e6
+  print unit_ua supply_ua ibias_ua settle_ns pd_ua
+end
+
+* kick end, where the kick device's current last falls below 2% of its peak before pd is asserted again
+let kick = abs(@n.xbias.xmk.nsg13_lv_pmos[ids])
+let load = abs(@n.xota2.xm7.nsg13_lv_pmos[ids])
+let k_node = v(xbias.k)
+set kick_measured = ( kick_peak kick_off load_end k_low )
+foreach name $kick_measured
+  let $name = -1e30
+end
+meas tran kick_peak max kick from=$&trel to=$&tassert
+let kick_stop = kick_peak/50
+meas tran kick_off when kick=$&kick_stop fall=last from=$&trel to=$&tassert
+meas tran load_end find load at=$&kick_off
+meas tran k_low min k_node from=$&trel to=$&tassert
+let kick_failures = 0
+foreach name trel $kick_measured
+  if $name = -1e30
+    echo error: no value from meas $name
+    let kick_failures = kick_failures + 1
+  end
+end
+if kick_failures = 0
+  let kick_end_ua = load_end*1e6
+  let kick_ns = (kick_off - trel)*1e9
+  let k_min_mv = k_low*1e3
+  print kick_end_ua kick_ns k_min_mv
+end
 .endc
 
 .end
