@@ -30,17 +30,19 @@ XSN2 vcn pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd
 * wake-up kick on vcmfb
 * a copy of one second-stage load (XMD) and a replica diode (XMR) share the sink on g, so k sits on the
 * replica until the copy carries the whole sink. the follower XMK hangs from k through XMG, so it eases
-* off as the loads near 16 uA and stops there, whatever vn's start or the kick's own slew
+* off as the loads near 32 uA and stops there, whatever vn's start or the kick's own slew
 * opens the replica in power-down, so k and g rest low with no path from vdd
 XSW rs pd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * a quarter of the copy, at the loads' length so that its threshold follows theirs
 XMR k k rs vdd sg13_lv_pmos w=2.4u l=0.3u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
-* 1/16 of one load, so it carries the 1 uA sink when each load carries 16 uA
+* 1/16 of one load, so it carries the 2 uA sink when each load carries 32 uA
 XMD k vcmfb vdd vdd sg13_lv_pmos w=9.6u l=0.3u ng=2 as=3.26p ad=1.82p ps=20.56u pd=10.36u
 * a tenth of the follower, each in its own well, so g sits one follower threshold under k
 XMG g g k k sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* 1 uA, a tenth of the input mirror
-XMT g vn vss vss sg13_lv_nmos w=0.2u l=1u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
+* 2 uA, a fifth of the input mirror, so the loads stop at 32 uA: at 16 uA the drivers still pulled
+* the outputs to 0.08 V at ss_cold and h0 when they came on. the ladders pull harder than 32 uA while
+* the outputs are high, so the start from the rail still recovers (rail bench)
+XMT g vn vss vss sg13_lv_nmos w=0.4u l=1u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
 
 * power-down pulls
 * a pmos on k, since its gate lifts k at release where an nmos gate would pull k below vss

@@ -42,7 +42,7 @@ Rvocm vocm_in vocm 1k
 Vo1 o1 0 0
 Vcc cc 0 0
 Xcmfb vnet 0 outp outn vocm vbp vcmfb pd pd_n frivga_cmfb
-Xota2 vnet 0 o1 o1 outp outn vcmfb cc cc frivga_ota2
+Xota2 vnet 0 o1 o1 outp outn vcmfb cc cc pd frivga_ota2
 
 .control
 * saturation margin of the mirrors, the master and the kick's replica leg, released. psp gives vds and
