@@ -8,7 +8,7 @@ Mend
 
 Two changes remove most of the race without a delay that times the release.
 
-* frivga_bias carries a wake-up kick on vcmfb (XMD, XMS, XMK, XME, XSK). From release a PMOS pulls vcmfb down until a 1/16 copy of one second-stage load (XMD, gate on vcmfb) carries more than a 1 uA sink (XMS, on the bias line vn). The loads then stand at their threshold before the drivers turn on, and the kick stops. In operation the copy holds k at vdd, so the kick is off and draws only the 1 uA. With the first stage off and the outputs at the rail, the kick can only hold the loads near 16 uA, below the ladders' pull-down of about 50 uA, so the latch-up case of design review item 4 still recovers (rail bench, 1 us limit).
+* frivga_bias carries a wake-up kick on vcmfb (XMD, XMS, XMK, XME, XSK). From release a PMOS pulls vcmfb down until a 1/16 copy of one second-stage load (XMD, gate on vcmfb) carries more than a 1 uA sink (XMS, on the bias line vn). The loads then stand at their threshold before the drivers turn on, and the kick stops. In operation the copy holds k at vdd, so the kick is off and draws only the 1 uA. With the first stage off and the outputs at the rail, the kick can only hold the loads near 16 uA, below the ladders' pull-down of about 50 uA, so the latch-up case of design review item 4 still recovers (rail bench, 1 us limit). This kick stopped at the end of a race and has since been rebuilt to stop on the loads' current. doc/bias.rst describes the new kick and gives its figures.
 * The control logic holds both Cc selects low in power-down. The selected switch then turns on at release, which lifts the outputs a little, where a switch turning off pulled them down.
 
 Figures
@@ -41,7 +41,7 @@ The remaining dip comes when the drivers turn on, about 20 ns after release. The
 Attempts
 --------
 
-Each attempt was simulated in hand-run decks on a scratch copy of the schematic core (not the extracted one), with the wakeup bench's fixture, at tt, ss_cold and ff_hot and at L3 and H3. Figures are the lowest output common mode after release and the wake-up time. Steps 1 and 2 were made before the kick, steps 3 to 9 on the circuit of commit cd2263f.
+Each attempt was simulated in hand-run decks on a scratch copy of the schematic core (not the extracted one), with the wakeup bench's fixture, at tt, ss_cold and ff_hot and at L3 and H3. Figures are the lowest output common mode after release and the wake-up time. Steps 1 and 2 were made before the kick, steps 3 to 9 on the circuit of commit cd2263f. Step 10 was run with ``signoff sim signoff/frivga.toml wakeup --corner tt,ss_cold --at code=7 -j 2 --schematic`` on the circuit of commit 6262dbc with the two sizes changed.
 
 ======  ================================================================  ============================================================
 Step    Change                                                            Result
@@ -65,6 +65,9 @@ Step    Change                                                            Result
                                                                           at tt and H3 with 64 uA
 9       error amplifier tails twice and four times as wide, beside the    lowest CM 0.099 and 0.107 V at ss_cold and H3, wake-up 83 to
         kept kick                                                         88 ns there, final common mode 1.3 to 1.9 mV further off vocm
+10      kick that stops on the loads' current (doc/bias.rst) with a       lowest CM 0.121 and 0.076 V at tt and ss_cold and H3, against
+        1.5 uA sink in place of 1 uA and a 1.2 um enable                  0.104 and 0.063 V with the committed sizes and 0.124 and
+                                                                          0.074 V for the earlier kick
 ======  ================================================================  ============================================================
 
-The kick of 4 um at l=0.13 um with the 16 uA stop point was kept. The mends left are inside the drawn core: a first-stage common mode that does not overshoot (for example a capacitor across each sense resistor, which loads the second pole) or a share of the loads whose gate is held near threshold in the same way as vcmfb. Both change frivga_core's layout and are left for its next layout change.
+The kick of 4 um at l=0.13 um with the 16 uA stop point was kept then, and later rebuilt as in step 10 with the committed sizes. The mends left are inside the drawn core: a first-stage common mode that does not overshoot (for example a capacitor across each sense resistor, which loads the second pole) or a share of the loads whose gate is held near threshold in the same way as vcmfb. Both change frivga_core's layout and are left for its next layout change.
