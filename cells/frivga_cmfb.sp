@@ -5,9 +5,9 @@
 XRS1 outp sense vss rppd w=2u l=309.3u b=0
 XRS2 outn sense vss rppd w=2u l=309.3u b=0
 
-* bypass, so the pair's gate does not slow the sense pole. the tail node rises about 0.6 V at release
+* bypass, so the pair's gate does not slow the sense pole. the tail node rises at release
 * and couples into sense through the pair's gate, which the bypass holds for 20 kohm times its own
-* capacitance, so the bypass is kept small: 16 um a side took the wake-up tail to 90 ns at ss_cold
+* capacitance, so the bypass is kept small: 16 um a side took the wake-up to 90 ns at ss_cold and h3
 XCS1 outp sense cap_cmim w=11.3u l=11.3u
 XCS2 outn sense cap_cmim w=11.3u l=11.3u
 
@@ -18,9 +18,10 @@ XCS2 outn sense cap_cmim w=11.3u l=11.3u
 XMTS cs vbp vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8 as=9.1p ad=7.6p ps=53.6u pd=43u
 XMTR cr vbp vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8 as=9.1p ad=7.6p ps=53.6u pd=43u
 XRD cs cr vss rppd w=2u l=15.5u b=0
-* keep-alive of the tails in power-down, 0.1 to 0.4 uA each, so the sources rest near 0.4 V and rise
-* 0.5 V less at release. the tail node couples into sense through the pair's gate, and that kick,
-* 0.18 V at 25 ns at ss_cold and h3, decayed through the sense resistors and set the wake-up time
+* keep-alive of the tails in power-down, so the sources rest at about 0.62 V at ss_cold instead of
+* 0.33 V. the tail node couples into sense through the pair's gate as it rises at release, and that
+* kick (0.19 V at 25 ns at ss_cold and h3 without it) decays through the sense resistors and sets
+* the wake-up time. gate on pd_n, so it is off in operation; 0.35 uA each at ff_hot in power-down
 XKS cs pd_n vdd vdd sg13_lv_pmos w=0.3u l=40u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XKR cr pd_n vdd vdd sg13_lv_pmos w=0.3u l=40u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XM1 dt sense cs cs sg13_lv_pmos w=128u l=0.5u ng=8 as=30.4p ad=24.4p ps=171.6u pd=134u

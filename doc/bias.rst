@@ -10,9 +10,9 @@ The input leg has no cascode device. In a low-voltage cascode input the mirror g
 
 The input switch is a PMOS with its gate on pd. The pin sits at 0.64 to 0.80 V, where an NMOS switch driven from vdd would have little overdrive at ss_cold.
 
-The block also carries the wake-up kick on the core's vcmfb line. A copy of one second-stage load at 1/16 of its width (XMD, gate on vcmfb) and a replica diode of a quarter of the copy (XMR) both feed node k, and a 1 uA mirror of vn (XMT) sinks their sum through a PMOS diode (XMG) to node g. A PMOS follower (XMK) with its source on vcmfb and its gate on g pulls vcmfb down from release. While each load carries less than 16 uA, the replica takes the rest of the sink and holds k one replica Vsg below vdd, so g holds the follower on. As the copy takes over the sink, k and g rise and the follower's current falls with the replica's share, reaching zero when the copy carries the whole 1 uA. The kick therefore eases off over its last few nanoseconds and stops on the loads' current, which depends on the sink and the ratio of the copy to the loads, not on how fast vcmfb moves or when vn comes up. k hangs on the replica from release and never floats. The enable device (XME) holds the first edge to 100 to 160 uA, so vcmfb falls over 9 to 20 ns and the common-mode Miller capacitors draw their charge from the outputs slowly.
+The block also carries the wake-up kick on the core's vcmfb line. A copy of one second-stage load at 1/16 of its width (XMD, gate on vcmfb) and a replica diode of a quarter of the copy (XMR) both feed node k, and a 2 uA mirror of vn (XMT) sinks their sum through a PMOS diode (XMG) to node g. A PMOS follower (XMK) with its source on vcmfb and its gate on g pulls vcmfb down from release. While each load carries less than 32 uA, the replica takes the rest of the sink and holds k one replica Vsg below vdd, so g holds the follower on. As the copy takes over the sink, k and g rise and the follower's current falls with the replica's share, reaching zero when the copy carries the whole 2 uA. The kick therefore eases off over its last few nanoseconds and stops on the loads' current, which depends on the sink and the ratio of the copy to the loads, not on how fast vcmfb moves or when vn comes up. k hangs on the replica from release and never floats. The enable device (XME) holds the first edge to 100 to 160 uA, so vcmfb falls over 9 to 20 ns and the common-mode Miller capacitors draw their charge from the outputs slowly.
 
-In operation the copy could carry about 45 uA against the 1 uA sink, so k sits at vdd, the follower is off (1.6 nA at ff_hot) and the kick draws only the 1 uA. With the first stage off and the outputs at the rail, the follower can only hold vcmfb at the stop, with the loads at or below 16 uA and under the ladders' pull-down of about 30 uA at ss_cold, so the start from the rail still recovers. doc/notes/wakeup_dip.rst gives the wake-up figures of the earlier kick, and the results below give those of this one.
+In operation the copy could carry about 45 uA against the 2 uA sink, so k sits at vdd, the follower is off and the kick draws only the 2 uA. With the first stage off and the outputs at the rail, the follower can only hold vcmfb at the stop, and the loads, whose drains then sit near vdd, carry less than the ladders pull down while the outputs are high, so the start from the rail still recovers (62.4 ns at ss_cold and L0, rail_start). The stop was first set at 16 uA by a 1 uA sink and raised to 32 uA, because at 16 uA the drivers still pulled the outputs to 0.08 V at ss_cold and H0 when they came on (doc/notes/wakeup_dip.rst, step 22). The results below give both.
 
 Ports
 -----
@@ -77,7 +77,7 @@ kick_ns        from the rising 50% crossing of pd_n to the end of the kick
 k_min_mv       lowest k between release and the second assertion
 =============  ===========================================================================================
 
-The line above sat_margin_mv names the device that has the least margin. Vds and Vdsat are the PSP model's own operating-point values vds and vdss, which it gives with the signs turned for the PMOS. The input switch, the power-down pulls and the resistors are left out, as are the kick's switch and copy, which its 1 uA sink holds in triode in operation, and its replica and follower, which are off there. A device of the list that the netlist lacks voids the run, and a meas that finds no value voids the figures that use it.
+The line above sat_margin_mv names the device that has the least margin. Vds and Vdsat are the PSP model's own operating-point values vds and vdss, which it gives with the signs turned for the PMOS. The input switch, the power-down pulls and the resistors are left out, as are the kick's switch and copy, which its sink holds in triode in operation, and its replica and follower, which are off there. A device of the list that the netlist lacks voids the run, and a meas that finds no value voids the figures that use it.
 
 The reference diode's own 10 uA, the inverters, the core load and the common-mode network are supplied from separate sources and are not counted in supply_ua or pd_ua. The testbench is run with::
 
@@ -86,25 +86,25 @@ The reference diode's own 10 uA, the inverters, the core load and the common-mod
 Results
 -------
 
-Schematic with junction areas and estimated wire loads, from the command above on commit 6262dbc.
+Schematic with junction areas and estimated wire loads, from the command above on commit 0bb4451 (2 uA sink, and the common-mode amplifier of the second wake-up mend on vcmfb).
 
 =============  =====  =======  ======  ========================
 Figure         tt     ss_cold  ff_hot  Target
 =============  =====  =======  ======  ========================
 sat_margin_mv  78.2   101.5    47.5    30 at least
 unit_ua        4.96   4.68     5.20    5 within about 10%
-supply_ua      71.9   68.7     74.5    150 at most
+supply_ua      72.9   69.7     75.5    150 at most
 ibias_ua       9.94   9.73     10.06
-settle_ns      24.1   26.2     21.7    45 at most
-pd_ua          0.002  0.001    0.058   well under 1
-kick_end_ua    28.0   16.2     37.8    16 designed
-kick_ns        12.6   20.2     9.4
-k_min_mv       93     132      103     0 at least
+settle_ns      24.2   26.5     21.8    45 at most
+pd_ua          0.002  0.000    0.057   well under 1
+kick_end_ua    46.1   32.3     56.7    32 designed
+kick_ns        8.2    12.6     5.2
+k_min_mv       89     129      101     0 at least
 =============  =====  =======  ======  ========================
 
-The least margin is that of the output mirror device at tt and ss_cold and of the input mirror device at ff_hot. The kick's sink and level-shift diode keep 356 to 683 mV and 197 to 437 mV, read from the same operating points in copies of the runs' decks. Scaled to an ibias of exactly 10 uA, the unit current is 0.2% low at tt, 3.8% low at ss_cold and 3.5% high at ff_hot. In power-down at ff_hot most of the 58 nA flows from vdd through the vbp pull and the off output leg. The load's own leakage (0.11 uA at ff_hot) belongs to the core and is not counted. The kick's 1 uA sink is part of supply_ua.
+The least margin is that of the output mirror device at tt and ss_cold and of the input mirror device at ff_hot. The kick's sink and level-shift diode keep 356 to 683 mV and 197 to 437 mV, read from the same operating points in copies of the runs' decks. Scaled to an ibias of exactly 10 uA, the unit current is 0.2% low at tt, 3.8% low at ss_cold and 3.5% high at ff_hot. In power-down at ff_hot most of the 58 nA flows from vdd through the vbp pull and the off output leg. The load's own leakage (0.11 uA at ff_hot) belongs to the core and is not counted. The kick's 2 uA sink is part of supply_ua.
 
-The loads stop at 16 to 38 uA over the three corners, against the 16 uA that the copy ratio and the sink set. Most of the spread comes from the copy's drain, which sits on k, 0.14 to 0.34 V below vdd at the stop, while the loads' drains sit 0.78 to 1.02 V below it, so the short loads carry more than 16 times the copy, most at ff_hot. The earlier kick (commit 94a8ba8) on the same testbench stopped at the end of a race::
+The loads stop at 32 to 57 uA over the three corners, against the 32 uA that the copy ratio and the sink set (16 to 38 uA with the 1 uA sink of commit 6262dbc). Most of the spread comes from the copy's drain, which sits on k, 0.14 to 0.34 V below vdd at the stop, while the loads' drains sit 0.78 to 1.02 V below it, so the short loads carry more than 16 times the copy, most at ff_hot. The earlier kick (commit 94a8ba8) on the same testbench stopped at the end of a race, against the kick with the 1 uA sink of commit 6262dbc::
 
     signoff sim signoff/frivga.toml bias --corner tt,ss_cold,ff_hot -j 2
 
@@ -122,7 +122,7 @@ peak kick current, uA  715 / 135        470 / 97         923 / 159
 
 The peak kick current is the kick_peak meas of the same runs. In the whole amplifier the loads stand lower than on this testbench, because the outputs rise with the loads' current and pull vcmfb back through the Miller capacitors. At tt and H3 they carry 13 to 20 uA from 8 to 16 ns after release, against 8 to 18 uA with the earlier kick (copies of the wakeup decks below that save more nodes).
 
-Wake-up of the whole amplifier, schematic core, before on commit 94a8ba8 and after on commit 6262dbc, from::
+Wake-up of the whole amplifier with the 1 uA sink, schematic core of commit 94a8ba8, before on commit 94a8ba8 and after on commit 6262dbc, from::
 
     signoff sim signoff/frivga.toml wakeup --corner tt,ss_cold,ff_hot --at code=3,7 -j 2 --schematic
 
@@ -145,7 +145,7 @@ The dip within 2 ns of release is gone: over the first 10 ns the common mode now
     signoff sim signoff/frivga.toml rail --corner ss_cold --at code=0
     signoff sim signoff/frivga.toml power --corner ff_hot --at code=7
 
-on commits 6262dbc and 94a8ba8.
+on commits 6262dbc and 94a8ba8. doc/notes/wakeup_dip.rst gives the wake-up on the extracted core with the 2 uA sink and the second mend of the core.
 
 Crossings and mismatch
 ----------------------
@@ -175,4 +175,4 @@ unit_ua has a sigma of 0.192 uA (3.8%) and lies between 4.64 and 5.44, and sat_m
 Not covered
 -----------
 
-The block has no layout, so every figure is from the schematic. The supply and temperature crossings other than the two above were not run on this circuit, and no mismatch samples were run at ss_cold or ff_hot, and the loading of vbp by the real core (whose tail drains move during wake-up) is left to the wake-up testbench of the whole amplifier. The rebuilt kick was not run at the crossings, under mismatch or in the wake-up on the extracted core, and benches/blocks/core_op.sp does not list its devices yet.
+The block has no layout, so every figure is from the schematic. The supply and temperature crossings other than the two above were not run on this circuit, and no mismatch samples were run at ss_cold or ff_hot, and the loading of vbp by the real core (whose tail drains move during wake-up) is left to the wake-up testbench of the whole amplifier. The rebuilt kick was not run on this testbench at the crossings or under mismatch. In the whole amplifier it runs at every crossing (doc/crossings.rst) and under mismatch at ss_cold (doc/mc_wakeup.rst). benches/blocks/core_op.sp does not list the kick's devices, which are off or held in triode by the sink in operation.

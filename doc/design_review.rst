@@ -85,13 +85,13 @@ The plan of frivga was reviewed before design work by reviewers who had only the
    * - Wake-up rests on a slow common-mode ring, L3 never swept under mismatch (built circuit)
      - ss_cold and L3: the common mode grazes the 1% band at 192.7 ns, 94.7 ns after release; nine mismatch samples read 93.2 to 99.2 ns
      - serious
-     - A kick in frivga_bias pulls vcmfb down at release until a copy of one second-stage load conducts 16 uA, so the loads stand at their threshold when the drivers turn on. Both Cc selects are low in power-down. make mc sweeps wake-up at L3 and H3.
-     - wakeup: worst 74.1 ns (ss_cold, H0), from a smooth approach. Own row wakeup_60ns missed at tt and ss_cold, in signoff/pending with nine attempts (doc/notes/wakeup_dip.rst). Wake-up at L3 and H3 over 200 samples at ss_cold: doc/mc_wakeup.rst
+     - A kick in frivga_bias pulls vcmfb down at release until a copy of one second-stage load takes its sink, so the loads stand above their threshold when the drivers turn on (now stopping on the loads' current, see the kick's rows below). Both Cc selects are low in power-down. make mc sweeps wake-up at L3 and H3.
+     - wakeup: worst 70.5 ns (ss_cold, H0) on commit 0bb4451, 74.1 ns with the first kick. Own row wakeup_60ns missed in 9 of 24 runs, in signoff/pending with the attempts of doc/notes/wakeup_dip.rst. Wake-up at L3 and H3 under mismatch at ss_cold: doc/mc_wakeup.rst
    * - Wake-up dip deeper than recorded (built circuit)
      - common mode -9 mV at ss_cold and H0, one output 19 mV below vss, overshoot to 0.559 V at ff_hot and L3
      - serious
      - The kick above. The wakeup bench prints the power-down level, the lowest and highest common mode after release, its drop, its range from its first entry into 0.35 to 0.55 V, and the lowest output (frivga/excursion.py).
-     - wakeup_cm_max met (worst 0.513 V, ff_hot, H codes). wakeup_cm_drop (worst 0.235 V), wakeup_cm_window_low (worst 0.065 V) and wakeup_out_min (worst 0.032 V), all at ss_cold and the H codes, stand in signoff/pending
+     - On commit 0bb4451: wakeup_cm_max (worst 0.531 V, tt, H0) and wakeup_cm_drop (worst 0.104 V, ss_cold, H3) met. wakeup_cm_window_low (worst 0.196 V) and wakeup_out_min (worst 0.072 V, ss_cold, H0) stand in signoff/pending. Before the second mend: drop 0.235 V, window 0.065 V, lowest output 0.032 V
    * - Final-value band fails under mismatch at every code (built circuit)
      - nine samples at ss_cold and L3: five outside the 2% check, sigma 5.8 mV, the 1.15 mV input offset times a noise gain of 3.8
      - serious
@@ -145,8 +145,8 @@ The plan of frivga was reviewed before design work by reviewers who had only the
    * - Two named wake-up mechanisms break the latch-up protection (next-release plan)
      - outputs at the rail at ss_cold and L0 with the pair and the drivers off
      - serious
-     - The kick stops at 16 uA of load current, under the ladders' pull-down of about 50 uA at the rail. A rail bench starts both outputs at vdd.
-     - rail_start (own row, 1 us at ss_cold and L0)
+     - The kick stops on the loads' current, 32 uA by design (32 to 57 uA on the bias bench over the corners), and the ladders pull harder than that while the outputs are high. A rail bench starts both outputs at vdd.
+     - rail_start (own row, 1 us at ss_cold and L0): 62.4 ns (signoff run on commit 0bb4451), 84.0 ns with the earlier kick
    * - Planted ladder fault hidden once the ladder is drawn (next-release plan)
      - ladder_taps_exchanged patches the schematic only
      - serious
@@ -157,6 +157,46 @@ The plan of frivga was reviewed before design work by reviewers who had only the
      - moderate
      - frivga.sp keeps wire estimates on the nets between drawn blocks, sized from the floorplan.
      - not yet run (ladder and bias not drawn)
+   * - Kick's edge through the common-mode Miller capacitors (wake-up kick)
+     - every release, worst at the L codes: 0.136 V lowest common mode at ss_cold and L3, 1.6 ns after release
+     - serious
+     - Half of each Miller capacitor returns through an NMOS cascode on the error amplifier's output mirror, whose source rests at vss in power-down and near 0.2 V in operation, and the kick's enable holds its first edge to 100 to 160 uA, so vcmfb falls over 9 to 20 ns.
+     - wakeup_cm_drop: at most 0.104 V (ss_cold, H3), against 0.235 V before; at the L codes 0.018 to 0.028 V (doc/notes/wakeup_dip.rst, signoff run on commit 0bb4451)
+   * - Kick stops at the end of a race (wake-up kick)
+     - loads at 5 to 37 uA over the corners instead of 16 uA, k at about -0.4 V
+     - serious
+     - A copy of one load and a replica diode share a sink from vn, and a follower hung from the replica stops as the copy takes the whole sink, so k hangs on the replica from release and never floats.
+     - bias bench (kick_end_ua, k_min_mv): 32.3, 46.1 and 56.7 uA and k at least 89 mV at ss_cold, tt and ff_hot (doc/bias.rst)
+   * - Wake-up rows see only a release from the DC power-down state (wake-up kick)
+     - 500 ns of power-down from operation at ss_cold and H3: o1p still at 0.178 V, the common mode 10 to 30 mV lower at its dip
+     - serious
+     - benches/burst.sp releases after a gap from operation with the opposite output. The first stage is pulled to vss and each Miller plate to its own output in power-down, so every release starts from one state.
+     - burst_100ns, burst_cm_drop, burst_cm_max, burst_cm_window_low, burst_cm_window_high, burst_out_min at gap 0.2 us in CI; make crossings at 0.05, 0.2, 1 and 5 us (doc/crossings.rst)
+   * - Wake-up records too large, a wrong cause in the pending reasons (wake-up kick)
+     - doc/mc_wakeup.rst of 594 kB, pending reasons that name the drivers alone
+     - moderate
+     - A sweep's record gives counts, statistics, the five worst samples of each row and one line per sample. Pending reasons and doc/notes/wakeup_dip.rst name the kick's edge, the drivers' turn-on and the sense kick.
+     - doc/mc.rst 20 kB, doc/mc_wakeup.rst (make mc MC_SET=wakeup); reading of signoff/pending
+   * - A cascode under both Miller capacitors removes the brake (second mend plan)
+     - release at ff_hot: the cascode's source must be lifted with charge from vcmfb, and the loads' own coupling alone lets the common mode pass 0.55 V
+     - serious
+     - Only half of each Miller capacitor goes to the cascode. The cascode's gate is not the diode line ds, which would leave its mirror in triode, but sits 0.25 V above it on a 7 kohm rppd in the diode's drain, and the reference mirror carries the same cascode so that the output common mode stays at vocm.
+     - wakeup_cm_max: at most 0.531 V (tt, H0); phase_margin_cm worst 90.5 deg (ff_hot, L0), core_op least saturation margin 37 mV over ss_cold and the two 1.08 V, 85 C crossings (``--schematic``)
+   * - The kick's own slew moves its stop (second mend plan)
+     - k couples to vcmfb through the kick device and the copy's overlap, and the stop moves to 27 to 72 uA
+     - serious
+     - The plan's PMOS cascode and inverter still stopped at the end of a race (98 to 124 uA on the bias bench), because the copy must first charge its own drain and k. The kick as built hangs k on a replica diode, so k has a defined level from release.
+     - bias bench: kick_end_ua and k_min_mv at three corners (doc/bias.rst)
+   * - A bridging capacitor across the first-stage sense resistors spends the differential margin (second mend plan)
+     - ff_hot, H0: 0.34 pF a side costs 1 to 7 deg of a 5.6 deg margin
+     - serious
+     - The bridge was sized from loop_dm at ff_hot and H0: 12 um (0.22 pF) a side. Halving the sense resistance cost 0.4% of H3 gain, more than the start-up band leaves.
+     - phase_margin_dm at ff_hot and H0: 57.6 deg extracted (signoff run on commit 0bb4451), 56.7 deg with 14 um on the schematic
+   * - Pulling the first stage to vss drags the Cc plates (second mend plan)
+     - burst with 200 mV of output: the floating plates keep the last burst's offset, a 35 to 45 mV differential step at release
+     - moderate
+     - Each Cc plate is tied to its own output in power-down, so a plate never holds an offset and its switch turns on between equal levels. Plates pulled to vss instead dipped the L codes by 20 mV more (doc/notes/wakeup_dip.rst step 13).
+     - burst rows, whose input reverses across the gap
 
 Changes to the plan
 -------------------

@@ -1,47 +1,74 @@
 Output dip at wake-up
 =====================
 
-In power-down the drivers, the loads and the common-mode amplifier are off, vcmfb is held at vdd, and the outputs rest near the driver's 0.30 V through the ladders. At release the first stage comes up with vbp and turns the second-stage drivers on within a few nanoseconds, while the loads are still off, because vcmfb must fall one PMOS threshold and the load overdrive through about 2.5 pF (the common-mode Miller capacitors and the load gates) with only the error amplifier's tail current. With 720 uA a side into 0.5 pF, the drivers pulled both outputs to ground, and the common-mode loop then overshot vocm and rang. At an H code the Cc_L switches also turned off at release, since power-down held code L0, and their channel charge pulled the outputs down before any current flowed.
+In power-down the drivers, the loads and the common-mode amplifier are off, vcmfb is held at vdd, and the outputs rest near the driver's 0.30 V through the ladders. At release the bias block brings vbp down over about 20 ns, and the first stage, the drivers and the common-mode amplifier come up with it. Three things decide how the outputs get from the power-down level to their final values.
+
+* The kick's edge. A wake-up kick in frivga_bias pulls vcmfb from vdd to the loads' threshold at release, so the loads are up before the drivers. The common-mode Miller capacitors hold about 0.78 V in power-down against 0.02 V in operation, so that edge draws their charge from the outputs. With the first kick this was the lowest point at the L codes, 0.136 V at ss_cold and L3 1.6 ns after release.
+* The drivers' turn-on. At the H codes the first stage's common mode overshoots when its tail comes up, because the midpoint of its sense resistors lags the outputs by about 7 ns, and the drivers then carry about twice their final current for a few nanoseconds. The outputs fell to 0.032 V at ss_cold and H0 about 25 ns after release.
+* The sense kick. The common-mode amplifier's tail nodes rise from about 0.33 V to 0.91 V when its tails come up, and the pair's gate capacitance couples that rise into sense, which the sense resistors hold for 20 kohm times the bypass and gate capacitance. At ss_cold and H3 sense read 125 to 184 mV above the true common mode 25 ns after release, so the error amplifier first held the loads back during the drivers' dip and then let the common mode creep up to vocm with a time constant of 9 to 17 ns. That creep, not a ring, set the 1% wake-up time.
+
+After a gap from operation, nodes that nothing reset in power-down kept their history: o1p was still at 0.178 V after 500 ns, and the Cc plates kept the last burst's differential offset.
 
 Mend
 ----
 
-Two changes remove most of the race without a delay that times the release.
+* frivga_cmfb returns half of each Miller capacitor through an NMOS cascode on the error amplifier's output mirror (XMC, source s), whose gate sits 0.25 V above the mirror's on a 7 kohm rppd in the diode's drain. s rests at vss in power-down and at about 0.2 V in operation, so its capacitors draw little charge at release, while the half on vcmfb stays as the brake that holds the outputs before the error amplifier is up. The reference mirror carries the same cascode, so both mirrors lose the same share to their lower Vds and the output common mode stays within 0.3 mV of vocm at the three corners.
+* The sense bypass is 11.3 um a side instead of 16 um, which shortens the sense kick, and a keep-alive of about 0.2 uA on each tail in power-down (XKS, XKR, w=0.3u l=40u) holds the tail nodes at about 0.62 V at ss_cold (0.33 V without it), so they rise 0.29 V less at release and the sense kick at ss_cold and H3 falls from 192 to 125 mV 25 ns after release (schematic copies).
+* frivga_ota1 carries a 12 um bridge capacitor across each sense resistor, so its midpoint follows a fast common-mode rise, and pulls o1p and o1n to vss in power-down. frivga_ota2 ties each Miller plate to its own output in power-down. Every release then starts from one state whatever the gap and the last burst were. Plates pulled to vss instead shared their charge with the outputs at release (step 13).
+* The kick in frivga_bias stops on the loads' current: a 1/16 copy of one load and a replica diode share a 2 uA sink from vn, and a follower hung from the replica eases off as the copy takes the whole sink, with each load at 32 uA by design (32 to 57 uA on the bias bench, doc/bias.rst). The enable holds the first edge to about 100 to 160 uA, so vcmfb falls over 9 to 20 ns and the Miller charge leaves the outputs slowly.
 
-* frivga_bias carries a wake-up kick on vcmfb (XMD, XMS, XMK, XME, XSK). From release a PMOS pulls vcmfb down until a 1/16 copy of one second-stage load (XMD, gate on vcmfb) carries more than a 1 uA sink (XMS, on the bias line vn). The loads then stand at their threshold before the drivers turn on, and the kick stops. In operation the copy holds k at vdd, so the kick is off and draws only the 1 uA. With the first stage off and the outputs at the rail, the kick can only hold the loads near 16 uA, below the ladders' pull-down of about 50 uA, so the latch-up case of design review item 4 still recovers (rail bench, 1 us limit). This kick stopped at the end of a race and has since been rebuilt to stop on the loads' current. doc/bias.rst describes the new kick and gives its figures.
-* The control logic holds both Cc selects low in power-down. The selected switch then turns on at release, which lifts the outputs a little, where a switch turning off pulled them down.
+No RC delay times the release. With both outputs started at vdd at ss_cold and L0 the amplifier still returns to vocm (rail_start), and the power-down current at ff_hot is 2.05 uA against the 3 uA target.
 
 Figures
 -------
 
-Before is the circuit of commit cd2263f and after the circuit of commit 103b2bd, which also carries the bias block with a resistor in its input leg and the short common-mode amplifier pair (doc/bias.rst, design review), both with the extracted core, from ``signoff sim signoff/frivga.toml wakeup --corner tt,ss_cold,ff_hot --at code=0,1,2,3,4,5,6,7``. Lowest and highest are the output common mode after release, and the power-down level is 0.300 V at tt and ss_cold and 0.285 V at ff_hot.
+Before is the circuit of commit 94a8ba8 and after that of commit 0bb4451, both with the extracted core. The wake-up figures before are from ``signoff run signoff/frivga.toml`` on commit 103b2bd, whose circuit is that of 94a8ba8, and the burst figures before from ``signoff sim signoff/frivga.toml burst --corner tt,ss_cold,ff_hot --at code=0,3,4,7`` on commit 6e1a70f, which carries the same circuit. The figures after are from ``signoff run signoff/frivga.toml`` on commit 0bb4451. The burst bench runs at the code with -200 mV of output, powers down for 0.2 us and releases with +200 mV. Lowest and highest are the output common mode after release.
+
+From the DC power-down state (wakeup bench):
 
 =========  ====  ==================  ==================  ==================  ==================
 Corner     Code  Lowest CM (V)       Highest CM (V)      Lowest output (V)   Wake-up (ns)
                  before / after      before / after      before / after      before / after
 =========  ====  ==================  ==================  ==================  ==================
-tt         L3    0.015 / 0.164       0.539 / 0.490       0.006 / 0.101       87.3 / 63.2
-tt         H3    0.000 / 0.110       0.545 / 0.486       0.000 / 0.073       66.6 / 68.7
-ss_cold    L3    0.011 / 0.136       0.530 / 0.504       0.003 / 0.063       94.7 / 71.6
-ss_cold    H0    -0.009 / 0.068      0.533 / 0.463       -0.019 / 0.032      70.5 / 74.1
-ss_cold    H3    -0.005 / 0.065      0.533 / 0.469       -0.009 / 0.042      70.8 / 73.8
-ff_hot     L3    0.024 / 0.193       0.559 / 0.500       0.011 / 0.127       81.9 / 68.7
-ff_hot     H3    0.006 / 0.150       0.556 / 0.513       0.005 / 0.103       62.9 / 52.5
+tt         L3    0.164 / 0.281       0.490 / 0.522       0.101 / 0.187       63.2 / 52.1
+tt         H3    0.110 / 0.223       0.486 / 0.529       0.073 / 0.141       68.7 / 59.4
+ss_cold    L3    0.136 / 0.275       0.504 / 0.484       0.063 / 0.176       71.6 / 59.3
+ss_cold    H0    0.068 / 0.199       0.463 / 0.524       0.032 / 0.072       74.1 / 70.5
+ss_cold    H3    0.065 / 0.196       0.469 / 0.520       0.042 / 0.111       73.8 / 55.3
+ff_hot     L3    0.193 / 0.260       0.500 / 0.486       0.127 / 0.168       68.7 / 67.0
+ff_hot     H3    0.150 / 0.220       0.513 / 0.525       0.103 / 0.143       52.5 / 60.2
 =========  ====  ==================  ==================  ==================  ==================
 
-The longest wake-up fell from 94.7 ns to 74.1 ns, and it now comes from a smooth approach rather than a graze of the band by a slow ring. The overshoot stays under 0.515 V at every code and corner. The dip is 0.13 to 0.19 V deep at tt and ff_hot and 0.16 to 0.24 V at ss_cold, against 0.26 to 0.31 V before. The kick alone, on the circuit of commit 776e5f8, gave within 3 ns of these figures (worst 76.5 ns).
+After a 0.2 us gap from operation (burst bench):
 
-Under mismatch (``make mc MC_SET=wakeup``, commit e7c70c6, doc/mc_wakeup.rst), 200 samples settle to their own final values in 66.9 to 70.0 ns at tt and H3, 68.9 to 74.5 ns at ss_cold and L3 and 72.4 to 75.7 ns at ss_cold and H3, and every sample settles. The lowest common mode spreads by a sigma of 3 to 5 mV about the nominal figures above (0.057 to 0.075 V at ss_cold and H3). The final values miss the 2% check in 75 to 141 of the 200 samples, from the input offset (signoff/pending, final_dm_band_under_mismatch).
+=========  ====  ==================  ==================  ==================  ==================
+Corner     Code  Lowest CM (V)       Highest CM (V)      Lowest output (V)   Wake-up (ns)
+                 before / after      before / after      before / after      before / after
+=========  ====  ==================  ==================  ==================  ==================
+tt         L3    0.131 / 0.274       0.556 / 0.515       0.069 / 0.181       73.7 / 51.3
+tt         H3    0.079 / 0.216       0.517 / 0.521       0.055 / 0.135       56.0 / 60.8
+ss_cold    L3    0.105 / 0.263       0.540 / 0.479       0.049 / 0.164       69.4 / 58.5
+ss_cold    H0    0.068 / 0.185       0.512 / 0.533       0.030 / 0.064       52.8 / 72.8
+ss_cold    H3    0.058 / 0.183       0.515 / 0.529       0.039 / 0.101       53.3 / 71.6
+ff_hot     L3    0.170 / 0.257       0.537 / 0.486       0.112 / 0.166       80.1 / 66.9
+ff_hot     H3    0.135 / 0.217       0.518 / 0.522       0.093 / 0.141       51.9 / 60.3
+=========  ====  ==================  ==================  ==================  ==================
+
+The common mode now falls at most 0.104 V below its power-down level from the DC state and 0.099 V after the gap (ss_cold and H3), against 0.235 and 0.237 V before, and never rises above 0.534 V. The dip at the kick's edge is gone: at the L codes the common mode stays within 0.03 V of its power-down level. The lowest point at the H codes still comes when the drivers turn on, 20 to 25 ns after release. The longest wake-up from the DC state fell from 74.1 to 70.5 ns (ss_cold and H0). After the gap the H codes at ss_cold take longer than before (72.8 ns against 52.8 ns). That case was not traced further, and it stays under the 100 ns limit.
 
 What is left
 ------------
 
-The remaining dip comes when the drivers turn on, about 20 ns after release. The loads stand at their threshold by then but still need 0.15 to 0.25 V more on vcmfb, and the first stage's common mode overshoots (o1p reaches 0.54 V against 0.47 V final at ss_cold and H3), because the midpoint of its rppd sense resistors follows the outputs with a time constant of about 5 ns. For a few nanoseconds the drivers carry about twice their final current, which the error amplifier cannot match. The own rows wakeup_60ns, wakeup_cm_drop, wakeup_cm_window_low and wakeup_out_min are therefore missed at ss_cold and at the H codes, and stand in signoff/pending with the figures above.
+* wakeup_60ns: 9 of the 24 runs take longer than 60 ns, ss_cold and H0 (70.5 ns), ff_hot at the L codes (66.9 to 67.0 ns) and ff_hot at the H codes (60.1 to 60.2 ns). In a schematic copy at ff_hot and L3 the common mode rings once through the band (24 mV above its final value 40 ns after release), with the sense kick still 0.12 V at 20 ns, although the keep-alive holds the tail nodes at 0.42 V in power-down against 0.76 V in operation there.
+* wakeup_out_min and burst_out_min: the lowest single output at ss_cold and H0 is 0.072 V from the DC state and 0.064 V after the gap, and 0.088 V at H1. It is outn during the drivers' dip.
+* wakeup_cm_window_low and burst_cm_window_low: the loads at the kick's stop lift the outputs into 0.35 to 0.55 V before the drivers come on, so every dip after that counts against the window. The lowest figure is 0.196 V from the DC state and 0.183 V after the gap (ss_cold and H3), and even the L codes, whose dip is under 0.03 V, read 0.26 to 0.28 V.
+
+These rows stand in signoff/pending with their figures and the attempts below.
 
 Attempts
 --------
 
-Each attempt was simulated in hand-run decks on a scratch copy of the schematic core (not the extracted one), with the wakeup bench's fixture, at tt, ss_cold and ff_hot and at L3 and H3. Figures are the lowest output common mode after release and the wake-up time. Steps 1 and 2 were made before the kick, steps 3 to 9 on the circuit of commit cd2263f. Step 10 was run with ``signoff sim signoff/frivga.toml wakeup --corner tt,ss_cold --at code=7 -j 2 --schematic`` on the circuit of commit 6262dbc with the two sizes changed.
+Steps 1 to 10 were simulated in hand-run decks on a scratch copy of the schematic core (not the extracted one), with the wakeup bench's fixture, at tt, ss_cold and ff_hot and at L3 and H3. Figures are the lowest output common mode after release and the wake-up time. Steps 1 and 2 were made before the kick, steps 3 to 9 on the circuit of commit cd2263f. Step 10 was run with ``signoff sim signoff/frivga.toml wakeup --corner tt,ss_cold --at code=7 -j 2 --schematic`` on the circuit of commit 6262dbc with the two sizes changed. Steps 11 to 22 belong to the second mend. They were run on the schematic cells of commit 94a8ba8 with each change added in turn, in hand-run copies of the wakeup and burst decks that save the inner nodes, at ss_cold and L3 and H3 unless a line says otherwise, and the loops and start-up they name with ``signoff sim ... --schematic`` on the same cells.
 
 ======  ================================================================  ============================================================
 Step    Change                                                            Result
@@ -68,6 +95,33 @@ Step    Change                                                            Result
 10      kick that stops on the loads' current (doc/bias.rst) with a       lowest CM 0.121 and 0.076 V at tt and ss_cold and H3, against
         1.5 uA sink in place of 1 uA and a 1.2 um enable                  0.104 and 0.063 V with the committed sizes and 0.124 and
                                                                           0.074 V for the earlier kick
+11      half of each common-mode Miller capacitor returned through an     L3 cm_drop 0.134 V, but wake-up 88.6 ns at L3 and 89.9 ns at
+        NMOS cascode, both error amplifier mirrors cascoded on both       H3 and the common-mode margin at ff_hot and L3 down from 58.8
+        sides                                                             to 51.5 deg: the cascode's 1 mS on 0.86 pF is a pole near
+                                                                          185 MHz; with a quarter on the cascode, L3 cm_drop 0.155 V
+12      first-stage sense resistors halved to 20 kohm a side              H3 lowest CM 0.131 V (0.074 V before), but the open-loop gain
+                                                                          falls 0.9 dB and the H3 start-up ends 0.4% lower
+13      first stage and the four Cc plates pulled to vss in power-down    L3 lowest CM 0.109 V against 0.129 V: at release the Cc_L plate
+                                                                          at 0 V shares its charge with the output it joins
+14      matched 20 kohm and 0.77 pF network on the error amplifier's      highest CM 0.539 to 0.570 V and wake-up 89 to 91 ns: the kicks
+        vocm input                                                        that the two tails give their gates do not match
+15      resistor of 75, 150 or 300 kohm from sense to vocm                wake-up 76 to 92 ns, worse than without
+16      output sense resistors halved to 20 kohm a side, with the         wake-up 46.6 and 48.1 ns at H3 and L3, but the H3 start-up ends
+        bypass at 16 um and at 11.3 um                                    1.66% low at ff_hot with step 12, and 1.08% low with this alone
+17      sense bypass of 16, 11.3, 8 and 5.7 um at 40 kohm                 wake-up 90, 54 to 65, 62 to 69 and 80 to 88 ns over L3 and H3;
+                                                                          11.3 um kept
+18      bridge capacitor of 10, 12 or 14 um across each first-stage       H3 cm_drop 0.167, 0.159 and 0.147 V; the H0 margin at ff_hot
+        sense resistor                                                    falls from 62.1 to 56.7 deg with 14 um (schematic); 12 um kept
+19      the bypass and bridge of steps 17 and 18 without the split of     L3 cm_drop 0.172 V and H3 0.182 V, against 0.136 and 0.159 V
+        the Miller capacitors                                             with it; the split is kept
+20      cascodes on the mirror outputs only                               no device in triode (the diode side's cascodes sat 78 to 147 mV
+                                                                          below Vdsat), output common mode still within 0.3 mV of vocm;
+                                                                          wake-up 54.5 and 62.8 ns at L3 and H3
+21      keep-alive of about 0.2 uA on each common-mode amplifier tail     wake-up 52.5 ns at H3 against 62.8 ns, H3 cm_drop 0.116 V,
+        in power-down (w=0.3u l=40u)                                      power-down current at ff_hot 2.05 against 1.34 uA
+22      kick that stops on the loads' current, at 16, 24 and 32 uA        ss_cold H3 lowest output 0.095, 0.110 and 0.122 V, L3 cm_drop
+                                                                          0.038, 0.025 and 0.015 V, highest CM at ff_hot and H3 0.508,
+                                                                          0.513 and 0.520 V; 32 uA kept
 ======  ================================================================  ============================================================
 
-The kick of 4 um at l=0.13 um with the 16 uA stop point was kept then, and later rebuilt as in step 10 with the committed sizes. The mends left are inside the drawn core: a first-stage common mode that does not overshoot (for example a capacitor across each sense resistor, which loads the second pole) or a share of the loads whose gate is held near threshold in the same way as vcmfb. Both change frivga_core's layout and are left for its next layout change.
+The circuit as built carries steps 11 (with the cascodes of step 20), 13 (plates to their outputs), 17 (11.3 um), 18 (12 um), 21 and 22 (32 uA). Steps 12 and 16 were dropped because the start-up row at H3 has no room for the open-loop gain they cost (doc/notes/startup_h3.rst).
