@@ -29,35 +29,40 @@ The selected tap reaches the OTA input through a transmission gate at the virtua
 
 Every figure below is the worst over the corners its row names: tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C, res and cap wcs) and ff_hot (1.32 V, 85 C, res and cap bcs). "Extracted" means that frivga_core (ota1, ota2 and the common-mode amplifier) is simulated as Magic extracts it from the drawn layout, with the bias block, the ladders and the control logic as schematics (kit transistors, rppd and cap_cmim with junction areas and their own wire estimates, the logic as the kit's cell netlists). signoff prints such rows as "met on the schematic", because the bias and ladder have no layout. "Model" rows compare the Verilog-A model, fitted from block simulations of the same cells at the same corner, with the transistors. The datasheet's table of characteristics (doc/characteristics.rst) gives min, typ and max of every row from run (a).
 
-Runs: (a) `signoff run signoff/frivga.toml`, whole, on commit 103b2bd, SIGNOFF OPEN with the four wake-up rows below in signoff/pending and every other row met; (b) `signoff run signoff/core.toml` on commit 4622e2b, whose circuit is that of 103b2bd, SIGNOFF PASS; (c) `make crossings`, doc/crossings.rst; (d) `make mc`, doc/mc.rst for the whole set of sweeps and doc/mc_wakeup.rst for the wake-up sweeps at L3 and H3. Runs (c) and (d) name the commits they ran on.
+Runs: (a) `signoff run signoff/frivga.toml`, whole, on commit 0bb4451, SIGNOFF OPEN with the wake-up rows below in signoff/pending and every other row met; (b) `signoff run signoff/core.toml` on the drawn core of the same circuit, SIGNOFF PASS; (c) `make crossings`, doc/crossings.rst; (d) `make mc`, doc/mc.rst for the sweeps of commit 7ec1b29 and doc/mc_wakeup.rst for the wake-up and burst sweeps. Runs (b) to (d) name the commits they ran on in their records.
 
 | Row | Limit | Worst | Where | Source | Run | Status |
 |---|---|---|---|---|---|---|
-| bandwidth_18db | at least 40 MHz | 53.89 MHz | ss_cold, H3 | extracted | (a), (b) | met |
-| bandwidth_18db_stretch | at least 60 MHz | 53.89 MHz | ss_cold, H3 | extracted | (a) | missed (stretch, gates nothing) |
-| bandwidth_18db_hot_low_supply (own row) | at least 40 MHz | 46.78 MHz | ss, wcs, 1.08 V, 85 C, H3 | extracted | (a) | met |
-| phase_margin_dm | at least 55 deg | 60.6 deg | ff_hot, H0 | extracted | (a) | met |
-| phase_margin_cm | at least 50 deg | 57.7 deg | ff_hot, L3 | extracted | (a) | met |
-| wakeup | at most 100 ns | 74.1 ns | ss_cold, H0 | extracted | (a) | met |
-| wakeup_60ns (own row) | at most 60 ns | 74.1 ns | ss_cold, H0 | extracted | (a) | missed, pending (52.4 ns at ff_hot, H codes) |
-| wakeup_cm_drop (own row) | at most 0.15 V below the power-down level | 0.235 V | ss_cold, H3 | extracted | (a) | missed, pending |
-| wakeup_cm_max (own row) | at most 0.55 V | 0.513 V | ff_hot, H3 | extracted | (a) | met |
-| wakeup_cm_window_low, wakeup_cm_window_high (own rows) | 0.35 to 0.55 V from the first entry on | 0.065 to 0.513 V | ss_cold, H3; ff_hot, H3 | extracted | (a) | low side missed, pending |
-| wakeup_out_min (own row) | at least 0.1 V | 0.032 V | ss_cold, H0 | extracted | (a) | missed, pending |
-| rail_start (own row) | at most 1000 ns | 84.0 ns | ss_cold, L0, both outputs started at vdd | extracted | (a) | met |
-| startup | at most 1000 ns | 0.43 ns | ff_hot, L0 | extracted | (a) | met (settled by the end of the supply ramp) |
+| bandwidth_18db | at least 40 MHz | 54.81 MHz | ss_cold, H3 | extracted | (a), (b) | met |
+| bandwidth_18db_stretch | at least 60 MHz | 54.81 MHz | ss_cold, H3 | extracted | (a) | missed (stretch, gates nothing) |
+| bandwidth_18db_hot_low_supply (own row) | at least 40 MHz | 47.57 MHz | ss, wcs, 1.08 V, 85 C, H3 | extracted | (a) | met |
+| phase_margin_dm | at least 55 deg | 57.6 deg | ff_hot, H0 | extracted | (a) | met |
+| phase_margin_cm | at least 50 deg | 90.5 deg | ff_hot, L0 | extracted | (a) | met |
+| wakeup | at most 100 ns | 70.5 ns | ss_cold, H0 | extracted | (a) | met |
+| wakeup_60ns (own row) | at most 60 ns | 70.5 ns | ss_cold, H0 | extracted | (a) | missed in 9 of 24 runs, pending (67.0 ns at ff_hot and L3) |
+| wakeup_cm_drop (own row) | at most 0.15 V below the power-down level | 0.104 V | ss_cold, H3 | extracted | (a) | met |
+| wakeup_cm_max (own row) | at most 0.55 V | 0.531 V | tt, H0 | extracted | (a) | met |
+| wakeup_cm_window_low, wakeup_cm_window_high (own rows) | 0.35 to 0.55 V from the first entry on | 0.196 to 0.531 V | ss_cold, H3; tt, H0 | extracted | (a) | low side missed, pending |
+| wakeup_out_min (own row) | at least 0.1 V | 0.072 V | ss_cold, H0 | extracted | (a) | missed at H0 and H1 at ss_cold, pending |
+| burst_100ns (own row) | at most 100 ns | 72.8 ns | ss_cold, H0, 0.2 us gap | extracted | (a) | met |
+| burst_cm_drop (own row) | at most 0.15 V below the power-down level | 0.099 V | ss_cold, H3 | extracted | (a) | met |
+| burst_cm_max, burst_cm_window_high (own rows) | at most 0.55 V | 0.533 V | ss_cold, H0 | extracted | (a) | met |
+| burst_cm_window_low (own row) | at least 0.35 V from the first entry on | 0.183 V | ss_cold, H3 | extracted | (a) | missed, pending |
+| burst_out_min (own row) | at least 0.1 V | 0.064 V | ss_cold, H0 | extracted | (a) | missed at H0, pending |
+| rail_start (own row) | at most 1000 ns | 62.4 ns | ss_cold, L0, both outputs started at vdd | extracted | (a) | met |
+| startup | at most 1000 ns | 0 ns | every corner and code | extracted | (a) | met (settled by the end of the supply ramp) |
 | gain_error | within 0.3 dB | 0.075 dB | ss_cold, H3 | extracted | (a) | met |
-| gain_mismatch | sigma at most 0.0666 dB | 0.023 dB | tt, H3, 30 samples | extracted | (a) | met |
-| hd3 | at most -50 dBc | -76.0 dBc | ss_cold, H3 | extracted | (a) | met |
-| power_active | at most 4 mW | 2.64 mW | tt | extracted | (a) | met |
-| power_down_current | at most 5 uA | 1.62 uA | ff_hot | extracted | (a) | met |
-| power_down_current_3ua (own row) | at most 3 uA | 1.62 uA | ff_hot | extracted | (a) | met |
+| gain_mismatch | sigma at most 0.0666 dB | 0.027 dB | tt, H3, 30 samples | extracted | (a) | met |
+| hd3 | at most -50 dBc | -75.7 dBc | ss_cold, H3 | extracted | (a) | met |
+| power_active | at most 4 mW | 2.63 mW | tt | extracted | (a) | met |
+| power_down_current | at most 5 uA | 1.99 uA | ff_hot | extracted | (a) | met |
+| power_down_current_3ua (own row) | at most 3 uA | 1.99 uA | ff_hot | extracted | (a) | met |
 | noise_stretch | at most 15 nV/rtHz | 10.43 nV/rtHz | ff_hot, H3 | extracted | (a) | met (stretch), from .noise |
 | function_typical | within 0.3 dB | 0.019 dB | tt | extracted | (a) | met |
 | function_corners | within 0.3 dB | 0.073 dB | ss_cold, H3 | extracted | (a) | met |
-| output_cm_dc (own row) | 0.4455 to 0.4545 V | 0.4490 V | ss_cold, H3 | extracted | (a) | met (read from the wakeup runs) |
-| model_bandwidth | within 10% | -0.90% | tt, H3 | model against extracted | (a) | met (-0.46% to -0.90% over the corners) |
-| model_bw (own row) | at least 40 MHz | 53.64 MHz | ss_cold, H3 | model | (a) | met |
+| output_cm_dc (own row) | 0.4455 to 0.4545 V | 0.4497 V | ss_cold, H3 | extracted | (a) | met (read from the wakeup runs) |
+| model_bandwidth | within 10% | -1.00% | tt, H3 | model against extracted | (a) | met (-0.51% to -1.00% over the corners) |
+| model_bw (own row) | at least 40 MHz | 54.53 MHz | ss_cold, H3 | model | (a) | met |
 | logic_bench | 0 failures | 0 of 32 checks | | RTL around the model | (a) | met |
 | logic_reset | 0 unknown outputs | 0 of 40 | | RTL and mapped netlist in Icarus | (a) | met |
 | logic_setup_slack | at least 0 ns | 4.52 ns | slow Liberty | routed logic | (a) | met |
@@ -66,7 +71,7 @@ Runs: (a) `signoff run signoff/frivga.toml`, whole, on commit 103b2bd, SIGNOFF O
 | drc, lvs, pex of frivga_core | clean, match | 0 errors, match; 34066 um2 | | layout | (b) | passed |
 | planted faults | each caught | 3 of 3 in (a), 1 of 1 in (b) | | | (a), (b) | passed |
 
-The planted faults are patches that the sign-off applies to a copy: the H2 and H3 tap switches exchanged in the ladder (caught by gain_error, 3.07 dB), Cc_H drawn and netlisted with the size of Cc_L (caught by model_bw, 22.8 to 27.5 MHz), the two step bits exchanged in the RTL (caught by logic_bench, 8 failures), and a Miller plate of the common-mode amplifier on the wrong output in the layout (caught by lvs in (b)).
+The planted faults are patches that the sign-off applies to a copy: the H2 and H3 tap switches exchanged in the ladder (caught by gain_error, 3.07 dB), Cc_H drawn and netlisted with the size of Cc_L (caught by model_bw, 22.9 to 27.6 MHz), the two step bits exchanged in the RTL (caught by logic_bench, 8 failures), and a Miller plate of the common-mode amplifier on the wrong output in the layout (caught by lvs in (b)).
 
 The extracted figures against the schematic ones, corner by corner, are in doc/notes/extraction.rst (runs of the circuit before the wake-up kick). Figures that stay unmet stand in signoff/pending with their best figures and attempts: the wake-up rows (doc/notes/wakeup_dip.rst), the start-up band at H3 at one crossing and its spread over the corners (doc/notes/startup_h3.rst), the final differential output under mismatch (doc/notes/common_mode_mismatch.rst, doc/mc.rst, doc/mc_wakeup.rst) and the final common mode of one mismatch sample (doc/mc.rst).
 
@@ -116,7 +121,8 @@ More targets:
 | `make layout-image` | doc/img/frivga_core_layout.png from the drawn core |
 | `make signoff-core` | `signoff run signoff/core.toml`: DRC, LVS and extraction of the drawn core, and its bandwidth row |
 | `make crossings JOBS=8` | the short benches of every block at the supply, temperature and process crossings of crossings/crossings.toml, through `signoff sim` in at most 8 single-core jobs, written to doc/crossings.rst (`CROSSINGS="NAME ..."` picks some) |
-| `make mc` | fixed-seed mismatch sweeps of gain, start-up, wake-up, the differential loop and HD3 through `signoff sim`, written to doc/mc.rst with histograms in doc/img (`MC_SAMPLES=4 MC_CORNER=tt` for a short run) |
+| `make mc` | fixed-seed mismatch sweeps of gain, start-up, wake-up, burst, the differential loop and HD3 through `signoff sim`, written to doc/mc.rst with histograms in doc/img (`MC_SAMPLES=4 MC_CORNER=tt` for a short run). `MC_SET=wakeup` runs the wake-up at L3 and H3 and the burst at H3 at ss_cold into doc/mc_wakeup.rst, and `MC_BENCHES=wakeup` limits a set to some of its benches |
+| `signoff sim signoff/frivga.toml burst --corner tt --at code=7 --at gap=1u` | the burst bench alone: operation at the code with -200 mV of output, power-down for the gap (0.2 us unless set), release with +200 mV |
 
 A wrong CODE (L0 to L3, H0 to H3) or CORNER (tt, ss, ff) stops with a message and exit code 2. Neither `make crossings` nor `make mc`, nor the model's records, is run by CI.
 
