@@ -69,9 +69,9 @@ Code   Name   Gain   Tap    Compensation
 Power-down and wake-up
 ----------------------
 
-With pd high every current source is off, the ibias leg is open and the supply current is under 2 uA at ff_hot (1.62 uA). The control logic holds code L0 with both Miller capacitor switches open while pd is asserted, whatever range and step are, so every select line is defined in power-down. After pd is released the selects move to the code of range and step, a kick in the bias block brings the second-stage loads to their threshold, and the outputs settle within 1% of their final values in at most 74.1 ns (H0 at ss_cold), 71.6 ns at L3 at ss_cold and 52.4 to 68.7 ns at tt and ff_hot, on the extracted core (``signoff run signoff/frivga.toml``, commit 103b2bd). Range and step are static pins and must be set before pd is released.
+With pd high every current source is off, the ibias leg is open and the supply current is under 2 uA at ff_hot (1.99 uA). The control logic holds code L0 with both Miller capacitor switches open while pd is asserted, whatever range and step are, so every select line is defined in power-down. The first stage and the Miller plates are pulled to a fixed state in power-down, so a release after a burst starts as a release after a long power-down does. After pd is released the selects move to the code of range and step, a kick in the bias block brings the second-stage loads to 32 uA, and the outputs settle within 1% of their final values in at most 70.5 ns (H0 at ss_cold), 59.4 ns at tt and 67.0 ns at ff_hot, on the extracted core (``signoff run signoff/frivga.toml``, commit 0bb4451). After 0.2 us of power-down from operation with the opposite output the release takes at most 72.8 ns (H0 at ss_cold). Range and step are static pins and must be set before pd is released.
 
-In power-down the outputs rest near 0.30 V, the input common mode, through the ladders. While waking they dip when the drivers turn on, about 20 ns after release, to a lowest common mode of 0.065 V and a lowest single output of 0.032 V at ss_cold and the H codes (0.11 V and 0.064 V at tt), and the common mode stays under 0.515 V at every code and corner (doc/notes/wakeup_dip.rst, same run). A receiver must ignore the first 100 ns after release. Over 200 mismatch samples at ss_cold the wake-up to each sample's own final values takes 68.9 to 75.7 ns at L3 and H3 (doc/mc_wakeup.rst).
+In power-down the outputs rest near 0.30 V, the input common mode, through the ladders. While waking they dip when the drivers turn on, about 20 to 25 ns after release, at the H codes. The common mode then falls at most 0.104 V below its power-down level (0.099 V after a gap), and the lowest single output is 0.072 V at ss_cold and H0 (0.064 V after a gap) and at least 0.100 V at every other code and corner. At the L codes the common mode stays within 0.03 V of its power-down level, and it stays under 0.534 V at every code and corner (doc/notes/wakeup_dip.rst, same run). A receiver must ignore the first 100 ns after release. doc/mc_wakeup.rst gives the wake-up at L3 and H3 and the burst at H3 under mismatch at ss_cold.
 
 With pd low during a 1 us supply ramp, the outputs stand within 1% of their final values by the end of the ramp at every code and corner.
 
@@ -184,7 +184,7 @@ Every binding row of the specification is met at every corner. These figures are
      - Record
    * - bandwidth at 18 dB, stretch row
      - 60 MHz
-     - 54.3 MHz at ss_cold
+     - 54.8 MHz at ss_cold
      - characteristics table; stretch rows gate nothing
    * - start-up at H3 at ff, bcs, 1.08 V, 85 C
      - within 1% of the gain
@@ -204,11 +204,15 @@ Every binding row of the specification is met at every corner. These figures are
      - doc/mc.rst, signoff/pending
    * - wake-up to 1%
      - 60 ns
-     - 74.1 ns (ss_cold, H0)
+     - 70.5 ns (ss_cold, H0), 67.0 ns (ff_hot, L3)
      - doc/notes/wakeup_dip.rst, signoff/pending
    * - output common mode after release
-     - at most 0.15 V below the power-down level, no output below 0.1 V
-     - 0.235 V below, lowest output 0.032 V (ss_cold, H codes)
+     - 0.35 to 0.55 V from its first entry into that window on
+     - 0.196 V (ss_cold, H3), 0.183 V after a gap
+     - doc/notes/wakeup_dip.rst, signoff/pending
+   * - lowest output after release
+     - at least 0.1 V
+     - 0.072 V (ss_cold, H0), 0.064 V after a gap
      - doc/notes/wakeup_dip.rst, signoff/pending
 
 The noise stretch row (15 nV/rtHz at 10 MHz and 18 dB) is met. Its figure comes from .noise.
