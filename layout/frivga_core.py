@@ -29,7 +29,7 @@ SIZES = {
     "cmfb.pmirror": dict(kind="pmos", w=16, l=0.6, ng=2, units=2),
     "cmfb.miller": dict(kind="cmim", w=17, l=17),
     "cmfb.pd_load": dict(kind="pmos", w=4, l=0.13, ng=1, units=1),
-    "cmfb.keep": dict(kind="pmos", w=0.3, l=40, ng=1, units=1),
+    "cmfb.keep": dict(kind="pmos", w=0.3, l=36, ng=1, units=1),
     "cmfb.pd_mirror": dict(kind="pmos", w=1, l=0.13, ng=1, units=1),
     "cmfb.pd_sink": dict(kind="nmos", w=1, l=0.13, ng=1, units=1),
 }
@@ -225,7 +225,9 @@ class Mos:
         ym = y + snap(h / 2)
         for a, b in self.strips[1::2]:
             c = x + (a + b) / 2
-            rect("metal1", c - 0.13, ym - 0.15, c + 0.13, ym + 0.15, d)
+            # taller on a narrow device, whose own strip is too short for the metal1 area rule
+            half = 0.15 if h > 0.5 else 0.19
+            rect("metal1", c - 0.13, ym - half, c + 0.13, ym + half, d)
             square("via1", c, ym, VIA)
         rect("metal2", bar_left, ym - 0.15, bar_right, ym + 0.15, d)
 
@@ -516,9 +518,11 @@ pmirror = {
 }
 r_cmfb_top = Row("cmfb_top", [Tap("ntap1", "vdd"),
                               Mos("cmfb.keep", dict(g="pd_n", d="ccs", s="vdd"), up=("g", "s")),
+                              Tap("ntap1", "vdd"),
                               Mos("cmfb.pd_mirror", dict(g="pd_n", d="pg", s="vdd"))]
                  + [cmfb_tail[k]() for k in "SR"] + [pmirror[k]() for k in "7887"] + [cmfb_tail[k]() for k in "RS"]
                  + [Mos("cmfb.pd_load", dict(g="pd_n", d="vcmfb", s="vdd"), up=("g", "s")),
+                    Tap("ntap1", "vdd"),
                     Mos("cmfb.keep", dict(g="pd_n", d="ccr", s="vdd"), up=("g", "s")),
                     Tap("ntap1", "vdd")], wells=True)
 c6 = Channel("c6", ["vcmfb", "ccs", "ccr", "sense", "vocm"])
@@ -596,7 +600,7 @@ trunk("outp", -edge, [c2, c3, c8, c9])
 trunk("outn", edge, [c2, c3, c8, c9])
 trunk("vss", edge + 1.2, [c2, c4, c8])
 trunk("vcmfb", -edge + 9, [c6, c7, c8])
-trunk("pg", edge - 11, [c5, c7])
+trunk("pg", edge - 12, [c5, c7])
 trunk("sense", -edge + 7, [c6, c8, c9])
 trunk("mid", 0.0, [c1, c3])
 trunk("pd", edge - 1.2, [c3, c7])

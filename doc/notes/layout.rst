@@ -179,8 +179,10 @@ The schematic gained output cascodes on both NMOS mirrors of the common-mode amp
      - in the switch row, XP1 and XP2 beside the Cc_L zero resistors on o1p and o1n, the Cc_L plate ties beside their switches and the Cc_H ones beside their zero resistors
    * - pd
      - a track in the channel above the switch row, joined to the cmfb's pd track by a Metal4 column on the right edge
+   * - XKS, XKR (w=0.3u l=36u)
+     - at the two ends of the cmfb's tail row, each between two n-well ties, gate on pd_n and drain on ccs or ccr in the channel below. At 36 um each channel's middle lies within 20 um of a tie (LU.a); 40 um did not
 
-The Metal4 column of the cmfb's sense moved 5 um outwards to stay clear of XCM3. The Cc_H power-down tie stands on the outer side of its zero resistor, because the planted fault's larger Cc_H puts a bottom-plate stub on the resistor's own line in the channel below.
+The Metal4 column of the cmfb's sense moved 5 um outwards to stay clear of XCM3, and the one of pg 3 um inwards to stay clear of XKR's source stub. A device narrower than about 0.45 um has its gate bar lifted clear of its drain bar and a taller drain patch on Metal1, for the Metal1 area rule. The Cc_H power-down tie stands on the outer side of its zero resistor, because the planted fault's larger Cc_H puts a bottom-plate stub on the resistor's own line in the channel below.
 
 Configuration
 -------------
