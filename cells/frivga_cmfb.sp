@@ -21,7 +21,8 @@ XRD cs cr vss rppd w=2u l=15.5u b=0
 * keep-alive of the tails in power-down, so the sources rest at about 0.62 V at ss_cold instead of
 * 0.33 V. the tail node couples into sense through the pair's gate as it rises at release, and that
 * kick (0.19 V at 25 ns at ss_cold and h3 without it) decays through the sense resistors and sets
-* the wake-up time. gate on pd_n, so it is off in operation; 0.35 uA each at ff_hot in power-down
+* the wake-up time. gate on pd_n, so it is off in operation; 0.4 uA each at ff_hot in power-down.
+* 36 um is the longest that keeps the channel's middle within 20 um of a well tie
 XKS cs pd_n vdd vdd sg13_lv_pmos w=0.3u l=36u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XKR cr pd_n vdd vdd sg13_lv_pmos w=0.3u l=36u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XM1 dt sense cs cs sg13_lv_pmos w=128u l=0.5u ng=8 as=30.4p ad=24.4p ps=171.6u pd=134u
