@@ -13,7 +13,7 @@ Mend
 ----
 
 * frivga_cmfb returns half of each Miller capacitor through an NMOS cascode on the error amplifier's output mirror (XMC, source s), whose gate sits 0.25 V above the mirror's on a 7 kohm rppd in the diode's drain. s rests at vss in power-down and at about 0.2 V in operation, so its capacitors draw little charge at release, while the half on vcmfb stays as the brake that holds the outputs before the error amplifier is up. The reference mirror carries the same cascode, so both mirrors lose the same share to their lower Vds and the output common mode stays within 0.3 mV of vocm at the three corners.
-* The sense bypass is 11.3 um a side instead of 16 um, which shortens the sense kick, and a keep-alive of about 0.2 uA on each tail in power-down (XKS, XKR, w=0.3u l=36u, drawn 36 um long to meet LU.a; the runs below and the sweeps had 40 um) holds the tail nodes at about 0.62 V at ss_cold (0.33 V without it), so they rise 0.29 V less at release and the sense kick at ss_cold and H3 falls from 192 to 125 mV 25 ns after release (schematic copies).
+* The sense bypass is 11.3 um a side instead of 16 um, which shortens the sense kick, and a keep-alive of about 0.2 uA on each tail in power-down (XKS, XKR, w=0.3u l=36u, drawn 36 um long to meet LU.a; the whole run below had 40 um) holds the tail nodes at about 0.62 V at ss_cold (0.33 V without it), so they rise 0.29 V less at release and the sense kick at ss_cold and H3 falls from 192 to 125 mV 25 ns after release (schematic copies).
 * frivga_ota1 carries a 12 um bridge capacitor across each sense resistor, so its midpoint follows a fast common-mode rise, and pulls o1p and o1n to vss in power-down. frivga_ota2 ties each Miller plate to its own output in power-down. Every release then starts from one state whatever the gap and the last burst were. Plates pulled to vss instead shared their charge with the outputs at release (step 13).
 * The kick in frivga_bias stops on the loads' current: a 1/16 copy of one load and a replica diode share a 2 uA sink from vn, and a follower hung from the replica eases off as the copy takes the whole sink, with each load at 32 uA by design (32 to 57 uA on the bias bench, doc/bias.rst). The enable holds the first edge to about 100 to 160 uA, so vcmfb falls over 9 to 20 ns and the Miller charge leaves the outputs slowly.
 
