@@ -10,12 +10,11 @@ import statistics
 import subprocess
 import sys
 import time
-import tomllib
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
 from . import benches, settle
-from .records import RecordError, Row, read_runs, read_values, spec_rows
+from .records import RecordError, Row, configuration_files, read_runs, read_values, spec_rows
 from .rst import number, section, table
 
 CONFIG = "signoff/frivga.toml"
@@ -117,23 +116,8 @@ def bench_list(text):
 
 def configured_benches(config=CONFIG, root="."):
     """Names of the benches that a configuration and the files that it includes hold."""
-    names, seen, root = set(), set(), Path(root)
-
-    def load(path):
-        if path.resolve() in seen:
-            return
-        seen.add(path.resolve())
-        try:
-            settings = tomllib.loads(path.read_text())
-        except (OSError, tomllib.TOMLDecodeError) as error:
-            raise RecordError(f"{path}: {error}") from None
-        included = settings.get("include", [])
-        for name in [included] if isinstance(included, str) else included:
-            load(root / name)
-        names.update(entry.get("name") for entry in settings.get("bench", []) if isinstance(entry, dict))
-
-    load(root / config)
-    return names
+    return {entry.get("name") for _, settings in configuration_files(config, root)
+            for entry in settings.get("bench", []) if isinstance(entry, dict)}
 
 
 def commit():

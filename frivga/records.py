@@ -121,9 +121,9 @@ def read_values(path):
     return rows
 
 
-def spec_rows(config, root="."):
-    """Binding rows of a configuration and the files that it includes; paths are from the project's root."""
-    rows, seen, root = [], set(), Path(root)
+def configuration_files(config, root="."):
+    """Path and settings of a configuration and of each file that it includes, every file once, includes first."""
+    seen, root = set(), Path(root)
 
     def load(path):
         path = Path(path)
@@ -136,7 +136,16 @@ def spec_rows(config, root="."):
             raise RecordError(f"{path}: {error}") from None
         included = settings.get("include", [])
         for name in [included] if isinstance(included, str) else included:
-            load(root / name)
+            yield from load(root / name)
+        yield path, settings
+
+    return list(load(root / config))
+
+
+def spec_rows(config, root="."):
+    """Binding rows of a configuration and the files that it includes; paths are from the project's root."""
+    rows = []
+    for path, settings in configuration_files(config, root):
         for entry in settings.get("spec", []):
             if entry.get("stretch") or "." not in entry.get("figure", ""):
                 continue
@@ -147,6 +156,4 @@ def spec_rows(config, root="."):
             corners = tuple(entry["corners"]) if "corners" in entry else None
             rows.append(Row(entry["name"], bench, quantity.lower(), entry.get("min"), entry.get("max"), codes, corners,
                             entry.get("statistic", "worst"), entry.get("unit", ""), path.name.endswith(".limits.toml")))
-
-    load(root / config)
     return rows
