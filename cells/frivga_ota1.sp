@@ -17,7 +17,7 @@ XM4 o1n mid vss vss sg13_lv_nmos w=24u l=0.5u ng=4 as=6.36p ad=4.56p ps=38.1u pd
 XR1 o1p mid vss rppd w=2u l=309.3u b=0
 XR2 o1n mid vss rppd w=2u l=309.3u b=0
 
-* bridge, so mid follows a fast common-mode rise at release; without it o1 overshoots by 0.15 V as the
+* bridge, so mid follows a fast common-mode rise at release; without it o1 overshoots by 0.17 V as the
 * tail comes up and the drivers pull the outputs toward ground. sized against the h0 margin at ff_hot
 XCB1 o1p mid cap_cmim w=12u l=12u
 XCB2 o1n mid cap_cmim w=12u l=12u

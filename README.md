@@ -29,7 +29,7 @@ The selected tap reaches the OTA input through a transmission gate at the virtua
 
 Every figure below is the worst over the corners its row names: tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C, res and cap wcs) and ff_hot (1.32 V, 85 C, res and cap bcs). "Extracted" means that frivga_core (ota1, ota2 and the common-mode amplifier) is simulated as Magic extracts it from the drawn layout, with the bias block, the ladders and the control logic as schematics (kit transistors, rppd and cap_cmim with junction areas and their own wire estimates, the logic as the kit's cell netlists). signoff prints such rows as "met on the schematic", because the bias and ladder have no layout. "Model" rows compare the Verilog-A model, fitted from block simulations of the same cells at the same corner, with the transistors. The datasheet's table of characteristics (doc/characteristics.rst) gives min, typ and max of every row from run (a).
 
-Runs: (a) `signoff run signoff/frivga.toml`, whole, on commit 0bb4451, SIGNOFF OPEN with the wake-up rows below in signoff/pending and every other row met; (b) `signoff run signoff/core.toml` on the drawn core of the same circuit, SIGNOFF PASS; (c) `make crossings`, doc/crossings.rst; (d) `make mc`, doc/mc.rst for the sweeps of commit 7ec1b29 and doc/mc_wakeup.rst for the wake-up and burst sweeps. Runs (b) to (d) name the commits they ran on in their records.
+Runs: (a) `signoff run signoff/frivga.toml`, whole, on commit 0bb4451, SIGNOFF OPEN with the wake-up rows below in signoff/pending and every other row met; (b) `signoff run signoff/core.toml` on commit 2f0278a, SIGNOFF PASS (drc, lvs, pex, the bandwidth row and the planted fault), whose keep-alive devices are 36 um long against 40 um in (a); (c) `make crossings`, doc/crossings.rst; (d) `make mc`, doc/mc.rst for the sweeps of commit 7ec1b29 and doc/mc_wakeup.rst for the wake-up and burst sweeps. Runs (b) to (d) name the commits they ran on in their records.
 
 | Row | Limit | Worst | Where | Source | Run | Status |
 |---|---|---|---|---|---|---|
