@@ -161,8 +161,8 @@ def collect(out):
             for code in wanted:
                 if not found[code].figures:
                     raise RecordError(f"{found[code].folder}: no figure printed")
-                for name, value in found[code].figures.items():
-                    values.setdefault((code, name), {})[crossing] = value
+                for figure, value in found[code].figures.items():
+                    values.setdefault((code, figure), {})[crossing] = value
         result["benches"].append((bench, gap, values, records))
     return result
 

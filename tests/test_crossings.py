@@ -177,3 +177,17 @@ def test_burst_run_without_its_gap_fails(tmp_path):
         (place / f"{crossing}_code_{code}.0_gap_1u").rename(place / f"{crossing}_code_{code}.0")
     with pytest.raises(RecordError, match="burst_gap_1u: no run of burst"):
         crossings.collect(tmp_path)
+
+
+def test_every_crossing_of_a_run_is_read(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    first, second = "ss_wcs_1v08_85c", "ff_bcs_1v32_m20c"
+    fake_crossing(tmp_path, first, lambda code: f"settle_ns = {50 + code}\nout_min = 0.2\n")
+    fake_crossing(tmp_path, second, lambda code: f"settle_ns = {70 + code}\nout_min = 0.3\n")
+    (tmp_path / "plan.json").write_text(json.dumps({"crossings": [first, second], "jobs": 2, "seconds": 10.0}))
+
+    result = crossings.collect(tmp_path)
+    values = dict((bench, found) for bench, gap, found, _ in result["benches"] if gap is None)
+    assert values["wakeup"][(7, "settle_ns")] == {first: 57.0, second: 77.0}
+    assert values["wakeup"][(0, "out_min")] == {first: 0.2, second: 0.3}
+    assert values["ac"][(7, "figure_x")] == {first: 1.5, second: 1.5}
