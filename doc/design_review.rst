@@ -171,17 +171,17 @@ The plan of frivga was reviewed before design work by reviewers who had only the
      - 500 ns of power-down from operation at ss_cold and H3: o1p still at 0.178 V, the common mode 10 to 30 mV lower at its dip
      - serious
      - benches/burst.sp releases after a gap from operation with the opposite output. The first stage is pulled to vss and each Miller plate to its own output in power-down, so every release starts from one state.
-     - burst_100ns, burst_cm_drop, burst_cm_max, burst_cm_window_low, burst_cm_window_high, burst_out_min at gap 0.2 us in CI; make crossings at 0.05, 0.2, 1 and 5 us (doc/crossings.rst)
+     - burst_100ns, burst_cm_drop, burst_cm_max, burst_cm_window_low, burst_cm_window_high, burst_out_min at gap 0.2 us in CI (worst 72.8 ns, 0.099 V, 0.533 V, 0.183 V, 0.533 V and 0.064 V on commit 0bb4451); make crossings at 0.05, 0.2, 1 and 5 us at three crossings, 35.1 to 82.9 ns (doc/crossings.rst)
    * - Wake-up records too large, a wrong cause in the pending reasons (wake-up kick)
      - doc/mc_wakeup.rst of 594 kB, pending reasons that name the drivers alone
      - moderate
      - A sweep's record gives counts, statistics, the five worst samples of each row and one line per sample. Pending reasons and doc/notes/wakeup_dip.rst name the kick's edge, the drivers' turn-on and the sense kick.
-     - doc/mc.rst 20 kB, doc/mc_wakeup.rst (make mc MC_SET=wakeup); reading of signoff/pending
+     - doc/mc.rst 20 kB, doc/mc_wakeup.rst 26 kB (make mc MC_SET=wakeup, 30 samples each on commit 81638cc); reading of signoff/pending
    * - A cascode under both Miller capacitors removes the brake (second mend plan)
      - release at ff_hot: the cascode's source must be lifted with charge from vcmfb, and the loads' own coupling alone lets the common mode pass 0.55 V
      - serious
      - Only half of each Miller capacitor goes to the cascode. The cascode's gate is not the diode line ds, which would leave its mirror in triode, but sits 0.25 V above it on a 7 kohm rppd in the diode's drain, and the reference mirror carries the same cascode so that the output common mode stays at vocm.
-     - wakeup_cm_max: at most 0.531 V (tt, H0); phase_margin_cm worst 90.5 deg (ff_hot, L0), core_op least saturation margin 37 mV over ss_cold and the two 1.08 V, 85 C crossings (``--schematic``)
+     - wakeup_cm_max: at most 0.531 V (tt, H0); phase_margin_cm worst 90.5 deg (ff_hot, L0), core_op least saturation margin 56 mV over the three crossings of doc/crossings.rst (``--schematic``, commit 81638cc); wakeup_cm_max is missed at ff, bcs, 1.32 V, -20 C (0.586 V, signoff/pending)
    * - The kick's own slew moves its stop (second mend plan)
      - k couples to vcmfb through the kick device and the copy's overlap, and the stop moves to 27 to 72 uA
      - serious

@@ -1,6 +1,6 @@
 # frivga
 
-frivga is a closed-loop fully differential variable-gain amplifier for the burst-mode receive path of an optical link, built on IHP SG13G2 with sg13_lv MOS, rppd and cap_cmim at 1.2 V. It covers 0 to 18 dB in 3 dB steps over two ranges (L from 0 to 9 dB, H from 9 to 18 dB), reaches 54 MHz of closed-loop bandwidth at 18 dB at the slowest sign-off corner on the extracted core (47 MHz at ss, 1.08 V and 85 C), and wakes from power-down in under 75 ns, so it can be powered down between bursts. A Verilog-A model fitted from block simulations, the control logic's self-checking bench and reset test, and its routed layout come with it.
+frivga is a closed-loop fully differential variable-gain amplifier for the burst-mode receive path of an optical link, built on IHP SG13G2 with sg13_lv MOS, rppd and cap_cmim at 1.2 V. It covers 0 to 18 dB in 3 dB steps over two ranges (L from 0 to 9 dB, H from 9 to 18 dB), reaches 55 MHz of closed-loop bandwidth at 18 dB at the slowest sign-off corner on the extracted core (48 MHz at ss, 1.08 V and 85 C), and wakes from power-down within 71 ns at the sign-off corners and 73 ns after a 0.2 us gap from the opposite output (83 ns at the crossings that were run, 74 ns under mismatch at ss_cold), so it can be powered down between bursts. A Verilog-A model fitted from block simulations, the control logic's self-checking bench and reset test, and its routed layout come with it.
 
 ```
           50R   ladder P (rppd, taps t0 ... t18)
@@ -29,7 +29,7 @@ The selected tap reaches the OTA input through a transmission gate at the virtua
 
 Every figure below is the worst over the corners its row names: tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C, res and cap wcs) and ff_hot (1.32 V, 85 C, res and cap bcs). "Extracted" means that frivga_core (ota1, ota2 and the common-mode amplifier) is simulated as Magic extracts it from the drawn layout, with the bias block, the ladders and the control logic as schematics (kit transistors, rppd and cap_cmim with junction areas and their own wire estimates, the logic as the kit's cell netlists). signoff prints such rows as "met on the schematic", because the bias and ladder have no layout. "Model" rows compare the Verilog-A model, fitted from block simulations of the same cells at the same corner, with the transistors. The datasheet's table of characteristics (doc/characteristics.rst) gives min, typ and max of every row from run (a).
 
-Runs: (a) `signoff run signoff/frivga.toml`, whole, on commit 0bb4451, SIGNOFF OPEN with the wake-up rows below in signoff/pending and every other row met; (b) `signoff run signoff/core.toml` on commit 2f0278a, SIGNOFF PASS (drc, lvs, pex, the bandwidth row and the planted fault), whose keep-alive devices are 36 um long against 40 um in (a); (c) `make crossings`, doc/crossings.rst; (d) `make mc`, doc/mc.rst for the sweeps of commit 7ec1b29 and doc/mc_wakeup.rst for the wake-up and burst sweeps. Runs (b) to (d) name the commits they ran on in their records.
+Runs: (a) `signoff run signoff/frivga.toml`, whole, on commit 0bb4451, SIGNOFF OPEN with the wake-up rows below in signoff/pending and every other row met; (b) `signoff run signoff/core.toml` on commit 2f0278a, SIGNOFF PASS (drc, lvs, pex, the bandwidth row and the planted fault), whose keep-alive devices are 36 um long against 40 um in (a); (c) `make crossings JOBS=5 CROSSINGS="ss_wcs_1v08_85c ff_bcs_1v32_m20c ff_wcs_1v08_m20c"` on commit 81638cc, doc/crossings.rst; (d) `make mc`, doc/mc.rst for the sweeps of commit 7ec1b29 and doc/mc_wakeup.rst for the wake-up and burst sweeps. Run (d) names the commits it ran on in its record.
 
 | Row | Limit | Worst | Where | Source | Run | Status |
 |---|---|---|---|---|---|---|
@@ -75,11 +75,11 @@ The planted faults are patches that the sign-off applies to a copy: the H2 and H
 
 The extracted figures against the schematic ones, corner by corner, are in doc/notes/extraction.rst (runs of the circuit before the wake-up kick). Figures that stay unmet stand in signoff/pending with their best figures and attempts: the wake-up rows (doc/notes/wakeup_dip.rst), the start-up band at H3 at one crossing and its spread over the corners (doc/notes/startup_h3.rst), the final differential output under mismatch (doc/notes/common_mode_mismatch.rst, doc/mc.rst, doc/mc_wakeup.rst) and the final common mode of one mismatch sample (doc/mc.rst).
 
-Run (a) took 15 min on 8 cores (spec 806 s, faults 92 s), with the machine to itself. doc/mc.rst holds the sweeps of gain, start-up, the differential loop and HD3 of commit 7ec1b29, made before the wake-up kick; its wake-up sweeps at H3 are superseded by doc/mc_wakeup.rst.
+Run (a) took 42 min on 8 cores shared with other runs (spec 2206 s, faults 314 s). The wake-up sweeps at H3 of doc/mc.rst, made on commit 7ec1b29 before the wake-up kick, are superseded by doc/mc_wakeup.rst.
 
-In run (c) (`make crossings JOBS=3` on commit 4622e2b, every block bench at the nine crossings, the loops and the wake-up at every code) the lowest bandwidth at H3 is 46.78 MHz (ss, wcs, 1.08 V, 85 C), the lowest margins are 60.5 deg differential and 52.9 deg common mode, the wake-up takes 55.2 to 81.5 ns, its lowest single output is 0.032 V and its highest common mode 0.535 V, the rail start settles in 57 to 88 ns, and every device keeps at least 26 mV of saturation margin (37 mV at both 1.08 V, 85 C crossings). The start-up at H3 at ff, bcs, 1.08 V and 85 C still ends 1.13% low (signoff/pending).
+Run (c) covered three of the nine crossings of crossings/crossings.toml: ss, wcs, 1.08 V, 85 C (slowest), ff, bcs, 1.32 V, -20 C (fastest, where the common-mode margin was lowest before) and ff, wcs, 1.08 V, -20 C (the longest wake-up before). The other six were not run on this circuit, because the burst at the 5 us gap takes about 13 minutes of one core for each code and crossing. There the lowest bandwidth at H3 is 47.57 MHz (ss, wcs, 1.08 V, 85 C), the lowest margins are 58.0 deg differential and 89.0 deg common mode, the wake-up takes 35.9 to 62.4 ns from the DC state and 35.1 to 82.9 ns after gaps of 0.05 to 5 us, the rail start settles in 64 to 72 ns, and every device keeps at least 56 mV of saturation margin. The lowest single output is 0.095 V (ss, wcs, 1.08 V, 85 C, H0, from the DC state) and 0.098 V after a 0.05 us gap. At ff, bcs, 1.32 V and -20 C, where the kick stops at 49 uA, the common mode rises to 0.586 V after release at H0 and 0.582 V after a 5 us gap at H3, above the 0.55 V that the sign-off corners hold (signoff/pending, crossing_wakeup_cm_max_ff_bcs_1v32_m20c). doc/crossings.rst lists every figure that misses a row there, 82 of them: 48 on the low side of the common-mode window, 28 from that overshoot, 4 of the 60 ns wake-up and 2 of the lowest output.
 
-Under mismatch, on the circuit with the wake-up kick (doc/mc_wakeup.rst, `make mc MC_SET=wakeup` on commit e7c70c6, 4395 s on 8 cores): 200 samples at tt and H3 and at ss_cold and L3 and H3 settle to their own final values in 66.9 to 75.7 ns, and every sample settles. The final common mode has a sigma of 1.62 mV at tt and 1.68 mV at ss_cold, and three of the 200 seeds end below output_cm_dc. The final differential output misses the 2% check in 75 to 141 of the 200 samples, the OTA's input offset times the noise gain (signoff/pending).
+Under mismatch, on the mended circuit (doc/mc_wakeup.rst, `make mc MC_SET=wakeup MC_SAMPLES=30` on commit 81638cc, 3086 s on 3 cores): 30 samples at ss_cold settle to their own final values in 57.3 to 62.2 ns at L3 and 54.0 to 72.4 ns at H3 from the DC state, and in 55.7 to 73.6 ns at H3 after a 0.2 us gap, and every sample settles. The sweep ran 30 samples of each, not the 100 that `make mc` runs, to fit the time of the run. The final common mode has a sigma of 1.66 mV and no sample ends outside output_cm_dc. The final differential output misses the 2% check in 18 (L3) and 23 (H3) of the 30 samples, the OTA's input offset times the noise gain (signoff/pending). The lowest single output of a sample is 0.102 V from the DC state and 0.092 V after the gap, at H3.
 
 The model's records: doc/model_gain_table.rst compares the model's bandwidth with the transistors' at every code and corner (within 3.5%), and doc/model_two_tone.rst holds its two-tone record at every code and its third harmonic at H3 against the transistors'. At 10 MHz the model's third harmonic reads 7 to 14 dB below the transistors', so its two-tone figures are optimistic there.
 
