@@ -29,7 +29,7 @@ The selected tap reaches the OTA input through a transmission gate at the virtua
 
 Every figure below is the worst over the corners its row names: tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C, res and cap wcs) and ff_hot (1.32 V, 85 C, res and cap bcs). "Extracted" means that frivga_core (ota1, ota2 and the common-mode amplifier) is simulated as Magic extracts it from the drawn layout, with the bias block, the ladders and the control logic as schematics (kit transistors, rppd and cap_cmim with junction areas and their own wire estimates, the logic as the kit's cell netlists). signoff prints such rows as "met on the schematic", because the bias and ladder have no layout. "Model" rows compare the Verilog-A model, fitted from block simulations of the same cells at the same corner, with the transistors. The datasheet's table of characteristics (doc/characteristics.rst) gives min, typ and max of every row from run (a).
 
-Runs: (a) `signoff run signoff/frivga.toml`, whole, on commit 0bb4451, SIGNOFF OPEN with the wake-up rows below in signoff/pending and every other row met; (b) `signoff run signoff/core.toml` on commit 2f0278a, SIGNOFF PASS (drc, lvs, pex, the bandwidth row and the planted fault), whose keep-alive devices are 36 um long against 40 um in (a); (c) `make crossings JOBS=5 CROSSINGS="ss_wcs_1v08_85c ff_bcs_1v32_m20c ff_wcs_1v08_m20c"` on commit 81638cc, doc/crossings.rst; (d) `make mc`, doc/mc.rst for the sweeps of commit 7ec1b29 and doc/mc_wakeup.rst for the wake-up and burst sweeps. Run (d) names the commits it ran on in its record.
+Runs: (a) `signoff run signoff/frivga.toml`, whole, on commit 0bb4451, every locked row met and the own wake-up rows below missed (its verdict read FAIL only because four pending rows had become met, which commit 7e7bddf removed; `.ci/run` on a clean clone of commit 529ba51, whose keep-alive devices are 36 um long, reads SIGNOFF OPEN with the same rows open and wakeup_out_min also 0.0998 V at ss_cold and H2); (b) `signoff run signoff/core.toml` on commit 2f0278a, SIGNOFF PASS (drc, lvs, pex, the bandwidth row and the planted fault), whose keep-alive devices are 36 um long against 40 um in (a); (c) `make crossings JOBS=5 CROSSINGS="ss_wcs_1v08_85c ff_bcs_1v32_m20c ff_wcs_1v08_m20c"` on commit 81638cc, doc/crossings.rst; (d) `make mc`, doc/mc.rst for the sweeps of commit 7ec1b29 and doc/mc_wakeup.rst for the wake-up and burst sweeps. Run (d) names the commits it ran on in its record.
 
 | Row | Limit | Worst | Where | Source | Run | Status |
 |---|---|---|---|---|---|---|
@@ -43,7 +43,7 @@ Runs: (a) `signoff run signoff/frivga.toml`, whole, on commit 0bb4451, SIGNOFF O
 | wakeup_cm_drop (own row) | at most 0.15 V below the power-down level | 0.104 V | ss_cold, H3 | extracted | (a) | met |
 | wakeup_cm_max (own row) | at most 0.55 V | 0.531 V | tt, H0 | extracted | (a) | met |
 | wakeup_cm_window_low, wakeup_cm_window_high (own rows) | 0.35 to 0.55 V from the first entry on | 0.196 to 0.531 V | ss_cold, H3; tt, H0 | extracted | (a) | low side missed, pending |
-| wakeup_out_min (own row) | at least 0.1 V | 0.072 V | ss_cold, H0 | extracted | (a) | missed at H0 and H1 at ss_cold, pending |
+| wakeup_out_min (own row) | at least 0.1 V | 0.072 V | ss_cold, H0 | extracted | (a) | missed at H0 and H1 at ss_cold (and H2 in the CI run), pending |
 | burst_100ns (own row) | at most 100 ns | 72.8 ns | ss_cold, H0, 0.2 us gap | extracted | (a) | met |
 | burst_cm_drop (own row) | at most 0.15 V below the power-down level | 0.099 V | ss_cold, H3 | extracted | (a) | met |
 | burst_cm_max, burst_cm_window_high (own rows) | at most 0.55 V | 0.533 V | ss_cold, H0 | extracted | (a) | met |
@@ -75,7 +75,7 @@ The planted faults are patches that the sign-off applies to a copy: the H2 and H
 
 The extracted figures against the schematic ones, corner by corner, are in doc/notes/extraction.rst (runs of the circuit before the wake-up kick). Figures that stay unmet stand in signoff/pending with their best figures and attempts: the wake-up rows (doc/notes/wakeup_dip.rst), the start-up band at H3 at one crossing and its spread over the corners (doc/notes/startup_h3.rst), the final differential output under mismatch (doc/notes/common_mode_mismatch.rst, doc/mc.rst, doc/mc_wakeup.rst) and the final common mode of one mismatch sample (doc/mc.rst).
 
-Run (a) took 42 min on 8 cores shared with other runs (spec 2206 s, faults 314 s). The wake-up sweeps at H3 of doc/mc.rst, made on commit 7ec1b29 before the wake-up kick, are superseded by doc/mc_wakeup.rst.
+Run (a) took 42 min on 8 cores shared with other runs (spec 2206 s, faults 314 s), and the `.ci/run` of commit 529ba51 46 min, of which its first 20 min shared the machine with run (c); neither was timed with the machine to itself. The wake-up sweeps at H3 of doc/mc.rst, made on commit 7ec1b29 before the wake-up kick, are superseded by doc/mc_wakeup.rst.
 
 Run (c) covered three of the nine crossings of crossings/crossings.toml: ss, wcs, 1.08 V, 85 C (slowest), ff, bcs, 1.32 V, -20 C (fastest, where the common-mode margin was lowest before) and ff, wcs, 1.08 V, -20 C (the longest wake-up before). The other six were not run on this circuit, because the burst at the 5 us gap takes about 13 minutes of one core for each code and crossing. There the lowest bandwidth at H3 is 47.57 MHz (ss, wcs, 1.08 V, 85 C), the lowest margins are 58.0 deg differential and 89.0 deg common mode, the wake-up takes 35.9 to 62.4 ns from the DC state and 35.1 to 82.9 ns after gaps of 0.05 to 5 us, the rail start settles in 64 to 72 ns, and every device keeps at least 56 mV of saturation margin. The lowest single output is 0.095 V (ss, wcs, 1.08 V, 85 C, H0, from the DC state) and 0.098 V after a 0.05 us gap. At ff, bcs, 1.32 V and -20 C, where the kick stops at 49 uA, the common mode rises to 0.586 V after release at H0 and 0.582 V after a 5 us gap at H3, above the 0.55 V that the sign-off corners hold (signoff/pending, crossing_wakeup_cm_max_ff_bcs_1v32_m20c). doc/crossings.rst lists every figure that misses a row there, 82 of them: 48 on the low side of the common-mode window, 28 from that overshoot, 4 of the 60 ns wake-up and 2 of the lowest output.
 
