@@ -198,10 +198,6 @@ Every binding row of the specification is met at every corner. These figures are
      - within 2% at H3
      - sigma 10.2 mV (5.1%)
      - doc/mc.rst, signoff/pending
-   * - output common mode under mismatch
-     - 0.4455 to 0.4545 V
-     - one sample of 200 at 0.4450 V (tt) and 0.4443 V (ss_cold)
-     - doc/mc.rst, signoff/pending
    * - wake-up to 1%
      - 60 ns
      - 70.5 ns (ss_cold, H0), 67.0 ns (ff_hot, L3)

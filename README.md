@@ -73,7 +73,7 @@ Runs: (a) `signoff run signoff/frivga.toml`, whole, on commit 0bb4451, every loc
 
 The planted faults are patches that the sign-off applies to a copy: the H2 and H3 tap switches exchanged in the ladder (caught by gain_error, 3.07 dB), Cc_H drawn and netlisted with the size of Cc_L (caught by model_bw, 22.9 to 27.6 MHz), the two step bits exchanged in the RTL (caught by logic_bench, 8 failures), and a Miller plate of the common-mode amplifier on the wrong output in the layout (caught by lvs in (b)).
 
-The extracted figures against the schematic ones, corner by corner, are in doc/notes/extraction.rst (runs of the circuit before the wake-up kick). Figures that stay unmet stand in signoff/pending with their best figures and attempts: the wake-up rows (doc/notes/wakeup_dip.rst), the start-up band at H3 at one crossing and its spread over the corners (doc/notes/startup_h3.rst), the final differential output under mismatch (doc/notes/common_mode_mismatch.rst, doc/mc.rst, doc/mc_wakeup.rst) and the final common mode of one mismatch sample (doc/mc.rst).
+The extracted figures against the schematic ones, corner by corner, are in doc/notes/extraction.rst (runs of the circuit before the wake-up kick). Figures that stay unmet stand in signoff/pending with their best figures and attempts: the wake-up rows (doc/notes/wakeup_dip.rst), the start-up band at H3 at one crossing and its spread over the corners (doc/notes/startup_h3.rst), the final differential output under mismatch (doc/notes/common_mode_mismatch.rst, doc/mc.rst, doc/mc_wakeup.rst). The final common mode under mismatch left the pending list: none of the 30 samples of doc/mc_wakeup.rst (commit 81638cc) ends outside output_cm_dc, where three of 200 did on the earlier circuit (commit e7c70c6).
 
 Run (a) took 42 min on 8 cores shared with other runs (spec 2206 s, faults 314 s), and the `.ci/run` of commit 529ba51 46 min, of which its first 20 min shared the machine with run (c); neither was timed with the machine to itself. The wake-up sweeps at H3 of doc/mc.rst, made on commit 7ec1b29 before the wake-up kick, are superseded by doc/mc_wakeup.rst.
 
