@@ -13,6 +13,8 @@ MC_SET ?=
 MC_BENCHES ?=
 # corner crossings: empty CROSSINGS runs every one in crossings/crossings.toml; JOBS runs of one core side by side
 CROSSINGS ?=
+# empty CROSSING_BENCHES runs every bench into doc/crossings.rst; loop_cm runs that one into doc/crossings_loop_cm.rst
+CROSSING_BENCHES ?=
 JOBS ?= 8
 # the kit; the machine's own PDK_ROOT wins
 PDK_ROOT ?= /opt/pdk
@@ -130,8 +132,8 @@ datasheet: $(VENV)/ready
 
 # short benches at the corner crossings, written to doc/crossings.rst; not run by CI
 crossings: $(VENV)/ready cells/frivga_ctrl.sp $(CORE_GDS)
-	$(PYTHON) -m frivga.crossings run --jobs $(JOBS) $(CROSSINGS)
-	$(PYTHON) -m frivga.crossings report
+	$(PYTHON) -m frivga.crossings run --jobs $(JOBS) $(if $(CROSSING_BENCHES),--benches $(CROSSING_BENCHES)) $(CROSSINGS)
+	$(PYTHON) -m frivga.crossings report $(if $(CROSSING_BENCHES),--benches $(CROSSING_BENCHES))
 
 # mismatch sweeps with fixed seeds, written to doc/mc.rst; a set writes its own record of its own sweeps,
 # doc/mc_SET.rst with its histograms in doc/img/mc_SET, so the whole record is not replaced by part of it

@@ -1,5 +1,5 @@
 * frivga_cmfb: output common-mode loop on the second-stage loads
-.subckt frivga_cmfb vdd vss outp outn vocm vbp vcmfb pd pd_n
+.subckt frivga_cmfb vdd vss outp outn vocm vbp vcmfb pd pd_n sense sense_gate
 
 * sense, 40 kohm a side, the same bar as the first-stage midpoint resistors
 XRS1 outp sense vss rppd w=2u l=309.3u b=0
@@ -25,24 +25,25 @@ XRD cs cr vss rppd w=2u l=15.5u b=0
 * 36 um is the longest that keeps the channel's middle within 20 um of a well tie
 XKS cs pd_n vdd vdd sg13_lv_pmos w=0.3u l=36u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XKR cr pd_n vdd vdd sg13_lv_pmos w=0.3u l=36u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XM1 dt sense cs cs sg13_lv_pmos w=128u l=0.5u ng=8 as=30.4p ad=24.4p ps=171.6u pd=134u
+XM1 dt sense_gate cs cs sg13_lv_pmos w=128u l=0.5u ng=8 as=30.4p ad=24.4p ps=171.6u pd=134u
 XM2 drt vocm cr cr sg13_lv_pmos w=128u l=0.5u ng=8 as=30.4p ad=24.4p ps=171.6u pd=134u
 
 * sense side: nmos mirror with a cascode on its output sinks from vcmfb; 64 um2 each for a small
-* current offset. 7 kohm lifts the cascode gate 0.25 V over the mirror's, for 30 mV of margin on XM4
-* at 85 C
-XRT dt ds vss rppd w=1u l=27u b=0
+* current offset. the cascode gate hangs on dt behind XRT, so its gate capacitance makes a pole in the
+* common-mode loop: keep it short and narrow (a 32u/2u cascode cost 10 deg of margin at ff_hot).
+* 8 kohm lifts its gate 0.3 V over the mirror's, for 43 mV of margin on XM4 and on XM1 at 85 C
+XRT dt ds vss rppd w=1u l=31u b=0
 XM3 ds ds vss vss sg13_lv_nmos w=32u l=2u ng=4 as=8.48p ad=6.08p ps=50.1u pd=33.5u
 XM4 s ds vss vss sg13_lv_nmos w=32u l=2u ng=4 as=8.48p ad=6.08p ps=50.1u pd=33.5u
-XMC vcmfb dt s vss sg13_lv_nmos w=32u l=2u ng=4 as=8.48p ad=6.08p ps=50.1u pd=33.5u
+XMC vcmfb dt s vss sg13_lv_nmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 
 * reference side: folded through a pmos mirror to source into vcmfb. its nmos output is cascoded as
 * the sense side's, so both mirrors lose the same share to their lower vds and the output common mode
 * stays within 0.3 mV of vocm at the three corners; a cascode on one side alone put it 6 to 17 mV low
-XRT2 drt dr vss rppd w=1u l=27u b=0
+XRT2 drt dr vss rppd w=1u l=31u b=0
 XM5 dr dr vss vss sg13_lv_nmos w=32u l=2u ng=4 as=8.48p ad=6.08p ps=50.1u pd=33.5u
 XM6 s6 dr vss vss sg13_lv_nmos w=32u l=2u ng=4 as=8.48p ad=6.08p ps=50.1u pd=33.5u
-XMC6 pg drt s6 vss sg13_lv_nmos w=32u l=2u ng=4 as=8.48p ad=6.08p ps=50.1u pd=33.5u
+XMC6 pg drt s6 vss sg13_lv_nmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 XM7 pg pg vdd vdd sg13_lv_pmos w=16u l=0.6u ng=2 as=4.24p ad=3.04p ps=25.1u pd=16.8u
 XM8 vcmfb pg vdd vdd sg13_lv_pmos w=16u l=0.6u ng=2 as=4.24p ad=3.04p ps=25.1u pd=16.8u
 

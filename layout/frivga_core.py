@@ -24,8 +24,8 @@ SIZES = {
     "cmfb.degeneration": dict(kind="rppd", w=2, l=15.5, bars=1),
     "cmfb.pair": dict(kind="pmos", w=128, l=0.5, ng=8, units=2),
     "cmfb.nmirror": dict(kind="nmos", w=32, l=2, ng=4, units=2),
-    "cmfb.ncascode": dict(kind="nmos", w=32, l=2, ng=4, units=2),
-    "cmfb.cascode_bias": dict(kind="rppd", w=1, l=27, bars=2),
+    "cmfb.ncascode": dict(kind="nmos", w=8, l=0.5, ng=2, units=2),
+    "cmfb.cascode_bias": dict(kind="rppd", w=1, l=31, bars=2),
     "cmfb.pmirror": dict(kind="pmos", w=16, l=0.6, ng=2, units=2),
     "cmfb.miller": dict(kind="cmim", w=17, l=17),
     "cmfb.pd_load": dict(kind="pmos", w=4, l=0.13, ng=1, units=1),
@@ -525,9 +525,9 @@ r_cmfb_top = Row("cmfb_top", [Tap("ntap1", "vdd"),
                     Tap("ntap1", "vdd"),
                     Mos("cmfb.keep", dict(g="pd_n", d="ccr", s="vdd"), up=("g", "s")),
                     Tap("ntap1", "vdd")], wells=True)
-c6 = Channel("c6", ["vcmfb", "ccs", "ccr", "sense", "vocm"])
+c6 = Channel("c6", ["vcmfb", "ccs", "ccr", "sense_gate", "vocm"])
 cmfb_pair = {
-    "A": lambda: Mos("cmfb.pair", dict(g="sense", d="dt", s="ccs"), up=("g", "s")),
+    "A": lambda: Mos("cmfb.pair", dict(g="sense_gate", d="dt", s="ccs"), up=("g", "s")),
     "B": lambda: Mos("cmfb.pair", dict(g="vocm", d="drt", s="ccr"), up=("g", "s")),
 }
 r_cmfb_pair = Row("cmfb_pair", [Tap("ntap1", "ccs"), cmfb_pair["A"](), Spacer(1.6),
@@ -601,7 +601,7 @@ trunk("outn", edge, [c2, c3, c8, c9])
 trunk("vss", edge + 1.2, [c2, c4, c8])
 trunk("vcmfb", -edge + 9, [c6, c7, c8])
 trunk("pg", edge - 12, [c5, c7])
-trunk("sense", -edge + 7, [c6, c8, c9])
+trunk("sense", -edge + 7, [c8, c9])
 trunk("mid", 0.0, [c1, c3])
 trunk("pd", edge - 1.2, [c3, c7])
 
@@ -612,7 +612,7 @@ for part in stack_order:
 # ports
 for net, channel in (("vdd", c_top), ("vbp", c_top), ("sum_p", c0), ("sum_n", c0), ("vss", c2), ("outp", c2),
                      ("outn", c2), ("vload", c2), ("cc_high", c3), ("cc_low", c3), ("pd_n", c5),
-                     ("vcmfb", c6), ("vocm", c6), ("pd", c7)):
+                     ("vcmfb", c6), ("vocm", c6), ("sense_gate", c6), ("pd", c7), ("sense", c9)):
     label(net, channel)
 
 

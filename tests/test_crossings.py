@@ -9,7 +9,8 @@ from frivga.records import RecordError, read_runs
 SPECIFIED = {
     ("ss", 1.08, 85, "wcs"), ("ff", 1.08, 85, "bcs"), ("ff", 1.32, -20, "bcs"),
     ("ss", 1.08, -20, "bcs"), ("ss", 1.32, 85, "bcs"), ("ff", 1.08, -20, "wcs"), ("ff", 1.32, 85, "wcs"),
-    ("sf", 1.08, -20, "typ"), ("fs", 1.08, -20, "typ"),
+    ("sf", 1.08, -20, "typ"), ("fs", 1.08, -20, "typ"), ("ss", 1.32, -20, "wcs"),
+    ("tt", 1.08, -20, "typ"), ("tt", 1.08, 85, "typ"), ("tt", 1.32, -20, "typ"), ("tt", 1.32, 85, "typ"),
 }
 
 
@@ -191,3 +192,54 @@ def test_every_crossing_of_a_run_is_read(tmp_path, monkeypatch):
     assert values["wakeup"][(7, "settle_ns")] == {first: 57.0, second: 77.0}
     assert values["wakeup"][(0, "out_min")] == {first: 0.2, second: 0.3}
     assert values["ac"][(7, "figure_x")] == {first: 1.5, second: 1.5}
+
+
+def test_picked_benches_get_their_own_folder_record_and_lead():
+    assert crossings.places([]) == (crossings.OUT, ROOT.joinpath("doc/crossings.rst").relative_to(ROOT), crossings.LEAD)
+    out, doc, lead = crossings.places(["loop_cm"])
+    assert (str(out), str(doc), str(lead)) == ("build/crossings_loop_cm", "doc/crossings_loop_cm.rst",
+                                               "doc/src/crossings_loop_cm_lead.rst")
+    # named in the order of the benches, whatever the order given
+    assert crossings.places(["loop_cm", "loop_dm"])[0] == crossings.places(["loop_dm", "loop_cm"])[0]
+    with pytest.raises(RecordError, match="no bench loop_xx"):
+        crossings.places(["loop_xx"])
+    assert crossings.runs(["loop_cm"]) == [("loop_cm", None)]
+    assert [gap for _, gap in crossings.runs(["burst"])] == ["0.05u", "0.2u", "1u", "5u"]
+
+
+def fake_loop_cm(out, margins):
+    (out / "plan.json").write_text(json.dumps({"crossings": list(margins), "benches": ["loop_cm"], "jobs": 2,
+                                               "seconds": 10.0}))
+    for crossing, margin in margins.items():
+        (out / crossing).mkdir(parents=True)
+        (out / crossing / "loop_cm.record.json").write_text(json.dumps({"command": "signoff sim", "seconds": 1.0,
+                                                                        "exit": 0}))
+        for code in range(8):
+            place = out / crossing / "loop_cm" / "spec" / "loop_cm" / f"{crossing}_code_{code}.0"
+            place.mkdir(parents=True)
+            (place / "run.log").write_text(f"fc_mhz = 23.0\npm_deg = {margin + code}\n")
+
+
+def test_run_of_one_bench_is_read_and_judged_alone(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    # only the first crossing's L0 and L1 fall below the 50 deg of phase_margin_cm
+    fake_loop_cm(tmp_path, {"ff_bcs_1v32_m20c": 48.5, "ss_wcs_1v08_85c": 61.0})
+    result = crossings.collect(tmp_path)
+    assert [bench for bench, _, _, _ in result["benches"]] == ["loop_cm"]
+    lead = tmp_path / "lead.rst"
+    lead.write_text("The common-mode loop at the crossings.\n")
+    doc = tmp_path / "crossings_loop_cm.rst"
+    missed = crossings.write(result, doc, lead)
+    text = doc.read_text()
+    assert "make crossings CROSSING_BENCHES=\"loop_cm\"" in text and "Bench wakeup" not in text
+    assert "loop_cm at the corner crossings\n" in text
+    assert {(crossing, code, value) for crossing, _, code, _, value, _ in missed} == {
+        ("ff_bcs_1v32_m20c", 0, 48.5), ("ff_bcs_1v32_m20c", 1, 49.5)}
+
+
+def test_report_of_other_benches_than_the_run_fails(tmp_path, capsys):
+    fake_loop_cm(tmp_path, {"ff_bcs_1v32_m20c": 60.0})
+    doc = tmp_path / "out.rst"
+    assert crossings.main(["report", "--out", str(tmp_path), "--doc", str(doc), "--lead", str(tmp_path)]) == 1
+    assert "picked benches ['loop_cm'], not all" in capsys.readouterr().err
+    assert not doc.exists()

@@ -41,7 +41,7 @@ Vvocm vocm_in 0 0.45
 Rvocm vocm_in vocm 1k
 Vo1 o1 0 0
 Vcc cc 0 0
-Xcmfb vnet 0 outp outn vocm vbp vcmfb pd pd_n frivga_cmfb
+Xcmfb vnet 0 outp outn vocm vbp vcmfb pd pd_n sense sense frivga_cmfb
 Xota2 vnet 0 o1 o1 outp outn vcmfb cc cc pd frivga_ota2
 
 .control

@@ -18,7 +18,7 @@ Cloadn outn 0 0.5p
 Xctrl range step1 step0 pd tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap0_n tap1_n tap2_n tap3_n tap4_n tap5_n tap6_n
 + cc_high cc_high_n cc_low cc_low_n power_down power_down_n vdd 0 frivga_ctrl
 Xbias vdd 0 ibias power_down power_down_n vbp vcmfb frivga_bias
-Xcore vdd 0 gate_p gate_n outp outn vocm vbp power_down power_down_n cc_high cc_low vcmfb vcmfb frivga_core
+Xcore vdd 0 gate_p gate_n outp outn vocm vbp power_down power_down_n cc_high cc_low vcmfb vcmfb sense sense frivga_core
 Xladp vdd 0 inp outn sum_p tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap0_n tap1_n tap2_n tap3_n tap4_n tap5_n tap6_n
 + cc_high cc_low frivga_ladder
 Xladn vdd 0 inn outp sum_n tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap0_n tap1_n tap2_n tap3_n tap4_n tap5_n tap6_n

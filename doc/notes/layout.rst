@@ -9,7 +9,7 @@ frivga_core (ota1, ota2 and the common-mode amplifier, flattened) is drawn by la
 Floorplan
 ---------
 
-The core is a single column of device rows, 136 x 250.5 um (34066 um2), with a wiring channel between every two rows. The stages follow the signal from top to bottom, so the summing nodes, the first-stage outputs and the outputs each lie in one channel between the rows they join. The differential halves are mirrored about the vertical axis.
+The core is a single column of device rows, 136 x 252.5 um (34338 um2), with a wiring channel between every two rows. The stages follow the signal from top to bottom, so the summing nodes, the first-stage outputs and the outputs each lie in one channel between the rows they join. The differential halves are mirrored about the vertical axis.
 
 .. list-table::
    :header-rows: 1
@@ -47,7 +47,7 @@ The core is a single column of device rows, 136 x 250.5 um (34066 um2), with a w
 
 The ota1 common-mode sense resistors XR1 and XR2 (12 bars of 25.775 um each) stand on both sides of the second-stage rows, so mid and o1p/o1n reach them in the channel below the pair.
 
-Wiring follows one scheme throughout. Every device brings its gate, drain and source out as Metal2 bars across its slot (gate bar above the device, drain bar over its middle, source bar below). A Metal3 stub runs from each bar to its net's Metal2 track in the channel above or below the row, and Metal4 columns join tracks of one net in different channels: o1p and o1n beside the second stage, mid on the axis, and the supplies, vbp, pd, outp and outn along the two edges. A MIM capacitor's bottom plate leaves on Metal5 to the left and its top plate on TopMetal1 upwards through a TopVia1, and both come down to Metal2 through a via stack. Every port is labelled on a Metal2 pin on its track. vcmfb and vload are separate nets here and are joined in cells/frivga.sp. Before it writes the GDS, the script checks that no two nets it drew touch or lie closer than the metal spacing, and it stops without a GDS if they do.
+Wiring follows one scheme throughout. Every device brings its gate, drain and source out as Metal2 bars across its slot (gate bar above the device, drain bar over its middle, source bar below). A Metal3 stub runs from each bar to its net's Metal2 track in the channel above or below the row, and Metal4 columns join tracks of one net in different channels: o1p and o1n beside the second stage, mid on the axis, and the supplies, vbp, pd, outp and outn along the two edges. A MIM capacitor's bottom plate leaves on Metal5 to the left and its top plate on TopMetal1 upwards through a TopVia1, and both come down to Metal2 through a via stack. Every port is labelled on a Metal2 pin on its track. vcmfb and vload are separate nets here and are joined in cells/frivga.sp, and so are sense (the sense resistors and bypass capacitors) and sense_gate (the gates of the cmfb pair's XM1), each on a track of its own with its own pin. Before it writes the GDS, the script checks that no two nets it drew touch or lie closer than the metal spacing, and it stops without a GDS if they do.
 
 Matching
 --------
@@ -65,12 +65,12 @@ Matching
      - A B B A A B B A, parts of 4 fingers
    * - Cc_H and Cc_L
      - one row, Cc_L Cc_H Cc_H Cc_L, mirrored about the axis
-   * - cmfb pair XM1 (A, gate on sense), XM2 (B, gate on vocm)
+   * - cmfb pair XM1 (A, gate on sense_gate), XM2 (B, gate on vocm)
      - A B B A in three n-wells (A, B B, A), because each half has its own well on its source; parts of 4 fingers
    * - cmfb tails XMTS (S), XMTR (R), PMOS mirror XM7 (7), XM8 (8)
      - S R 7 8 8 7 R S, the mirror halves split in two parts each
    * - cmfb NMOS mirrors XM3 to XM6 with the output cascodes XMC (C) and XMC6 (D)
-     - 3 4 C, tie, C 4 3, tie, 5 6 D, tie, D 6 5, parts of 2 fingers, each cascode part beside the mirror part it sits on
+     - 3 4 C, tie, C 4 3, tie, 5 6 D, tie, D 6 5, mirror parts of 2 fingers and cascode parts of one 4 um finger, each cascode part beside the mirror part it sits on
    * - cmfb Miller and bypass capacitors
      - XCM3 XCM1 XCS1 XCS2 XCM2 XCM4, mirrored about the axis
    * - ota1 bridge XCB1, XCB2
@@ -80,7 +80,7 @@ Matching
 
 Every NMOS row has substrate ties (ptap1) at both ends and, in the second, switch and mirror rows, inside the row as well: two in the second row, four in the switch row and three in the mirror row. The wider rows would otherwise leave N+ more than 20 um from a tie (make rules and the kit's LU.b). Every n-well has 1 um ntap1 ties, the tail row five of them, so that every active area lies within 20 um of a tie of its own well or of the substrate (LU.a, LU.b).
 
-The parts of a device are parallel copies, and the bars of a resistor are in series, so LVS merges them back into the schematic's devices. The cascode bias resistors XRT and XRT2 (w=1u l=27u) are drawn as two bars of 13.5 um, so that they fit the mirror row. The extracted netlist keeps the two bars, whose extra pair of heads adds 70 ohm (1%) to the 7 kohm. Every capacitor is drawn at its schematic size, the 11.3 um bypass included. The cell files keep the schematic's devices unchanged, and only the cparasitic wire estimates were removed from frivga_ota1, frivga_ota2 and frivga_cmfb.
+The parts of a device are parallel copies, and the bars of a resistor are in series, so LVS merges them back into the schematic's devices. The cascode bias resistors XRT and XRT2 (w=1u l=31u) are drawn as two bars of 15.5 um, so that they fit the mirror row. The extracted netlist keeps the two bars, whose extra pair of heads adds 70 ohm (0.9%) to the 8 kohm. Every capacitor is drawn at its schematic size, the 11.3 um bypass included. The cell files keep the schematic's devices unchanged, and only the cparasitic wire estimates were removed from frivga_ota1, frivga_ota2 and frivga_cmfb.
 
 Results
 -------
@@ -182,7 +182,7 @@ The schematic gained output cascodes on both NMOS mirrors of the common-mode amp
    * - XKS, XKR (w=0.3u l=36u)
      - at the two ends of the cmfb's tail row, each between two n-well ties, gate on pd_n and drain on ccs or ccr in the channel below. At 36 um each channel's middle lies within 20 um of a tie (LU.a); 40 um did not
 
-The Metal4 column of the cmfb's sense moved 5 um outwards to stay clear of XCM3, and the one of pg 3 um inwards to stay clear of XKR's source stub. A device narrower than about 0.45 um has its gate bar lifted clear of its drain bar and a taller drain patch on Metal1, for the Metal1 area rule. The Cc_H power-down tie stands on the outer side of its zero resistor, because the planted fault's larger Cc_H puts a bottom-plate stub on the resistor's own line in the channel below.
+The Metal4 column of the cmfb's sense joins only the bypass capacitors' channel and the sense resistors' channel, and the pair's gates keep their track in the channel above the pair row with the sense_gate pin. That column moved 5 um outwards to stay clear of XCM3, and the one of pg 3 um inwards to stay clear of XKR's source stub. A device narrower than about 0.45 um has its gate bar lifted clear of its drain bar and a taller drain patch on Metal1, for the Metal1 area rule. The Cc_H power-down tie stands on the outer side of its zero resistor, because the planted fault's larger Cc_H puts a bottom-plate stub on the resistor's own line in the channel below.
 
 Configuration
 -------------
