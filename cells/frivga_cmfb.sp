@@ -5,11 +5,12 @@
 XRS1 outp sense vss rppd w=2u l=309.3u b=0
 XRS2 outn sense vss rppd w=2u l=309.3u b=0
 
-* bypass, so the pair's gate does not slow the sense pole. the tail node rises at release
-* and couples into sense through the pair's gate, which the bypass holds for 20 kohm times its own
-* capacitance, so the bypass is kept small: 16 um a side took the wake-up to 90 ns at ss_cold and h3
-XCS1 outp sense cap_cmim w=11.3u l=11.3u
-XCS2 outn sense cap_cmim w=11.3u l=11.3u
+* bypass, so the pair's gate does not slow the sense pole. the tail node rises at release and couples
+* into sense through the pair's gate, which the bypass holds for 20 kohm times its own capacitance.
+* 13.5 um a side: 11.3 um left a slow tail at the l codes after the drivers' dip, and 16 um took the
+* wake-up to 90 ns at ss_cold and h3
+XCS1 outp sense cap_cmim w=13.5u l=13.5u
+XCS2 outn sense cap_cmim w=13.5u l=13.5u
 
 * error amplifier, two tails of 8 bias units with 2 kohm between the sources. vocm goes straight
 * to a gate, so the pin carries no dc current and the source's own resistance adds no offset.

@@ -19,7 +19,7 @@ SIZES = {
     "ota2.cc_low": dict(kind="cmim", w=32.7, l=32.7),
     "ota2.pd_tie": dict(kind="nmos", w=1, l=0.13, ng=1, units=1),
     "cmfb.sense": dict(kind="rppd", w=2, l=309.3, bars=12),
-    "cmfb.bypass": dict(kind="cmim", w=11.3, l=11.3),
+    "cmfb.bypass": dict(kind="cmim", w=13.5, l=13.5),
     "cmfb.tail": dict(kind="pmos", w=40, l=0.5, ng=8, units=2),
     "cmfb.degeneration": dict(kind="rppd", w=2, l=15.5, bars=1),
     "cmfb.pair": dict(kind="pmos", w=128, l=0.5, ng=8, units=2),

@@ -19,7 +19,7 @@ The L codes were worst because Cc_L adds the most common-mode load on the output
 Attempts
 --------
 
-Each line is ``signoff sim signoff/frivga.toml loop_cm --schematic --corner ff_hot --at code=0`` on the step's cells (the schematic reads about 1.2 deg above the extracted core), and the saturation margins are the operating point of the same deck at ss, wcs, 1.08 V, 85 C (ss hot) and at ff_hot.
+Steps 0 to 9 are ``signoff sim signoff/frivga.toml loop_cm --schematic --corner ff_hot --at code=0`` on the step's cells (the schematic reads about 1.2 deg above the extracted core). The saturation margins are the operating point of the same deck at ss, wcs, 1.08 V, 85 C (ss hot) and at ff_hot. Steps 10 to 12 were drawn and run on the extracted core, and their wake-up figures are ``signoff sim signoff/frivga.toml wakeup`` at the corners and codes named.
 
 .. list-table::
    :header-rows: 1
@@ -35,11 +35,11 @@ Each line is ``signoff sim signoff/frivga.toml loop_cm --schematic --corner ff_h
    * - 1
      - bypass XCS1, XCS2 16 um (0.38 pF a side)
      - 53.4 deg, 26.2 MHz
-     - dropped: with step 7 the wake-up at ss_cold and H0 rose from 41.3 to 64.7 ns, as the earlier 16 um bypass had done
+     - dropped: the wake-up at ss_cold and L3 took 73.1 ns on the schematic
    * - 2
      - bypass 20 um
      - 54.8 deg, 28.4 MHz
-     - dropped, as step 1
+     - dropped with step 1, its wake-up not run
    * - 3
      - degeneration XRD 4 kohm
      - 50.5 deg, 20.0 MHz
@@ -47,11 +47,11 @@ Each line is ``signoff sim signoff/frivga.toml loop_cm --schematic --corner ff_h
    * - 4
      - pair XM1, XM2 w=64u l=0.5u
      - 52.0 deg, 24.8 MHz
-     - dropped: halves the pair's area and raises the common-mode offset
+     - dropped: halves the pair's area, which sets the common-mode offset
    * - 5
      - mirrors XM3 to XM6 w=16u l=1u
      - 51.6 deg, 25.5 MHz
-     - dropped: quarters the mirrors' area, which sets the current offset
+     - dropped alone, tried again in step 11
    * - 6
      - 0.6 pF across XRT
      - 41.6 deg, 25.5 MHz
@@ -67,15 +67,23 @@ Each line is ``signoff sim signoff/frivga.toml loop_cm --schematic --corner ff_h
    * - 9
      - step 8 with XRT, XRT2 8 kohm (l=31u)
      - 59.3 deg, 23.9 MHz
-     - kept
-   * - built
-     - step 9 drawn as two fingers of 4 um, with their own junctions
-     - 59.2 deg, 23.9 MHz
-     - XM4 and XM1 each keep 43 mV, at ss hot and at ff_hot
+     - XM4 and XM1 each keep 43 mV, at ss hot and at ff_hot; drawn as step 10
+   * - 10
+     - step 9 drawn, cascodes in two fingers of 4 um (commit 50425f8)
+     - 57.6 deg, 23.1 MHz, extracted
+     - dropped: the L codes' wake-up rose from 58.6 to 59.3 ns to 65.8 to 66.7 ns at ss_cold, above the own 60 ns row (``signoff run signoff/frivga.toml``)
+   * - 11
+     - mirrors 16u/1u, cascodes 24u/1.5u, XRT 7 kohm
+     - 55.9 deg, 24.8 MHz, extracted
+     - dropped: 63.0 ns at ss_cold and L3 on the extracted core (45.6 ns on the schematic), and a common-mode sigma of 1.81 mV against 1.48 mV (16 samples at tt and L3, ``--samples 16 --seed 5 --schematic``)
+   * - 12
+     - step 10 with the bypass 13.5 um (0.27 pF a side)
+     - 63.4 deg, 23.9 MHz, extracted
+     - built: the L codes wake in 44.6 to 45.6 ns at ss_cold and 44.1 to 44.2 ns at tt
 
-On the extracted core at ss_cold and H0 (``signoff sim signoff/frivga.toml wakeup --corner ss_cold --at code=4``), the wake-up went from 55.1 to 58.9 ns with the built step, the common-mode drop after release from 0.103 to 0.045 V and the lowest output from 0.072 to 0.093 V.
+Step 10 left a slow tail on the common mode after the drivers' dip at the L codes: it passed its final value by 8 to 9 mV at 55 ns after release and decayed with a time constant of about 13 ns, the sense network's 20 kohm with the bypass and the pair's input capacitance. With the large cascode the loop rang harder and carried the output through the band sooner. The larger bypass brings the sense network's zero closer to its pole, so that mode carries less of the recovery.
 
 Fix
 ---
 
-XMC and XMC6 are w=8u l=0.5u (two fingers), so their gates put 16 times less capacitance on dt and drt, and XRT and XRT2 are 8 kohm, so the shorter cascodes' higher Vgs still leaves the mirror outputs in saturation. The bypass, the pair, the mirrors and the Miller capacitors are unchanged. On the extracted core the margin at ff_hot and L0 is 57.6 deg at 23.1 MHz. doc/crossings_loop_cm.rst gives every code at the fourteen crossings of crossings/crossings.toml, and the README and doc/characteristics.rst give the sign-off corners.
+XMC and XMC6 are w=8u l=0.5u (two fingers), so their gates put 16 times less capacitance on dt and drt, and XRT and XRT2 are 8 kohm, so the shorter cascodes' higher Vgs still leaves the mirror outputs in saturation. The bypass capacitors are 13.5 um a side. The pair and the mirrors, which set the output common mode's spread under mismatch, and the Miller capacitors are unchanged. The README, doc/characteristics.rst and doc/crossings_loop_cm.rst give the figures of the built circuit.
