@@ -13,7 +13,7 @@ MC_SET ?=
 MC_BENCHES ?=
 # corner crossings: empty CROSSINGS runs every one in crossings/crossings.toml; JOBS runs of one core side by side
 CROSSINGS ?=
-# empty CROSSING_BENCHES runs every bench into doc/crossings.rst; loop_cm runs that one into doc/crossings_loop_cm.rst
+# empty CROSSING_BENCHES runs every bench into doc/crossings.rst; "loop_dm loop_cm" runs those into doc/crossings_loop_dm_loop_cm.rst
 CROSSING_BENCHES ?=
 JOBS ?= 8
 # the kit; the machine's own PDK_ROOT wins

@@ -69,9 +69,9 @@ Code   Name   Gain   Tap    Compensation
 Power-down and wake-up
 ----------------------
 
-With pd high every current source is off, the ibias leg is open and the supply current is under 2 uA at ff_hot (1.99 uA). The control logic holds code L0 with both Miller capacitor switches open while pd is asserted, whatever range and step are, so every select line is defined in power-down. The first stage and the Miller plates are pulled to a fixed state in power-down, so a release after a burst starts as a release after a long power-down does. After pd is released the selects move to the code of range and step, a kick in the bias block brings the second-stage loads to 32 uA, and the outputs settle within 1% of their final values in at most 70.5 ns (H0 at ss_cold), 59.4 ns at tt and 67.0 ns at ff_hot, on the extracted core (``signoff run signoff/frivga.toml``, commit 0bb4451). After 0.2 us of power-down from operation with the opposite output the release takes at most 72.8 ns (H0 at ss_cold). Range and step are static pins and must be set before pd is released.
+With pd high every current source is off, the ibias leg is open and the supply current is under 2 uA at ff_hot (1.65 uA). The control logic holds code L0 with both Miller capacitor switches open while pd is asserted, whatever range and step are, so every select line is defined in power-down. The first stage and the Miller plates are pulled to a fixed state in power-down, so a release after a burst starts as a release after a long power-down does. After pd is released the selects move to the code of range and step, a kick in the bias block brings the second-stage loads to 32 uA, and the outputs settle within 1% of their final values in at most 48.2 ns (H0 at tt), 45.6 ns at ss_cold and 45.7 ns at ff_hot, on the extracted core (``signoff run signoff/frivga.toml``, commit ca4f689). After 0.2 us of power-down from operation with the opposite output the release takes at most 52.9 ns (L0 at ss_cold). Range and step are static pins and must be set before pd is released.
 
-In power-down the outputs rest near 0.30 V, the input common mode, through the ladders. While waking they dip when the drivers turn on, about 20 to 25 ns after release, at the H codes. The common mode then falls at most 0.104 V below its power-down level (0.099 V after a gap), and the lowest single output is 0.072 V at ss_cold and H0 (0.064 V after a gap) and at least 0.100 V at every other code and corner. At the L codes the common mode stays within 0.03 V of its power-down level, and it stays under 0.534 V at every code and corner (doc/notes/wakeup_dip.rst, same run). A receiver must ignore the first 100 ns after release. doc/mc_wakeup.rst gives the wake-up at L3 and H3 and the burst at H3 under mismatch at ss_cold.
+In power-down the outputs rest near 0.30 V, the input common mode, through the ladders. While waking they dip when the drivers turn on, about 20 to 25 ns after release, at the H codes. The common mode then falls at most 0.043 V below its power-down level (0.040 V after a gap), and the lowest single output is 0.098 V at ss_cold and H0 (0.087 V after a gap) and at least 0.119 V at every other code and corner. At the L codes the common mode stays within 0.01 V of its power-down level, and it stays under 0.532 V at every code and corner (same run). A receiver must ignore the first 100 ns after release. doc/mc_wakeup.rst gives the wake-up at L3 and H3 and the burst at H3 under mismatch at ss_cold, on the circuit of commit 81638cc, before the common-mode amplifier's cascodes and bypass took their present sizes.
 
 With pd low during a 1 us supply ramp, the outputs stand within 1% of their final values by the end of the ramp at every code and corner.
 
@@ -87,6 +87,11 @@ The table is in doc/characteristics.rst, written by ``make datasheet`` from a wh
 .. include:: characteristics.rst
 
 The corners are tt (1.2 V, 27 C), ss_cold (ss transistors with wcs resistors and capacitors, 1.08 V, -20 C) and ff_hot (ff transistors with bcs passives, 1.32 V, 85 C). The crossings of those ranges (ss at 1.08 V and 85 C, ff at 1.08 V and 85 C, and others) are recorded in doc/crossings.rst. The lowest bandwidth at H3 there is 46.65 MHz, at ss transistors with wcs passives, 1.08 V and 85 C.
+
+Stability
+---------
+
+Both loops are read in closed loop by Middlebrook's voltage and current injection (``make loop``). The differential loop is broken at the summing nodes, and its margin is at least 57.1 deg (ff_hot, H0). The common-mode loop is broken at the error amplifier's input, between the sense resistors with their bypass capacitors and the gate of the sense-side pair device, so the local loops that the common-mode Miller capacitors close around the second-stage loads stay closed. Its margin is at least 63.4 deg (ff_hot, L3), with its crossover near 24 MHz. Broken at the load gates instead, where those local loops open with it, the same loop reads at least 104.9 deg (phase_margin_cm_load), which does not describe the common-mode loop alone. doc/crossings_loop_dm_loop_cm.rst gives both loops at every code at the fourteen crossings of supply, temperature and process, where the least margins are 57.0 deg differential and 62.7 deg common mode.
 
 Offset
 ------
@@ -153,7 +158,7 @@ The model's wake-up follows the bias block alone. Its time constant is 6.3 ns at
 Curves
 ------
 
-The curves are drawn by ``make plots`` from ``signoff sim`` runs at tt on the extracted core. The loop-gain curves show the differential loop at 0 V DC output, with magnitude and phase on their own axes and the crossover, the phase margin and the gain margin marked.
+The curves are drawn by ``make plots`` from ``signoff sim`` runs at tt on the extracted core of commit ca4f689. The loop-gain curves show the differential loop at 0 V DC output, with magnitude and phase on their own axes and the crossover, the phase margin and the gain margin marked.
 
 .. image:: img/closed_loop_gain.png
 

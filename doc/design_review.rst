@@ -181,7 +181,7 @@ The plan of frivga was reviewed before design work by reviewers who had only the
      - release at ff_hot: the cascode's source must be lifted with charge from vcmfb, and the loads' own coupling alone lets the common mode pass 0.55 V
      - serious
      - Only half of each Miller capacitor goes to the cascode. The cascode's gate is not the diode line ds, which would leave its mirror in triode, but sits 0.25 V above it on a 7 kohm rppd in the diode's drain, and the reference mirror carries the same cascode so that the output common mode stays at vocm.
-     - wakeup_cm_max: at most 0.531 V (tt, H0); phase_margin_cm worst 90.5 deg (ff_hot, L0), core_op least saturation margin 56 mV over the three crossings of doc/crossings.rst (``--schematic``, commit 81638cc); wakeup_cm_max is missed at ff, bcs, 1.32 V, -20 C (0.586 V, signoff/pending)
+     - wakeup_cm_max: at most 0.531 V (tt, H0); the common-mode loop broken at the load gates 90.5 deg (ff_hot, L0), core_op least saturation margin 56 mV over the three crossings of doc/crossings.rst (``--schematic``, commit 81638cc); wakeup_cm_max is missed at ff, bcs, 1.32 V, -20 C (0.586 V, signoff/pending)
    * - The kick's own slew moves its stop (second mend plan)
      - k couples to vcmfb through the kick device and the copy's overlap, and the stop moves to 27 to 72 uA
      - serious
@@ -197,6 +197,11 @@ The plan of frivga was reviewed before design work by reviewers who had only the
      - moderate
      - Each Cc plate is tied to its own output in power-down, so a plate never holds an offset and its switch turns on between equal levels. Plates pulled to vss instead dipped the L codes by 20 mV more (doc/notes/wakeup_dip.rst step 13).
      - burst rows, whose input reverses across the gap
+   * - Common-mode margin read with the local loops open (built circuit)
+     - ff_hot, L0: 44.5 deg at the error amplifier's input
+     - serious
+     - Broken at sense and sense_gate. Cascodes 8u/0.5u, XRT 8 kohm, bypass 13.5 um (doc/notes/common_mode_loop_margin.rst).
+     - phase_margin_cm: 63.4 deg (ff_hot, L3)
 
 Changes to the plan
 -------------------

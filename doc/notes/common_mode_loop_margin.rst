@@ -86,4 +86,4 @@ Step 10 left a slow tail on the common mode after the drivers' dip at the L code
 Fix
 ---
 
-XMC and XMC6 are w=8u l=0.5u (two fingers), so their gates put 16 times less capacitance on dt and drt, and XRT and XRT2 are 8 kohm, so the shorter cascodes' higher Vgs still leaves the mirror outputs in saturation. The bypass capacitors are 13.5 um a side. The pair and the mirrors, which set the output common mode's spread under mismatch, and the Miller capacitors are unchanged. The README, doc/characteristics.rst and doc/crossings_loop_cm.rst give the figures of the built circuit.
+XMC and XMC6 are w=8u l=0.5u (two fingers), so their gates put 16 times less capacitance on dt and drt, and XRT and XRT2 are 8 kohm, so the shorter cascodes' higher Vgs still leaves the mirror outputs in saturation. The bypass capacitors are 13.5 um a side. The pair and the mirrors, which set the output common mode's spread under mismatch, and the Miller capacitors are unchanged. On the extracted core the common-mode margin is at least 63.4 deg at the sign-off corners (ff_hot, L3) and 62.7 deg at the crossings (ff, bcs, 1.08 V, 85 C, L0), and the differential margin at least 57.1 and 57.0 deg (``signoff run signoff/frivga.toml`` and ``make crossings CROSSING_BENCHES="loop_dm loop_cm"`` on commit ca4f689, doc/characteristics.rst and doc/crossings_loop_dm_loop_cm.rst). The larger bypass costs the differential loop 0.5 deg at ff_hot and H0 (57.6 deg before).

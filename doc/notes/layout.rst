@@ -80,7 +80,7 @@ Matching
 
 Every NMOS row has substrate ties (ptap1) at both ends and, in the second, switch and mirror rows, inside the row as well: two in the second row, four in the switch row and three in the mirror row. The wider rows would otherwise leave N+ more than 20 um from a tie (make rules and the kit's LU.b). Every n-well has 1 um ntap1 ties, the tail row five of them, so that every active area lies within 20 um of a tie of its own well or of the substrate (LU.a, LU.b).
 
-The parts of a device are parallel copies, and the bars of a resistor are in series, so LVS merges them back into the schematic's devices. The cascode bias resistors XRT and XRT2 (w=1u l=31u) are drawn as two bars of 15.5 um, so that they fit the mirror row. The extracted netlist keeps the two bars, whose extra pair of heads adds 70 ohm (0.9%) to the 8 kohm. Every capacitor is drawn at its schematic size, the 11.3 um bypass included. The cell files keep the schematic's devices unchanged, and only the cparasitic wire estimates were removed from frivga_ota1, frivga_ota2 and frivga_cmfb.
+The parts of a device are parallel copies, and the bars of a resistor are in series, so LVS merges them back into the schematic's devices. The cascode bias resistors XRT and XRT2 (w=1u l=31u) are drawn as two bars of 15.5 um, so that they fit the mirror row. The extracted netlist keeps the two bars, whose extra pair of heads adds 70 ohm (0.9%) to the 8 kohm. Every capacitor is drawn at its schematic size, the 13.5 um bypass included. The cell files keep the schematic's devices unchanged, and only the cparasitic wire estimates were removed from frivga_ota1, frivga_ota2 and frivga_cmfb.
 
 Results
 -------
@@ -171,7 +171,7 @@ The schematic gained output cascodes on both NMOS mirrors of the common-mode amp
      - in the mirror row beside XM4 and XM6, the bars at the row's ends next to the power-down sinks, with two more ties in the row
    * - XMP5
      - beside XMP3 at the left end of the mirror row, its drain on s in the channel below
-   * - XCM1, XCM2 (17 um), XCM3, XCM4 (17 um), XCS1, XCS2 (11.3 um)
+   * - XCM1, XCM2 (17 um), XCM3, XCM4 (17 um), XCS1, XCS2 (13.5 um)
      - one row, XCM3 and XCM4 outermost, mirrored about the axis
    * - XCB1, XCB2 (12 um)
      - in the middle of the switch row, with the central tie split into two on their sides

@@ -59,9 +59,10 @@ The common mode now falls at most 0.104 V below its power-down level from the DC
 What is left
 ------------
 
-* wakeup_60ns: 9 of the 24 runs take longer than 60 ns, ss_cold and H0 (70.5 ns), ff_hot at the L codes (66.9 to 67.0 ns) and ff_hot at the H codes (60.1 to 60.2 ns). In a schematic copy at ff_hot and L3 the common mode rings once through the band (24 mV above its final value 40 ns after release), with the sense kick still 0.12 V at 20 ns, although the keep-alive holds the tail nodes at 0.42 V in power-down against 0.76 V in operation there.
-* wakeup_out_min and burst_out_min: the lowest single output at ss_cold and H0 is 0.072 V from the DC state and 0.064 V after the gap, and 0.088 V at H1. It is outn during the drivers' dip.
-* wakeup_cm_window_low and burst_cm_window_low: the loads at the kick's stop lift the outputs into 0.35 to 0.55 V before the drivers come on, so every dip after that counts against the window. The lowest figure is 0.196 V from the DC state and 0.183 V after the gap (ss_cold and H3), and even the L codes, whose dip is under 0.03 V, read 0.26 to 0.28 V.
+The tables above are of commit 0bb4451. The common-mode amplifier's shorter cascodes and larger bypass (doc/notes/common_mode_loop_margin.rst) then shortened every wake-up and burst at the sign-off corners to at most 48.2 and 52.9 ns, so wakeup_60ns is met. What is left on that circuit (``signoff run signoff/frivga.toml`` on commit ca4f689):
+
+* wakeup_out_min and burst_out_min: the lowest single output at ss_cold and H0 is 0.098 V from the DC state and 0.087 V after the gap (0.072 and 0.064 V on commit 0bb4451). It is outn during the drivers' dip.
+* wakeup_cm_window_low and burst_cm_window_low: the loads at the kick's stop lift the outputs into 0.35 to 0.55 V before the drivers come on, so every dip after that counts against the window. The lowest figure is 0.257 V from the DC state and 0.242 V after the gap (ss_cold and H3), and even the L codes, whose dip is under 0.01 V, read 0.31 to 0.33 V.
 
 These rows stand in signoff/pending with their figures and the attempts below.
 
