@@ -4,7 +4,7 @@ Bias generator (frivga_bias)
 Design
 ------
 
-frivga_bias turns the 10 uA that the receiver sinks through the ibias pin into the PMOS gate line vbp, from which the core mirrors its tail currents. The input current passes a PMOS power-down switch and a 27 kohm rppd resistor to the mirror gate line vn, and from there an 11 kohm rppd resistor to the drain of the input mirror device (x1). The first resistor lifts the cascode gate line vcn 0.27 V above vn, so the cascode bias comes from the input current itself and needs no branch of its own. The second holds x1 about 0.1 V below vn. The output leg is a cascoded mirror into the PMOS master, a diode of twelve units (w=5u l=0.5u) whose gate line is vbp. Every unit of the master and of the core carries 5 uA.
+frivga_bias turns the 10 uA that the receiver's generator sources into the ibias pin into the PMOS gate line vbp, from which the core mirrors its tail currents. The input current passes a PMOS power-down switch and a 27 kohm rppd resistor to the mirror gate line vn, and from there an 11 kohm rppd resistor to the drain of the input mirror device (x1). The first resistor lifts the cascode gate line vcn 0.27 V above vn, so the cascode bias comes from the input current itself and needs no branch of its own. The second holds x1 about 0.1 V below vn. The output leg is a cascoded mirror into the PMOS master, a diode of twelve units (w=5u l=0.5u) whose gate line is vbp. Every unit of the master and of the core carries 5 uA.
 
 The input leg has no cascode device. In a low-voltage cascode input the mirror gate sits on the cascode's drain, so vn must hold the saturation voltages of both devices. At ff and 85 C vn is 0.41 V against 0.44 V of the two saturation voltages, and no sizing of either device leaves 30 mV to each. The resistor does not saturate, and every device of the block keeps at least 37 mV of Vds - Vdsat at every corner and crossing below. The cost is the exact match of the two mirror drains: x1 sits up to 0.11 V above x2 at ss_cold and level with it at ff. The output mirror device is therefore 12.5u wide, not 12u, so the NMOS ratio stays within 1.00 to 1.04 over the corners. The mirror devices are 1 um long, with 2 um2 of gate for every 10 uA, so vn charges through the 27 kohm in 5 ns. The mismatch of the unit current is near 4% sigma. The master's drain sits at its own Vsg, 0.38 to 0.52 V below vdd, while the core's drains sit 0.35 V below vdd. This costs up to 3.4% of unit current at ss_cold.
 
@@ -22,7 +22,7 @@ Port    Direction  Description
 ======  =========  ====================================================================
 vdd     supply     1.08 to 1.32 V
 vss     supply     ground
-ibias   input      10 uA sunk from the receiver's bias generator, stopped in power-down
+ibias   input      10 uA sourced into the pin by the receiver's bias generator (current flows into ibias), stopped in power-down
 pd      input      1 powers down, CMOS level on vdd
 pd_n    input      complement of pd
 vbp     output     gate line of the PMOS master, for units of w=5u l=0.5u at 5 uA each

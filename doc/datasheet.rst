@@ -39,8 +39,8 @@ Pin         Direction  Description
 vdd, vss    supply     1.08 to 1.32 V
 inp, inn    input      from a 50 ohm per side driver at 0.3 V common mode
 outp, outn  output     0.45 V common mode, 0.5 pF per side
-vocm        input      output common-mode reference, 0.45 V, to a MOS gate only: no DC current
-ibias       input      10 uA sunk from the receiver's bias generator, stopped in power-down
+vocm        input      output common-mode reference, 0.45 V, to a MOS gate only (no DC current); drive it from 1 kohm or less, as every testbench does, because a 50 kohm source fails the 100 ns wake-up
+ibias       input      10 uA sourced into the pin by the receiver's bias generator (current flows into ibias), stopped in power-down
 range       input      0 selects L, 1 selects H, static
 step1/0     input      gain step within the range, static
 pd          input      1 powers down
