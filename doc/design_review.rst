@@ -202,11 +202,11 @@ The plan of frivga was reviewed before design work by reviewers who had only the
      - serious
      - Broken at sense and sense_gate. Cascodes 8u/0.5u, XRT 8 kohm, bypass 13.5 um (doc/notes/common_mode_loop_margin.rst).
      - phase_margin_cm: 63.4 deg (ff_hot, L3)
-   * - Pin tables leave ibias's direction and vocm's source impedance open
-     - NMOS sink on ibias: unbiased. 50 kohm vocm source: 123 ns wake-up (tt, 1.08 V, 85 C, L3)
+   * - Pin tables leave ibias's direction and vocm's source open
+     - NMOS sink on ibias: unbiased. 50 kohm on vocm: 123 ns wake-up
      - serious
-     - Current flows into ibias. vocm from 1 kohm or less.
-     - wakeup deck copies with 50 kohm, commit ca4f689
+     - Current flows into ibias, vocm from 1 kohm or less
+     - wakeup deck, 50 kohm, commit ca4f689
 
 Changes to the plan
 -------------------
