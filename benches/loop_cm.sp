@@ -12,6 +12,7 @@ Vinn en 0 0.3
 Xvolt vdd vdd_ref 0 ep en voutp voutn vf vr vload_v vload_v loop_copy_cm
 Vinj vf vr dc 0 ac 1
 
+* current injection
 Xcurr vdd vdd_ref 0 ep en ioutp ioutn ifwd iret vload_i vload_i loop_copy_cm
 Vf ix ifwd 0
 Vr iret ix 0

@@ -7,8 +7,8 @@ XRS2 outn sense vss rppd w=2u l=309.3u b=0
 
 * bypass, so the pair's gate does not slow the sense pole. the tail node rises at release and couples
 * into sense through the pair's gate, which the bypass holds for 20 kohm times its own capacitance.
-* 13.5 um a side: 11.3 um left a slow tail at the l codes after the drivers' dip, and 16 um took the
-* wake-up to 90 ns at ss_cold and h3
+* 13.5 um a side: 11.3 um left a slow tail at the l codes after the drivers' dip, and 16 um with the
+* earlier 32u/2u cascode took l3 to 73 ns at ss_cold on the schematic
 XCS1 outp sense cap_cmim w=13.5u l=13.5u
 XCS2 outn sense cap_cmim w=13.5u l=13.5u
 
@@ -31,7 +31,7 @@ XM2 drt vocm cr cr sg13_lv_pmos w=128u l=0.5u ng=8 as=30.4p ad=24.4p ps=171.6u p
 
 * sense side: nmos mirror with a cascode on its output sinks from vcmfb; 64 um2 each for a small
 * current offset. the cascode gate hangs on dt behind XRT, so its gate capacitance makes a pole in the
-* common-mode loop: keep it short and narrow (a 32u/2u cascode cost 10 deg of margin at ff_hot).
+* common-mode loop: keep it short and narrow (32u/2u left 46 deg at ff_hot and L0).
 * 8 kohm lifts its gate 0.3 V over the mirror's, for 43 mV of margin on XM4 and on XM1 at 85 C
 XRT dt ds vss rppd w=1u l=31u b=0
 XM3 ds ds vss vss sg13_lv_nmos w=32u l=2u ng=4 as=8.48p ad=6.08p ps=50.1u pd=33.5u

@@ -86,12 +86,12 @@ The table is in doc/characteristics.rst, written by ``make datasheet`` from a wh
 
 .. include:: characteristics.rst
 
-The corners are tt (1.2 V, 27 C), ss_cold (ss transistors with wcs resistors and capacitors, 1.08 V, -20 C) and ff_hot (ff transistors with bcs passives, 1.32 V, 85 C). The crossings of those ranges (ss at 1.08 V and 85 C, ff at 1.08 V and 85 C, and others) are recorded in doc/crossings.rst. The lowest bandwidth at H3 there is 46.65 MHz, at ss transistors with wcs passives, 1.08 V and 85 C.
+The corners are tt (1.2 V, 27 C), ss_cold (ss transistors with wcs resistors and capacitors, 1.08 V, -20 C) and ff_hot (ff transistors with bcs passives, 1.32 V, 85 C). The crossings of those ranges (ss at 1.08 V and 85 C, ff at 1.08 V and 85 C, and others) are recorded in doc/crossings.rst, from ``make crossings`` on commit 81638cc, before the common-mode amplifier's cascodes and bypass took their present sizes. The lowest bandwidth at H3 there is 47.57 MHz, at ss transistors with wcs passives, 1.08 V and 85 C.
 
 Stability
 ---------
 
-Both loops are read in closed loop by Middlebrook's voltage and current injection (``make loop``). The differential loop is broken at the summing nodes, and its margin is at least 57.1 deg (ff_hot, H0). The common-mode loop is broken at the error amplifier's input, between the sense resistors with their bypass capacitors and the gate of the sense-side pair device, so the local loops that the common-mode Miller capacitors close around the second-stage loads stay closed. Its margin is at least 63.4 deg (ff_hot, L3), with its crossover near 24 MHz. Broken at the load gates instead, where those local loops open with it, the same loop reads at least 104.9 deg (phase_margin_cm_load), which does not describe the common-mode loop alone. doc/crossings_loop_dm_loop_cm.rst gives both loops at every code at the fourteen crossings of supply, temperature and process, where the least margins are 57.0 deg differential and 62.7 deg common mode.
+Both loops are read in closed loop by Middlebrook's voltage and current injection (``make loop``). The differential loop is broken at the summing nodes, and its margin is at least 57.1 deg (ff_hot, H0, ``signoff run signoff/frivga.toml`` on commit ca4f689, as every figure of this section at the corners). The common-mode loop is broken at the error amplifier's input, between the sense resistors with their bypass capacitors and the gate of the sense-side pair device, so the local loops that the common-mode Miller capacitors close around the second-stage loads stay closed. Its margin is at least 63.4 deg (ff_hot, L3), with its crossover near 24 MHz. Broken at the load gates instead, where those local loops open with it, the same loop reads at least 104.9 deg (phase_margin_cm_load), which does not describe the common-mode loop alone. doc/crossings_loop_dm_loop_cm.rst gives both loops at every code at the fourteen crossings of supply, temperature and process, where the least margins are 57.0 deg differential and 62.7 deg common mode (``make crossings CROSSING_BENCHES="loop_dm loop_cm"`` on commit ca4f689).
 
 Offset
 ------

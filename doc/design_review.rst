@@ -197,11 +197,11 @@ The plan of frivga was reviewed before design work by reviewers who had only the
      - moderate
      - Each Cc plate is tied to its own output in power-down, so a plate never holds an offset and its switch turns on between equal levels. Plates pulled to vss instead dipped the L codes by 20 mV more (doc/notes/wakeup_dip.rst step 13).
      - burst rows, whose input reverses across the gap
-   * - Common-mode margin read with the local loops open (built circuit)
+   * - Common-mode margin read with local loops open
      - ff_hot, L0: 44.5 deg at the error amplifier's input
      - serious
      - Broken at sense and sense_gate. Cascodes 8u/0.5u, XRT 8 kohm, bypass 13.5 um (doc/notes/common_mode_loop_margin.rst).
-     - phase_margin_cm: 63.4 deg (ff_hot, L3)
+     - phase_margin_cm: 63.4 deg (ff_hot, L3, commit ca4f689)
    * - Pin tables leave ibias's direction and vocm's source open
      - NMOS sink on ibias: unbiased. 50 kohm on vocm: 123 ns wake-up
      - serious

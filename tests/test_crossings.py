@@ -1,4 +1,5 @@
 import json
+from pathlib import Path
 
 import pytest
 
@@ -195,7 +196,7 @@ def test_every_crossing_of_a_run_is_read(tmp_path, monkeypatch):
 
 
 def test_picked_benches_get_their_own_folder_record_and_lead():
-    assert crossings.places([]) == (crossings.OUT, ROOT.joinpath("doc/crossings.rst").relative_to(ROOT), crossings.LEAD)
+    assert crossings.places([]) == (crossings.OUT, Path("doc/crossings.rst"), crossings.LEAD)
     out, doc, lead = crossings.places(["loop_cm"])
     assert (str(out), str(doc), str(lead)) == ("build/crossings_loop_cm", "doc/crossings_loop_cm.rst",
                                                "doc/src/crossings_loop_cm_lead.rst")
